@@ -1,0 +1,38 @@
+# Relevo: build the library views and run the tests and the sign-off.
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := HVINV_X1 HVTAP HVFILL1 LSXC_X1
+
+# Runs a command and prints its stage time, keeping its exit status.
+define timed
+	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+.PHONY: all views test pytest signoff update-views clean
+
+all: views
+
+$(PYTHON): pyproject.toml
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $(PYTHON)
+
+views: $(PYTHON)
+	$(call timed,views,$(PYTHON) -m relevo.build $(CELLS))
+
+# Committed LEF and Verilog are copied from a fresh build. signoff's rebuilt check compares the two.
+update-views: views
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+pytest: $(PYTHON)
+	$(call timed,pytest,$(PYTHON) -m pytest -q tests)
+
+signoff: views
+	$(call timed,signoff,signoff run signoff/relevo.toml)
+
+test: views pytest signoff
+
+clean:
+	rm -rf build

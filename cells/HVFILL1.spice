@@ -1,0 +1,3 @@
+* HVFILL1 fill, one site
+.subckt HVFILL1 VDD VSS
+.ends HVFILL1

@@ -1,0 +1,3 @@
+* HVTAP well and substrate ties
+.subckt HVTAP VDD VSS
+.ends HVTAP

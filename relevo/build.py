@@ -1,0 +1,43 @@
+"""Draw every cell and write its GDS, LEF and Verilog views under build/."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import lef, verilog
+from .cells import hv, shifters
+from .schematic import read
+
+CELLS = {
+    "HVINV_X1": lambda: hv.hvinv("cells/HVINV_X1.spice"),
+    "HVTAP": lambda: hv.hvtap(),
+    "HVFILL1": lambda: hv.hvfill(1),
+    "LSXC_X1": lambda: shifters.lsxc(SCHEMATIC.get("LSXC_X1", "cells/LSXC_X1.spice")),
+}
+SCHEMATIC = {}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m relevo.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    for folder in ("gds", "lef", "verilog"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    (out / "lef" / "relevo_site.lef").write_text(lef.site_lef())
+    for name in args.cells or CELLS:
+        if name not in CELLS:
+            print(f"unknown cell {name}", file=sys.stderr)
+            return 2
+        cell = CELLS[name]()
+        cell.write(out / "gds" / f"{name}.gds")
+        ports, _ = read(f"cells/{name}.spice", name)
+        (out / "lef" / f"{name}.lef").write_text(lef.cell_lef(cell.layout, cell.top, ports))
+        (out / "verilog" / f"{name}.v").write_text(verilog.model(name))
+        print(f"{name}: {cell.width:g} um wide, {cell.width * 5.46:.2f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

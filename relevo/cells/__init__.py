@@ -1,0 +1,1 @@
+"""Cell families. Each module draws its cells from their schematics."""

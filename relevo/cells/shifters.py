@@ -1,0 +1,194 @@
+"""Level shifters: thin-oxide input stage in the VDDL zone, thick-oxide stage on VDD."""
+
+from .. import layers as L
+from .. import template as T
+from ..draw import CONT, M1_WIDTH, POLY_ENDCAP, VIA, Cell, Stack, snap
+from ..schematic import read
+
+H = T.ROW_HEIGHT
+GAP_CONTACT_Y = 3.17     # gate contacts between the nMOS and pMOS bands
+A_BAR = (1.11, 1.26)     # poly joining the input gates, just above the thin-oxide actives
+AN_CONTACT_Y = 1.52      # contact on the poly joining the AN gates, just under the HV nMOS
+TRACK_Y = 0.91           # Metal1 through the thin-oxide contacts
+TIE_WIDTH = 0.31         # VDDL tie in the island, wide enough for the least active area
+
+
+def by_name(devices, *names):
+    found = {one.name: one for one in devices}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"the schematic lacks {missing}")
+    return [found[name] for name in names]
+
+
+def check(device, model, fingers, length, widest):
+    if device.model != model or device.ng != fingers or device.l != length:
+        raise ValueError(f"{device.name} must be {model}, ng={fingers}, l={length}")
+    if device.finger > widest + 1e-9:
+        raise ValueError(f"{device.name}: {device.finger} um fingers exceed {widest} um")
+
+
+def metal_pad(cell, x, y, width, height, layer=L.METAL1):
+    cell.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def poly_contact(cell, x, y, tall=True):
+    """Contact on poly centred on (x, y). The poly pad must be drawn by the caller or already there."""
+    cell.box(L.GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    cell.box(L.CONT, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+    if tall:
+        metal_pad(cell, x, y, M1_WIDTH, CONT + 0.10)
+    else:
+        metal_pad(cell, x, y, CONT + 0.10, M1_WIDTH)
+
+
+def cover(cell, layer, x, y, along, side):
+    """Metal over a via: end caps along the wire, the side enclosure across it."""
+    long, short = VIA + 2 * 0.05, VIA + 2 * side
+    width, height = (short, long) if along == "v" else (long, short)
+    metal_pad(cell, x, y, width, height, layer)
+
+
+def via1(cell, x, y, m1="v", m2="v"):
+    half = VIA / 2
+    cell.box(L.VIA1, x - half, y - half, x + half, y + half)
+    cover(cell, L.METAL1, x, y, m1, 0.01)
+    cover(cell, L.METAL2, x, y, m2, 0.005)
+
+
+def via2(cell, x, y, m2="v", m3="h"):
+    half = VIA / 2
+    cell.box(L.VIA2, x - half, y - half, x + half, y + half)
+    cover(cell, L.METAL2, x, y, m2, 0.005)
+    cover(cell, L.METAL3, x, y, m3, 0.005)
+
+
+def single_contact(cell, x, y):
+    """One contact on a thin-oxide diffusion, with Metal1 that ends on its sides."""
+    cell.box(L.CONT, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+    metal_pad(cell, x, y, CONT + 0.10, M1_WIDTH)
+
+
+def lsxc(schematic, name="LSXC_X1", sites=10):
+    ports, devices = read(schematic, name)
+    mna, mpa, mn1, mn2, mp1, mp2, mnx, mpx = by_name(devices, "XMNA", "XMPA", "XMN1", "XMN2", "XMP1", "XMP2", "XMNX", "XMPX")
+    lv_width = round(T.LV_TOP - T.LV_BOTTOM, 3)
+    over_zone = round(T.NMOS_TOP - T.NMOS_OVER_ZONE_BOTTOM, 3)
+    pmos_band = round(T.PMOS_TOP - T.PMOS_BOTTOM, 3)
+    check(mna, "sg13_lv_nmos", 1, T.LV_L, lv_width)
+    check(mpa, "sg13_lv_pmos", 1, T.LV_L, lv_width)
+    for one in (mn1, mn2):
+        check(one, "sg13_hv_nmos", 2, T.HV_L, over_zone)
+    check(mnx, "sg13_hv_nmos", 1, T.HV_L, over_zone)
+    for one in (mp1, mp2, mpx):
+        check(one, "sg13_hv_pmos", 1, T.HV_L, pmos_band)
+    if abs(mna.finger - lv_width) > 1e-6 or abs(mpa.finger - lv_width) > 1e-6:
+        raise ValueError(f"thin-oxide fingers are {lv_width} um in the VDDL zone")
+
+    cell = Cell(name, sites)
+    hole = (T.ZONE_SIDE_MARGIN, snap(cell.width - T.ZONE_SIDE_MARGIN))
+    cell.frame(zone=hole)
+    x0 = T.ACTIVE_SIDE_MARGIN
+
+    # HV NMOS OVER THE ZONE: MN1, MN2 (two fingers each) AND THE OUTPUT NMOS
+    w1, w2, wx = mn1.finger, mn2.finger, mnx.finger
+    low = Stack(cell, [("d", "VSS"), ("g", "A", w1), ("d", "N1"), ("g", "A", w1), ("d", "VSS"),
+                       ("g", "AN", w2), ("d", "N2"), ("g", "AN", w2), ("d", "VSS"), ("g", "N1", wx), ("d", "X")],
+                x0, T.NMOS_OVER_ZONE_BOTTOM, T.HV_L)
+    xs = low.x
+    d0, g1, d1, g2, d2, g3, d3, g4, d4, g5, d5 = xs
+
+    # HV PMOS: MP1 AND MP2 SHARING VDD | BREAK | OUTPUT PMOS
+    high_left = Stack(cell, [("d", "N1"), ("g", "N2", mp1.finger), ("d", "VDD"), ("g", "N1", mp2.finger), ("d", "N2")],
+                      snap(d1 - 0.15), T.PMOS_BOTTOM, T.HV_L)
+    high_right = Stack(cell, [("d", "VDD"), ("g", "N1", mpx.finger), ("d", "X")], snap(d4 - 0.15), T.PMOS_BOTTOM, T.HV_L)
+    assert high_left.x == [d1, g2, d2, g3, d3] and high_right.x == [d4, g5, d5]
+    hl, hr = high_left.metal, high_right.metal
+
+    # GATE POLY BETWEEN THE BANDS
+    half = T.HV_L / 2
+    gap_pad = (snap(GAP_CONTACT_Y - 0.15), snap(GAP_CONTACT_Y + 0.15))
+    cell.box(L.GATPOLY, g5 - half, low.span[9][1], g5 + half, T.PMOS_BOTTOM)     # output inverter gate, N1
+    cell.box(L.GATPOLY, g3 - half, gap_pad[0], g5 + half, gap_pad[1])              # MP2 and output gates, N1
+    cell.box(L.GATPOLY, g3 - half, gap_pad[0], g3 + half, T.PMOS_BOTTOM)
+    cell.box(L.GATPOLY, g2 - half, gap_pad[0], g2 + half, T.PMOS_BOTTOM)           # MP1 gate, N2
+    poly_contact(cell, g2, GAP_CONTACT_Y, tall=False)
+    poly_contact(cell, d4, GAP_CONTACT_Y, tall=False)
+
+    # N1, N2 AND X STRAPS ACROSS THE GAP
+    strap = M1_WIDTH / 2
+    cell.box(L.METAL1, d1 - strap, low.metal[2][1], d1 + strap, hl[0][3])
+    cell.box(L.METAL1, d3 - strap, low.metal[6][1], d3 + strap, hl[4][3])
+    cell.box(L.METAL1, d5 - strap, low.metal[10][1], d5 + strap, hr[2][3])
+    cell.wire(L.METAL1, [(g2, GAP_CONTACT_Y), (d3, GAP_CONTACT_Y)], M1_WIDTH)       # N2 to the MP1 gate
+    via1(cell, d1, GAP_CONTACT_Y, m2="h")                                            # N1 over N2 in Metal2
+    via1(cell, d4, GAP_CONTACT_Y, m1="h", m2="h")
+    metal_pad(cell, d4, GAP_CONTACT_Y, 0.42, 0.22)
+    cell.wire(L.METAL2, [(d1, GAP_CONTACT_Y), (d4, GAP_CONTACT_Y)], 0.20)
+
+    # SUPPLIES OF THE HV DEVICES
+    # Metal2 never reaches the VSS edge, where a flipped neighbour's VDDL via may lie, so the inner sources
+    # join the outer one in Metal2 and it alone goes down to the rail in Metal1.
+    cell.box(L.METAL1, d0 - strap, 0, d0 + strap, low.metal[0][3])
+    vss_y = snap(low.metal[0][1] + 0.15)
+    for x in (d0, d2, d4):
+        via1(cell, x, vss_y, m2="h")
+    cell.wire(L.METAL2, [(d0, vss_y), (d4, vss_y)], 0.20)
+    cell.box(L.METAL1, d2 - strap, hl[2][1], d2 + strap, H)
+    cell.box(L.METAL1, d4 - strap, hr[0][1], d4 + strap, H)
+
+    # THIN-OXIDE INVERTER IN THE VDDL ZONE
+    lv_x0 = snap(hole[0] + 0.27)
+    lv_n = [snap(lv_x0 + 0.15 + n * 0.255) for n in range(3)]                        # VSS, A, AN
+    cell.box(L.ACTIV, lv_x0, T.LV_BOTTOM, snap(lv_n[2] + 0.15), T.LV_TOP)
+    island_x0 = snap(lv_n[2] + 0.15 + 0.31)
+    lv_p0 = snap(island_x0 + 0.31)
+    lv_p = [snap(lv_p0 + 0.15 + n * 0.255) for n in range(3)]                        # AN, A, VDDL
+    cell.box(L.ACTIV, lv_p0, T.LV_BOTTOM, snap(lv_p[2] + 0.15), T.LV_TOP)
+    psd_x1 = snap(lv_p[2] + 0.15 + 0.18)
+    tie_x0 = snap(psd_x1 + 0.05)
+    tie_x = snap(tie_x0 + TIE_WIDTH / 2)
+    cell.box(L.ACTIV, tie_x0, T.ISLAND_TIE_BOTTOM, snap(tie_x0 + TIE_WIDTH), T.ISLAND_TIE_TOP)
+    island_x1 = snap(tie_x0 + TIE_WIDTH + 0.24)
+    if tie_x0 + TIE_WIDTH + 0.27 > hole[1] + 1e-9:
+        raise ValueError(f"{name}: the VDDL zone does not fit in {sites} sites")
+    cell.box(L.NWELL, island_x0, T.ISLAND_BOTTOM, island_x1, T.ISLAND_TOP)
+    cell.box(L.PSD, snap(lv_p0 - 0.18), T.ISLAND_PSD_BOTTOM, psd_x1, T.ISLAND_PSD_TOP)
+    for x in (lv_n[1], lv_p[1]):
+        cell.box(L.GATPOLY, x - T.LV_L / 2, snap(T.LV_BOTTOM - POLY_ENDCAP), x + T.LV_L / 2, A_BAR[1])
+    for x in (lv_n[0], lv_n[2], lv_p[0], lv_p[2], tie_x):
+        single_contact(cell, x, TRACK_Y)
+
+    # A: POLY BAR OVER THE THIN-OXIDE GATES UP TO MN1
+    cell.box(L.GATPOLY, g1 - half, A_BAR[0], lv_p[1] + T.LV_L / 2, A_BAR[1])
+    for x in (g1, g2):
+        cell.box(L.GATPOLY, x - half, A_BAR[0], x + half, T.NMOS_OVER_ZONE_BOTTOM)
+    a_y = A_BAR[1]
+    poly_contact(cell, g1, a_y, tall=False)
+    cell.pin("A", L.METAL1, g1 - 0.13, snap(TRACK_Y + 0.08 + 0.18), 1.16, snap(T.NMOS_OVER_ZONE_BOTTOM - 0.34))
+
+    # AN: THIN-OXIDE DRAINS TO THE MN2 GATES
+    cell.box(L.GATPOLY, g3 - half, snap(AN_CONTACT_Y - 0.08), g4 + half, snap(T.NMOS_OVER_ZONE_BOTTOM - 0.07))
+    poly_contact(cell, g4, AN_CONTACT_Y, tall=False)
+    cell.wire(L.METAL1, [(lv_n[2], TRACK_Y), (lv_p[0], TRACK_Y)], M1_WIDTH)
+    cell.wire(L.METAL1, [(lv_p[0], TRACK_Y), (lv_p[0], AN_CONTACT_Y - 0.05), (g4, AN_CONTACT_Y - 0.05)], M1_WIDTH)
+
+    # VSS OF THE THIN-OXIDE NMOS
+    cell.box(L.METAL1, lv_n[0] - strap, 0, lv_n[0] + strap, snap(TRACK_Y + 0.08))
+
+    # VDDL: SOURCE AND TIE, DOWN TO THE METAL3 RAIL
+    cell.wire(L.METAL1, [(lv_p[2], TRACK_Y), (tie_x, TRACK_Y)], M1_WIDTH)
+    vddl_x = snap(round(lv_p[2] / T.M2_PITCH) * T.M2_PITCH)
+    via1(cell, vddl_x, TRACK_Y, m1="h")
+    # The via to the VDDL rail is centred on the VSS edge and on a Metal2 track, so that the one of a flipped
+    # neighbour either coincides with it or clears it.
+    via2(cell, vddl_x, 0)
+    cell.wire(L.METAL2, [(vddl_x, 0), (vddl_x, TRACK_Y)], 0.20)
+    rail = T.VDDL_RAIL_WIDTH / 2
+    cell.pin("VDDL", L.METAL3, 0, -rail, cell.width, rail)
+    cell.supplies.add("VDDL")
+
+    # OUTPUT PIN OVER A METAL2 TRACK
+    track = snap(int(d5 / T.M2_PITCH) * T.M2_PITCH)
+    cell.pin("X", L.METAL1, snap(track - 0.10), 2.80, d5 + strap, 3.50)
+    return cell.finish()
