@@ -1,5 +1,3 @@
-"""Draw every cell and write its GDS, LEF and Verilog views under build/."""
-
 import argparse
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Shared drawing for every cell: the row frame, transistor stacks, contacts, vias, wires and pins."""
-
 import klayout.db as db
 
 from . import layers as L

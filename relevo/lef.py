@@ -1,5 +1,3 @@
-"""LEF abstracts written from the drawn layout: size, site, pins and obstructions."""
-
 import klayout.db as db
 
 from . import layers as L

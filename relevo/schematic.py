@@ -1,5 +1,3 @@
-"""Device list of a cell, read from its schematic under cells/."""
-
 import dataclasses
 import re
 from pathlib import Path

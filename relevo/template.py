@@ -1,9 +1,3 @@
-"""Row template of the thick-oxide row: every generator module and the LEF writer take their numbers from here.
-
-All values are in um, with y measured from the VSS edge of an unflipped row. doc/template.rst gives the rule
-behind each one, and tests/test_template.py holds that table to this module.
-"""
-
 # SITE AND ROW
 SITE_NAME = "HVSite"
 SITE_WIDTH = 0.48          # Metal2 pitch
@@ -37,8 +31,6 @@ PMOS_BOTTOM = 3.46
 PMOS_TOP = 4.89
 NMOS_OVER_ZONE_BOTTOM = 1.74   # HV nMOS directly above the VDDL zone
 ACTIVE_SIDE_MARGIN = 0.12      # active to a side edge
-POLY_SIDE_MARGIN = 0.11        # gate poly to a side edge
-METAL1_SIDE_MARGIN = 0.11
 
 # TIES (HVTAP and wide cells)
 TIE_HALF = 0.13            # tie active is +-0.13 about the row edge
@@ -58,8 +50,6 @@ LV_BOTTOM = 0.78           # sg13_lv gate over active, both types
 LV_TOP = 1.04
 ISLAND_TIE_BOTTOM = 0.71
 ISLAND_TIE_TOP = 1.11
-ISLAND_SIDE_MARGIN = 0.86  # island to a side edge
 
 # PINS
 PIN_LAYER = "Metal1"
-PIN_WIDTH = 0.16

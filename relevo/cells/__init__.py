@@ -1,1 +1,0 @@
-"""Cell families. Each module draws its cells from their schematics."""

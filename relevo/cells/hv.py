@@ -1,5 +1,3 @@
-"""Thick-oxide logic, tap and fill cells."""
-
 from .. import layers as L
 from .. import template as T
 from ..draw import Cell, Stack, snap

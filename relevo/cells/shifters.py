@@ -1,5 +1,3 @@
-"""Level shifters: thin-oxide input stage in the VDDL zone, thick-oxide stage on VDD."""
-
 from .. import layers as L
 from .. import template as T
 from ..draw import CONT, M1_WIDTH, POLY_ENDCAP, VIA, Cell, Stack, snap
