@@ -1,0 +1,39 @@
+# Relevo
+
+Relevo is a standard-cell library for IHP SG13G2 on a thick-oxide row. Every cell runs from a 3.3 V row
+supply (VDD) on sg13_hv devices. The level shifters take a second, low supply (VDDL) for their sg13_lv
+input stage, so 3.3 V configuration registers can be loaded straight from 1.2 V logic and keep working as
+VDDL drops far lower. A Python generator on `klayout.db` draws every cell from its schematic under `cells/`
+and writes its LEF and Verilog views.
+
+| Cell | Function | Size (sites x 5.46 um) |
+|---|---|---|
+| HVINV_X1 | Y = !A | 3 |
+| HVTAP | n-well and substrate ties under the rails | 2 |
+| HVFILL1 | fill | 1 |
+| LSXC_X1 | X = A, A from the VDDL domain, conventional cross-coupled | 10 |
+
+The row template is in `doc/template.rst`, the cells in `doc/cells.rst` and the review of the plan in
+`doc/design_review.rst`. What is not met yet is listed in `signoff/pending`.
+
+## Build
+
+On a fresh Debian machine with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic,
+Netgen and ngspice:
+
+    make
+
+This makes a Python environment in `build/venv` (klayout, pytest) and writes `build/gds`, `build/lef` and
+`build/verilog`. `make update-views` copies the LEF and Verilog views into `lef/` and `verilog/`, where
+they are committed.
+
+## Test
+
+    make test
+
+This builds the views, runs the tests under `tests/` and then `signoff run signoff/relevo.toml`.
+
+The project needs the sign-off command `signoff`, which is installed on the project's machines and is not
+part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and `SIGNOFF FAIL` fails the
+test. `.ci/run` installs the Debian packages the tests need, runs `make test` and prints the pending list.
