@@ -1,6 +1,42 @@
 Cells
 =====
 
+Every cell is drawn by ``python -m relevo.build`` from its schematic under ``cells/`` on the row template of
+``doc/template.rst``. The layout code reads the device list and sizes from the schematic, places and wires
+the devices, and signoff's lvs checks the wiring. The areas below are signoff's lvs figures
+(``CELL.area_um2``) from ``signoff run signoff/relevo.toml``.
+
+.. table:: Cells of the thick-oxide row
+
+   ========  ==============================  =====  ===========
+   Cell      Function                        Sites  Area (um2)
+   ========  ==============================  =====  ===========
+   HVINV_X1  Y = !A                          3      7.86
+   HVTAP     n-well and substrate ties       2      5.24
+   HVFILL1   fill                            1      2.62
+   LSXC_X1   X = A, A from the VDDL domain   10     26.21
+   ========  ==============================  =====  ===========
+
+HVINV_X1
+--------
+
+HVINV_X1 is one sg13_hv_nmos of 1.0/0.45 um and one sg13_hv_pmos of 1.43/0.45 um, each a single finger. The
+pMOS fills the pMOS band of the template, because an sg13_hv_pmos carries well under half the current of an
+sg13_hv_nmos of the same width. The input A is a Metal1 pin over the Metal2 track at x = 0.48 um and the
+Metal1 track at y = 2.52 um. Y covers the Metal2 track at x = 0.96 um.
+
+HVTAP
+-----
+
+HVTAP ties the n-well to VDD and the substrate to VSS under the rails, two contacts each, on the site grid
+so that the ties of taps in facing rows coincide or clear each other. It is two sites wide, so that the pSD
+of its substrate tie meets the least pSD area. The block places it at each row end and at most every 36 um.
+
+HVFILL1
+-------
+
+HVFILL1 carries the rails, wells, implants, ThickGateOx and DigiBnd of the row and nothing else.
+
 LSXC_X1
 -------
 
@@ -17,11 +53,17 @@ We sized it as a fair library cell and not as a weak reference.
   the kit's pull-ups. The pull-down then wins at the slow corner with VDDL well below 1.08 V.
 - The output inverter is an X1 stage of 0.92/0.45 um and 1.43/0.45 um. The nMOS is 0.92 um and not the
   1.0 um of HVINV_X1 for the same finger limit.
-- The sg13_lv inverter uses one nMOS finger and two pMOS fingers of 0.26 um, because the sg13_lv pMOS is the
-  weaker device and its edge of AN turns XMN2 on.
+- The sg13_lv inverter is one nMOS and one pMOS finger of 0.26 um, the finger width of the VDDL zone. A
+  second pMOS finger would need a second VDDL contact beyond AN, and the zone of a ten-site cell has no
+  room for it. The inverter only drives the gates of XMN2, and the sweep below found the same lowest VDDL
+  with one pMOS finger as with two (0.80 V and 0.74 V); the falling delay at the corner's VDDL grew from
+  0.48 ns to 0.53 ns at the typical corner.
 
-The cell uses five HV nMOS fingers, three HV pMOS fingers and three sg13_lv fingers, which fits a width of
-about ten sites.
+The cell uses five HV nMOS fingers, three HV pMOS fingers and two sg13_lv fingers in ten sites. All five
+nMOS fingers stand over the VDDL zone, where the band holds 0.92 um. The cross-coupling needs one crossing,
+which N1 makes in Metal2 over the gap between the nMOS and pMOS bands. The inner nMOS sources join the outer
+one in Metal2 above the zone and reach VSS in Metal1, because Metal2 at the VSS edge is kept for the VDDL
+via of a flipped neighbour.
 
 .. table:: LSXC_X1 devices (W is the total of all fingers)
 
@@ -29,7 +71,7 @@ about ten sites.
    Device  Model         W (um)  L (um)  ng  Drain  Gate  Source  Bulk
    ======  ============  ======  ======  ==  =====  ====  ======  ======
    XMNA    sg13_lv_nmos  0.26    0.13    1   AN     A     VSS     VSS
-   XMPA    sg13_lv_pmos  0.52    0.13    2   AN     A     VDDL    VDDL
+   XMPA    sg13_lv_pmos  0.26    0.13    1   AN     A     VDDL    VDDL
    XMN1    sg13_hv_nmos  1.84    0.45    2   N1     A     VSS     VSS
    XMN2    sg13_hv_nmos  1.84    0.45    2   N2     AN    VSS     VSS
    XMP1    sg13_hv_pmos  0.30    0.45    1   N1     N2    VDD     VDD
@@ -48,8 +90,8 @@ is there because at low VDDL the operating point can leave the latch the wrong w
 from 50 % of A to 50 % of X, and they are measured only when ``ok`` is 1, so a failed edge never leaves a
 failed measure. ``energy_pj`` is the energy drawn from VDD and VDDL over each edge and the rest of its half
 period, less the rest power at the end of that half period over the same time, averaged over the two edges.
-It includes the switching energy of the load inverter itself, which is about 0.024 pJ of the 0.222 pJ at
-the typical corner.
+It includes the switching energy of the load inverter itself, which was about 0.024 pJ of 0.222 pJ at the
+typical corner in a schematic run with the load on a supply of its own.
 
 The deck uses Gear integration. With the trapezoidal rule the 50 ns steps of the flat parts ring without
 damping and put a few microamperes on the supplies, which spoils the rest power.
@@ -67,8 +109,8 @@ corner's own VDDL.
    =====================  ========  =======  =======  =========  =================
    Corner                 VDDL (V)  rise_ns  fall_ns  energy_pj  Lowest VDDL (V)
    =====================  ========  =======  =======  =========  =================
-   typ_1p20V_3p30V_25C    1.20      0.388    0.478    0.222      0.80
-   slow_1p08V_3p00V_125C  1.08      0.882    0.932    0.197      0.74
+   typ_1p20V_3p30V_25C    1.20      0.389    0.533    0.222      0.80
+   slow_1p08V_3p00V_125C  1.08      0.856    1.024    0.193      0.74
    =====================  ========  =======  =======  =========  =================
 
 The first failing VDDL was 0.78 V at the typical corner and 0.72 V at the slow corner, where the falling
@@ -76,3 +118,17 @@ edge of X does not complete within 50 us. The cell converts well below the corne
 fight near its limit. At the lowest converting VDDL the delays are 16 us and 46 us at the typical corner and
 9.2 us and 32 us at the slow corner, and the energy per transition is about 2.0 nJ and 0.63 nJ. These
 limits match those of the kit's ``sg13g2_LevelUp`` in a first schematic run (0.80 V and 0.75 V).
+
+After extraction, signoff runs the same bench on the netlist that ``signoff extract`` writes. The run
+``signoff sim signoff/relevo.toml lsxc_convert --corner C`` gave:
+
+.. table:: LSXC_X1 after extraction, at the corner's VDDL
+
+   =====================  ========  ==  =======  =======  =========
+   Corner                 VDDL (V)  ok  rise_ns  fall_ns  energy_pj
+   =====================  ========  ==  =======  =======  =========
+   typ_1p20V_3p30V_25C    1.20      1   0.379    0.521    0.218
+   slow_1p08V_3p00V_125C  1.08      1   0.870    0.978    0.196
+   =====================  ========  ==  =======  =======  =========
+
+The locked row ``lsxc_converts`` is met at both corners in ``signoff run``.
