@@ -23,10 +23,10 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - The VDDL hole stays 0.43 um inside the cell from the VSS edge and from each side, and the island starts
        0.47 um above the edge (``ZONE_BOTTOM``, ``ZONE_SIDE_MARGIN``, ``ISLAND_BOTTOM`` in the template), so
        facing holes are always 0.86 um apart and a tie is 0.34 um from an island.
-     - signoff abutment in every ``signoff run`` (its rows lay HVTAP against LSXC_X1 across VSS and two
-       LSXC_X1 side by side one site apart). ``tests/test_trials.py`` runs the kit's DRC decks on arrays
-       that hold every tap offset along LSXC_X1 across VSS and LSXC_X1 facing LSXC_X1 at offsets of 0, 1 and
-       2 sites, in both flips. The block pairs come with issue 4.
+     - signoff abutment in every ``signoff run``, which lays a sample of the pairs. The trial arrays of
+       ``tests/test_trials.py`` hold the DR1 pairs for certain: every tap offset along LSXC_X1 across VSS and
+       LSXC_X1 facing LSXC_X1 at offsets of 0, 1 and 2 sites, in both flips, through the kit's DRC decks.
+       The block pairs come with issue 4.
    * - DR2
      - high
      - LSDFF4_X1 is at least 53 um wide, so its middle devices are about 27 um from a tie and it fits no gap
