@@ -31,6 +31,9 @@ def main(argv=None):
         cell = CELLS[name]()
         cell.write(out / "gds" / f"{name}.gds")
         ports, _ = read(f"cells/{name}.spice", name)
+        if lacking := lef.track_access(cell.layout, cell.top, ports):
+            print(f"{name}: pins {' '.join(lacking)} hold no Via1 at a track crossing", file=sys.stderr)
+            return 1
         (out / "lef" / f"{name}.lef").write_text(lef.cell_lef(cell.layout, cell.top, ports))
         (out / "verilog" / f"{name}.v").write_text(verilog.model(name))
         print(f"{name}: {cell.width:g} um wide, {cell.width * 5.46:.2f} um2")

@@ -9,6 +9,7 @@ DIRECTION = {"A": "INPUT", "D": "INPUT", "CLK": "INPUT", "X": "OUTPUT", "Y": "OU
 USE = {"VDD": "POWER", "VDDL": "POWER", "VSS": "GROUND"}
 SHAPE = {"VDDL": "ABUTMENT"}
 METALS = (L.METAL1, L.METAL2, L.METAL3)
+VIA1_CUT = 0.19
 
 
 def um(value):
@@ -37,6 +38,21 @@ def pin_nets(layout, cell, layer):
             raise ValueError(f"{cell.name}: label {text.string} lies on no {layer} shape")
         nets.setdefault(text.string, db.Region()).insert(touched)
     return metal, nets
+
+
+def track_access(layout, cell, ports):
+    """The signal ports with no Metal1 shape that holds a whole Via1 cut at a Metal2 track crossing a Metal1 track.
+
+    Tracks lie at x = 0.48 k and y = 0.42 j inside the cell, as the router sees them on the site grid.
+    """
+    _, nets = pin_nets(layout, cell, L.METAL1)
+    outline = db.Region(cell.begin_shapes_rec(layout.layer(*L.PRBOUNDARY))).bbox()
+    pitch_x, pitch_y, half = (round(value / layout.dbu) for value in (T.M2_PITCH, T.M1_PITCH, VIA1_CUT / 2))
+    crossings = [db.Region(db.Box(x - half, y - half, x + half, y + half))
+                 for x in range(outline.left + pitch_x, outline.right, pitch_x)
+                 for y in range(outline.bottom + pitch_y, outline.top, pitch_y)]
+    return [port for port in ports if port not in USE
+            and not any((cut - nets.get(port, db.Region())).is_empty() for cut in crossings)]
 
 
 def cell_lef(layout, cell, ports, row=True):

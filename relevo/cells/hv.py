@@ -38,11 +38,11 @@ def hvinv(schematic, name="HVINV_X1", sites=3):
     # OUTPUT
     strap = (drain_x - 0.08, low.metal[2][1], drain_x + 0.08, high.metal[2][3])
     cell.pin("Y", L.METAL1, *strap)
-    cell.pin("Y", L.METAL1, 0.80, 2.87, drain_x + 0.08, 3.23)
+    cell.pin("Y", L.METAL1, 0.80, 2.83, drain_x + 0.08, 3.24)
 
     # INPUT
-    cell.gate_contact(gate_x, 2.52)
-    cell.pin("A", L.METAL1, 0.33, 2.35, 0.84, 2.69)
+    cell.gate_contact(gate_x, 2.48)
+    cell.pin("A", L.METAL1, 0.33, 2.31, 0.84, 2.65)
     return cell.finish()
 
 

@@ -161,9 +161,10 @@ def lsxc(schematic, name="LSXC_X1", sites=10):
     cell.box(L.GATPOLY, g1 - half, A_BAR[0], lv_p[1] + T.LV_L / 2, A_BAR[1])
     for x in (g1, g2):
         cell.box(L.GATPOLY, x - half, A_BAR[0], x + half, T.NMOS_OVER_ZONE_BOTTOM)
-    a_y = A_BAR[1]
-    poly_contact(cell, g1, a_y, tall=False)
-    cell.pin("A", L.METAL1, g1 - 0.13, snap(TRACK_Y + 0.08 + 0.18), 1.16, snap(T.NMOS_OVER_ZONE_BOTTOM - 0.34))
+    # The pin stands above MN1, where the pMOS band is empty, clear of the thin-oxide contacts below.
+    cell.box(L.GATPOLY, g1 - half, low.span[1][1], g1 + half, gap_pad[1])
+    poly_contact(cell, g1, GAP_CONTACT_Y, tall=False)
+    cell.pin("A", L.METAL1, snap(T.M2_PITCH - 0.12), snap(GAP_CONTACT_Y - 0.08), snap(g1 + 0.13), 4.40)
 
     # AN: THIN-OXIDE DRAINS TO THE MN2 GATES
     cell.box(L.GATPOLY, g3 - half, snap(AN_CONTACT_Y - 0.08), g4 + half, snap(T.NMOS_OVER_ZONE_BOTTOM - 0.07))
