@@ -22,20 +22,23 @@ let supply = vecmax(v(vdd))
 let supply_low = vecmax(v(vddl))
 
 * CONVERSION
-* X must also start low, since at a low VDDL the operating point can settle with the latch the wrong way round.
+* X must stay low over the last half of the settling time, since at a low VDDL the operating point can settle with
+* the latch the wrong way round. After each edge X is judged where it has settled, at the end of the half period,
+* so a pulse or a dip of X that does not last is no conversion.
 meas tran x_before_rise max v(x) from=0.5u to=1u
-meas tran x_after_rise max v(x) from=1u to=51u
-meas tran x_after_fall min v(x) from=51.0001u to=101.0001u
+meas tran x_after_rise find v(x) at=51u
+meas tran x_after_fall find v(x) at=101u
 let ok = (x_before_rise le 0.1*supply) and (x_after_rise ge 0.9*supply) and (x_after_fall le 0.1*supply)
 print ok
 
 * DELAYS
-* The crossings are measured only after a conversion, so a failed edge leaves no failed measure behind.
+* The crossings are measured only after a conversion, so a failed edge leaves no failed measure behind. Each
+* crossing of X is counted from the start of the edge of A, so a move of X while it settles is not taken for it.
 if ok
   let half = supply/2
   let half_low = supply_low/2
-  meas tran rise_s trig v(a) val=$&half_low rise=1 targ v(x) val=$&half rise=1
-  meas tran fall_s trig v(a) val=$&half_low fall=1 targ v(x) val=$&half fall=1
+  meas tran rise_s trig v(a) val=$&half_low rise=1 targ v(x) val=$&half rise=1 td=1u
+  meas tran fall_s trig v(a) val=$&half_low fall=1 targ v(x) val=$&half fall=1 td=51.0001u
   let rise_ns = rise_s*1e9
   let fall_ns = fall_s*1e9
   print rise_ns fall_ns

@@ -84,10 +84,11 @@ Bench
 ~~~~~
 
 The bench ``benches/lsxc_convert.sp`` loads X with the input of HVINV_X1 and 5 fF, and drives A with one
-rising and one falling edge of 100 ps, 50 us apart. ``ok`` is 1 when X starts below 10 % of VDD, reaches 90 %
-of VDD within 50 us of the rising edge and 10 % of VDD within 50 us of the falling edge. The start condition
+rising and one falling edge of 100 ps, 50 us apart. ``ok`` is 1 when X starts below 10 % of VDD, stands above
+90 % of VDD at the end of the half period after the rising edge and below 10 % of VDD at the end of the half
+period after the falling edge, so a pulse of X that does not stay is no conversion. The start condition
 is there because at low VDDL the operating point can leave the latch the wrong way round. The delays run
-from 50 % of A to 50 % of X, and they are measured only when ``ok`` is 1, so a failed edge never leaves a
+from 50 % of A to the first 50 % crossing of X after that edge, and they are measured only when ``ok`` is 1, so a failed edge never leaves a
 failed measure. ``energy_pj`` is the energy drawn from VDD and VDDL over each edge and the rest of its half
 period, less the rest power at the end of that half period over the same time, averaged over the two edges.
 It includes the switching energy of the load inverter itself, which was about 0.024 pJ of 0.222 pJ at the
@@ -127,8 +128,8 @@ After extraction, signoff runs the same bench on the netlist that ``signoff extr
    =====================  ========  ==  =======  =======  =========
    Corner                 VDDL (V)  ok  rise_ns  fall_ns  energy_pj
    =====================  ========  ==  =======  =======  =========
-   typ_1p20V_3p30V_25C    1.20      1   0.379    0.521    0.218
-   slow_1p08V_3p00V_125C  1.08      1   0.870    0.978    0.196
+   typ_1p20V_3p30V_25C    1.20      1   0.385    0.528    0.220
+   slow_1p08V_3p00V_125C  1.08      1   0.882    0.995    0.195
    =====================  ========  ==  =======  =======  =========
 
 The locked row ``lsxc_converts`` is met at both corners in ``signoff run``.

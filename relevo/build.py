@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import lef, verilog
+from . import template as T
 from .cells import hv, shifters
 from .schematic import read
 
@@ -20,14 +21,17 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
+    names = args.cells or list(CELLS)
+    if unknown := [name for name in names if name not in CELLS]:
+        for name in unknown:
+            print(f"unknown cell {name}", file=sys.stderr)
+        return 2
+
     out = Path(args.out)
     for folder in ("gds", "lef", "verilog"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "lef" / "relevo_site.lef").write_text(lef.site_lef())
-    for name in args.cells or CELLS:
-        if name not in CELLS:
-            print(f"unknown cell {name}", file=sys.stderr)
-            return 2
+    for name in names:
         cell = CELLS[name]()
         cell.write(out / "gds" / f"{name}.gds")
         ports, _ = read(f"cells/{name}.spice", name)
@@ -35,8 +39,8 @@ def main(argv=None):
             print(f"{name}: pins {' '.join(lacking)} hold no Via1 at a track crossing", file=sys.stderr)
             return 1
         (out / "lef" / f"{name}.lef").write_text(lef.cell_lef(cell.layout, cell.top, ports))
-        (out / "verilog" / f"{name}.v").write_text(verilog.model(name))
-        print(f"{name}: {cell.width:g} um wide, {cell.width * 5.46:.2f} um2")
+        (out / "verilog" / f"{name}.v").write_text(verilog.model(name, ports))
+        print(f"{name}: {cell.width:g} um wide, {cell.width * T.ROW_HEIGHT:.2f} um2")
     return 0
 
 

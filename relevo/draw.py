@@ -83,7 +83,13 @@ class Cell:
         """A column of contacts centred on x, spread over y0..y1, with Metal1 over them. Returns the Metal1 box."""
         span = y1 - y0
         pitch = CONT + CONT_SPACE
-        count = fixed or max(1, int((span - 2 * CONT_IN_ACTIV - CONT) / pitch + 1e-9) + 1)
+        least = 2 * CONT_IN_ACTIV + CONT
+        if span < least - 1e-9:
+            raise ValueError(f"contact column at x = {x:g} over {y0:g}..{y1:g} has no room for one contact")
+        room = int((span - least) / pitch + 1e-9) + 1
+        if fixed is not None and not 1 <= fixed <= room:
+            raise ValueError(f"contact column at x = {x:g} over {y0:g}..{y1:g} holds 1 to {room} contacts, not {fixed}")
+        count = fixed or room
         used = CONT + (count - 1) * pitch
         start = snap(y0 + (span - used) / 2)
         for n in range(count):
@@ -145,6 +151,10 @@ class Stack:
     """
 
     def __init__(self, cell, items, x0, base, length, up=True):
+        if kinds := sorted({item[0] for item in items} - {"d", "g"}):
+            raise ValueError(f"a stack alternates diffusions (d) and gates (g), and holds no items of kind {kinds}")
+        if len(items) < 3:
+            raise ValueError(f"a stack alternates diffusions and gates and holds a gate, not just {len(items)} items")
         if items[0][0] != "d" or items[-1][0] != "d" or any(a[0] == b[0] for a, b in zip(items, items[1:])):
             raise ValueError("a stack alternates diffusions and gates and ends on diffusions")
         self.cell, self.items, self.length = cell, items, length

@@ -7,6 +7,8 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+import klayout.db as db
+
 # Antenna and density decks are not run: both need a full chip and are out of scope for cell trials.
 DECKS = {
     "main": ("ihp-sg13g2.drc", "main", r"KLayout DRC run for tables 'main' completed in [0-9.]+ seconds"),
@@ -71,37 +73,64 @@ def parse(report):
         root = ET.parse(report).getroot()
     except ET.ParseError as error:
         raise DrcError(f"cannot parse {report}: {error}") from error
-    categories, items = root.find("categories"), root.find("items")
+    categories, cells, items = root.find("categories"), root.find("cells"), root.find("items")
     if root.tag != "report-database" or categories is None or items is None:
         raise DrcError(f"{report} is not a KLayout report database")
-    return categories, items
+    return categories, cells if cells is not None else ET.Element("cells"), items
 
 
 def read_report(report):
     """{rule: markers} for every rule in the report, so a rule that ran clean is 0 and one that never ran is absent."""
-    categories, items = parse(report)
+    categories, _, _ = parse(report)
     counts = {}
     for category in categories.findall("category"):
         name = unquote(category.findtext("name"))
         if not name or name in counts:
             raise DrcError(f"{report}: empty or repeated rule name {name!r}")
         counts[name] = 0
-    for rule, _, _ in markers(report):
+    for rule, *_ in markers(report):
         counts[rule] += 1
     return counts
 
 
+def placements(cells):
+    """{cell: [transformation into the top cell]} from the cell table of a report."""
+    parents = {}
+    for cell in cells.findall("cell"):
+        name, variant = (cell.findtext("name") or "").strip(), (cell.findtext("variant") or "").strip()
+        key = f"{name}:{variant}" if variant else name
+        parents[key] = [((ref.findtext("parent") or "").strip(), db.DCplxTrans.from_s(ref.findtext("trans") or ""))
+                        for ref in cell.iter("ref")]
+
+    def resolve(key, depth=0):
+        if depth > 50 or key not in parents:
+            return []
+        if not parents[key]:
+            return [db.DCplxTrans()]
+        return [trans * inner for parent, inner in parents[key] for trans in resolve(parent, depth + 1)]
+
+    return {key: resolve(key) for key in parents}
+
+
 def markers(report):
-    """(rule, cell, shape) of every marker, the shape in the coordinates of that cell."""
-    categories, items = parse(report)
+    """(rule, cell, shape, places) of every marker. The shape is in the coordinates of its cell, and places holds
+    the bounding box of the shape in the top cell for every placement of that cell."""
+    categories, cells, items = parse(report)
     known = {unquote(category.findtext("name")) for category in categories.findall("category")}
+    cells = placements(cells)
     found = []
     for item in items.findall("item"):
         rule = unquote(item.findtext("category"))
         if rule not in known:
             raise DrcError(f"{report}: marker of unknown rule {rule!r}")
-        shapes = [value.text or "" for value in item.iter("value")]
-        found.append((rule, item.findtext("cell") or "", "; ".join(shapes)))
+        shape = "; ".join(value.text or "" for value in item.iter("value"))
+        points = [db.DPoint(float(x), float(y)) for x, y in re.findall(r"(-?[0-9.]+(?:e-?[0-9]+)?),(-?[0-9.]+(?:e-?[0-9]+)?)", shape)]
+        box = db.DBox()
+        for point in points:
+            box += point
+        cell = (item.findtext("cell") or "").strip()
+        places = [trans * box for trans in cells.get(cell, [])] if points else []
+        found.append((rule, cell, shape, places))
     return found
 
 
@@ -170,8 +199,8 @@ def main(argv=None):
     decks = args.deck or list(DECKS)
     counts = run(args.gds, args.top, args.folder, decks)
     for deck in decks:
-        for rule, cell, shape in markers(Path(args.folder) / deck / f"{args.top}.lyrdb"):
-            print(f"{rule}  {cell}  {shape}")
+        for rule, cell, shape, places in markers(Path(args.folder) / deck / f"{args.top}.lyrdb"):
+            print(f"{rule}  {cell}  {shape}  at {' '.join(str(place) for place in places)}")
     found = violations(counts)
     print(f"{len(counts)} rules run, {sum(found.values())} markers in {len(found)} rules")
     return 1 if found else 0

@@ -31,12 +31,17 @@ def pin_nets(layout, cell, layer):
     """{net: region} of the metal polygons of one layer that carry a label of the net."""
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
     texts = db.Texts(cell.begin_shapes_rec(layout.layer(*L.TEXT_OF[layer])))
-    nets = {}
+    polygons = list(metal.each())
+    owner, nets = {}, {}
     for text in texts.each():
-        touched = metal.interacting(db.Region(db.Box(text.position() - db.Vector(1, 1), text.position() + db.Vector(1, 1))))
-        if touched.is_empty():
+        # A label counts only where its point lies inside or on the edge of the metal.
+        touched = [n for n, polygon in enumerate(polygons) if polygon.inside(text.position())]
+        if not touched:
             raise ValueError(f"{cell.name}: label {text.string} lies on no {layer} shape")
-        nets.setdefault(text.string, db.Region()).insert(touched)
+        for n in touched:
+            if owner.setdefault(n, text.string) != text.string:
+                raise ValueError(f"{cell.name}: labels {owner[n]} and {text.string} lie on one {layer} shape")
+            nets.setdefault(text.string, db.Region()).insert(polygons[n])
     return metal, nets
 
 
@@ -55,11 +60,16 @@ def track_access(layout, cell, ports):
             and not any((cut - nets.get(port, db.Region())).is_empty() for cut in crossings)]
 
 
-def cell_lef(layout, cell, ports, row=True):
+def cell_lef(layout, cell, ports):
     dbu = layout.dbu
-    boundary = db.Region(cell.begin_shapes_rec(layout.layer(*L.PRBOUNDARY))).bbox().to_dtype(dbu)
-    if boundary.empty():
+    outline = db.Region(cell.begin_shapes_rec(layout.layer(*L.PRBOUNDARY))).bbox()
+    if outline.empty():
         raise ValueError(f"{cell.name} has no boundary")
+    boundary = outline.to_dtype(dbu)
+    if (outline.left, outline.bottom) != (0, 0):
+        raise ValueError(f"{cell.name}: boundary starts at {um(boundary.left)} {um(boundary.bottom)}, not at 0 0")
+    if repeated := sorted({port for port in ports if ports.count(port) > 1}):
+        raise ValueError(f"{cell.name}: ports {repeated} are listed more than once")
     lines = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", "  FOREIGN " + cell.name + " 0 0 ;",
              f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;", "  SYMMETRY X Y ;", f"  SITE {T.SITE_NAME} ;"]
     obstructions, geometry = {}, {}

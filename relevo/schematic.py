@@ -36,10 +36,15 @@ class Device:
 
 
 def microns(text):
-    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpnum]?)", text.strip().lower())
+    """A size in um. A suffix or "um" gives the unit, and a bare number is in metres below 1e-3, else in um."""
+    match = re.fullmatch(r"((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(um|[fpnum])?", text.strip().lower())
     if not match:
         raise SchematicError(f"cannot read the size {text!r}")
-    value = float(match[1]) * UNITS.get(match[2], 1.0)
+    value = float(match[1])
+    if match[2] == "um":
+        return round(value, 4)
+    if match[2]:
+        return round(value * UNITS[match[2]] * 1e6, 4)
     return round(value * 1e6 if value < 1e-3 else value, 4)
 
 
@@ -48,12 +53,22 @@ def read(path, name=None):
     path = Path(path)
     if not path.exists():
         raise SchematicError(f"no schematic {path}")
-    text = re.sub(r"\n\+", " ", path.read_text())
+    if not path.is_file():
+        raise SchematicError(f"schematic {path} is not a file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SchematicError(f"cannot read {path}: {error}") from None
+    text = re.sub(r"\n[ \t]*\+", " ", text)
     name = name or path.stem
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+
+    # Ports are taken from the .subckt line alone, so a bare name does not take the next line as ports.
+    found = re.search(rf"^\.subckt[ \t]+{re.escape(name)}(?=\s)([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not found:
         raise SchematicError(f"{path} has no subcircuit {name}")
-    ports, devices = found[1].split(), []
+    ports, devices, names = found[1].split(), [], set()
+    if len(set(ports)) != len(ports):
+        raise SchematicError(f"{path}: {name} names a port twice")
     for line in found[2].splitlines():
         line = line.strip()
         if not line or line.startswith("*"):
@@ -61,13 +76,32 @@ def read(path, name=None):
         words = line.split()
         if len(words) < 6 or not words[0].upper().startswith("X") or words[5] not in MODELS:
             raise SchematicError(f"{path}: cannot read the line {line!r}")
-        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if words[0].upper() in names:
+            raise SchematicError(f"{path}: device {words[0]} appears twice")
+        names.add(words[0].upper())
+
+        # SIZES
+        values = {}
+        for key, _, value in (word.partition("=") for word in words[6:] if "=" in word):
+            if key.lower() in values:
+                raise SchematicError(f"{path}: {words[0]} gives {key} twice")
+            values[key.lower()] = value
         try:
             w, l = microns(values["w"]), microns(values["l"])
         except KeyError as missing:
             raise SchematicError(f"{path}: {words[0]} has no {missing.args[0]}") from None
-        ng = int(values.get("ng", "1"))
-        if ng < 1:
-            raise SchematicError(f"{path}: {words[0]} has ng={ng}")
-        devices.append(Device(words[0], *words[1:5], words[5], w, l, ng))
+        except SchematicError as error:
+            raise SchematicError(f"{path}: {words[0]}: {error}") from None
+        if w <= 0 or l <= 0:
+            raise SchematicError(f"{path}: {words[0]} has w={values['w']} l={values['l']}, and neither may be zero")
+        ng = values.get("ng", "1")
+        if not re.fullmatch(r"[-+]?\d+", ng) or int(ng) < 1:
+            raise SchematicError(f"{path}: {words[0]} has ng={ng}, not a whole number of at least 1")
+
+        # The layout draws no multipliers, so a cell must give its whole width in w and its fingers in ng.
+        multiplier = values.get("m", "1")
+        if not re.fullmatch(r"1(\.0*)?", multiplier):
+            raise SchematicError(f"{path}: {words[0]} has m={multiplier}; the layout draws no multipliers, "
+                                 "so give the whole width in w and the fingers in ng")
+        devices.append(Device(words[0], *words[1:5], words[5], w, l, int(ng)))
     return ports, devices

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import layers as L
 from . import template as T
 from .draw import DBU, nm
 
@@ -77,12 +78,12 @@ def load(gds, layout):
             raise ValueError(f"{name}.gds has a database unit of {source.dbu}, not {DBU}")
         cell = layout.create_cell(name)
         cell.copy_tree(source.cell(name))
-        boundary = cell.bbox_per_layer(layout.layer(189, 4))
+        boundary = cell.bbox_per_layer(layout.layer(*L.PRBOUNDARY))
         cells[name], widths[name] = cell, round(boundary.width() * DBU, 3)
     return cells, widths
 
 
-def place(layout, array, cells, widths, row_cells):
+def place(array, cells, widths, row_cells):
     x = 0.0
     for name, orientation in row_cells:
         width = widths[name]
@@ -102,7 +103,7 @@ def build(gds="build/gds"):
     placed = []
     for name, above, below in arrays(widths):
         array = layout.create_cell(name)
-        lengths = {place(layout, array, cells, widths, above), place(layout, array, cells, widths, below)}
+        lengths = {place(array, cells, widths, above), place(array, cells, widths, below)}
         if len(lengths) != 1:
             raise ValueError(f"{name}: rows of unequal length {sorted(lengths)}")
         placed.append(array)

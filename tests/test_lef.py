@@ -141,6 +141,29 @@ def test_two_labels_on_one_shape():
         cell_lef(cell.layout, cell.top, ["A", "X", "VDD", "VSS"])
 
 
+def test_two_labels_on_joined_shapes():
+    cell = framed()
+    cell.pin("A", L.METAL1, 0.30, 2.30, 0.80, 2.70)
+    cell.pin("X", L.METAL1, 0.80, 2.30, 1.20, 2.70)
+    with pytest.raises(ValueError, match="labels A and X lie on one"):
+        cell_lef(cell.layout, cell.top, ["A", "X", "VDD", "VSS"])
+
+
+def test_port_listed_twice():
+    cell = framed()
+    cell.pin("A", L.METAL1, 0.30, 2.30, 0.80, 2.70)
+    with pytest.raises(ValueError, match=r"ports \['A'\] are listed more than once"):
+        cell_lef(cell.layout, cell.top, ["A", "VDD", "VSS", "A"])
+
+
+def test_boundary_off_origin():
+    cell = framed()
+    cell.pin("A", L.METAL1, 0.30, 2.30, 0.80, 2.70)
+    cell.box(L.PRBOUNDARY, -0.48, 0, 1.92, 5.46)
+    with pytest.raises(ValueError, match="boundary starts at -0.48 0, not at 0 0"):
+        cell_lef(cell.layout, cell.top, ["A", "VDD", "VSS"])
+
+
 def test_site():
     text = site_lef()
     assert f"SITE {T.SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY 5.46 ;\nEND {T.SITE_NAME}" in text

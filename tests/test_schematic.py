@@ -143,3 +143,47 @@ def test_subcircuit_without_ports(tmp_path):
 def test_size_in_metres(tmp_path):
     _, (device,) = read(written(tmp_path, device_line("sg13_hv_nmos w=1.84e-6 l=4.5e-7")), "BAD")
     assert (device.w, device.l) == (1.84, 0.45)
+
+
+def test_size_in_explicit_microns(tmp_path):
+    _, (device,) = read(written(tmp_path, device_line("sg13_hv_nmos w=1.84um l=0.45")), "BAD")
+    assert (device.w, device.l) == (1.84, 0.45)
+
+
+def test_zero_length(tmp_path):
+    with pytest.raises(SchematicError, match="zero"):
+        read(written(tmp_path, device_line("sg13_hv_nmos w=1u l=0")), "BAD")
+
+
+@pytest.mark.parametrize("multiplier", ["2", "0", "two"])
+def test_multiplier_refused(tmp_path, multiplier):
+    with pytest.raises(SchematicError, match=f"m={multiplier}; the layout draws no multipliers"):
+        read(written(tmp_path, device_line(f"sg13_hv_nmos w=1u l=0.45u m={multiplier}")), "BAD")
+
+
+def test_multiplier_of_one(tmp_path):
+    _, (device,) = read(written(tmp_path, device_line("sg13_hv_nmos w=1u l=0.45u m=1")), "BAD")
+    assert device.w == 1.0
+
+
+def test_size_given_twice(tmp_path):
+    with pytest.raises(SchematicError, match="gives w twice"):
+        read(written(tmp_path, device_line("sg13_hv_nmos w=1u l=0.45u w=2u")), "BAD")
+
+
+def test_continuation_after_spaces(tmp_path):
+    text = ".subckt BAD A Y\n  + VDD VSS\nXN0 Y A VSS VSS sg13_hv_nmos w=1u\n   + l=0.45u\n.ends BAD\n"
+    ports, (device,) = read(written(tmp_path, text), "BAD")
+    assert ports == ["A", "Y", "VDD", "VSS"] and device.l == 0.45
+
+
+def test_duplicate_device(tmp_path):
+    text = (".subckt BAD A Y VDD VSS\nXN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+            "xn0 Y A VDD VDD sg13_hv_pmos w=1u l=0.45u\n.ends BAD\n")
+    with pytest.raises(SchematicError, match="xn0 appears twice"):
+        read(written(tmp_path, text), "BAD")
+
+
+def test_directory_as_path(tmp_path):
+    with pytest.raises(SchematicError, match="not a file"):
+        read(tmp_path, "BAD")
