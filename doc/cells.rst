@@ -56,7 +56,7 @@ We sized it as a fair library cell and not as a weak reference.
 - The sg13_lv inverter is one nMOS and one pMOS finger of 0.26 um, the finger width of the VDDL zone. A
   second pMOS finger would need a second VDDL contact beyond AN, and the zone of a ten-site cell has no
   room for it. The inverter only drives the gates of XMN2, and the sweep below found the same lowest VDDL
-  with one pMOS finger as with two (0.80 V and 0.74 V); the falling delay at the corner's VDDL grew from
+  with one pMOS finger as with two (0.80 V and 0.74 V). The falling delay at the corner's VDDL grew from
   0.48 ns to 0.53 ns at the typical corner.
 
 The cell uses five HV nMOS fingers, three HV pMOS fingers and two sg13_lv fingers in ten sites. All five
