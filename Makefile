@@ -18,13 +18,16 @@ $(PYTHON): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $(PYTHON)
 
+# The DR1 array is placed from the built cells, so it comes after them.
 views: $(PYTHON)
-	$(call timed,views,$(PYTHON) -m relevo.build $(CELLS))
+	$(call timed,views,$(PYTHON) -m relevo.build $(CELLS) && $(PYTHON) -m relevo.arrays)
 
-# Committed LEF and Verilog are copied from a fresh build. signoff's rebuilt check compares the two.
+# Committed LEF, Verilog and array schematics are copied from a fresh build. signoff's rebuilt check
+# compares the two.
 update-views: views
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	cp build/cells/*.spice cells/
 
 pytest: $(PYTHON)
 	$(call timed,pytest,$(PYTHON) -m pytest -q tests)

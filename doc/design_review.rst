@@ -23,10 +23,12 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - The VDDL hole stays 0.43 um inside the cell from the VSS edge and from each side, and the island starts
        0.47 um above the edge (``ZONE_BOTTOM``, ``ZONE_SIDE_MARGIN``, ``ISLAND_BOTTOM`` in the template), so
        facing holes are always 0.86 um apart and a tie is 0.34 um from an island.
-     - signoff abutment in every ``signoff run``, which lays a sample of the pairs. The trial arrays of
-       ``tests/test_trials.py`` hold the DR1 pairs for certain: every tap offset along LSXC_X1 across VSS and
-       LSXC_X1 facing LSXC_X1 at offsets of 0, 1 and 2 sites, in both flips, through the kit's DRC decks.
-       The block pairs come with issue 4.
+     - signoff drc on the array cell ``DR1_ARRAY`` in every ``signoff run``. It holds HVTAP facing
+       LSXC_X1 across VSS at every site offset, two LSXC_X1 facing each other across VSS at every shift up
+       to two sites clear, and LSXC_X1 side by side with no gap and one site apart, each in every flip
+       (``doc/template.rst``). The planted patch ``dr1_island_low`` lowers the VDDL island, and the faults
+       check requires drc to fail on ``DR1_ARRAY`` with it. signoff abutment adds its own sample of pairs.
+       The pairs in the routed block come with issue 11.
    * - DR2
      - high
      - LSDFF4_X1 is at least 53 um wide, so its middle devices are about 27 um from a tie and it fits no gap
@@ -39,31 +41,31 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - An HV buffer on a VDDL clock never clocks the bank and puts 3.3 V on thin oxide, and no tool in the
        flow compares supply domains.
      - The project's own domain check of the block netlist, without the level-shifter exemption (see R2-1).
-     - Issue 4, with a planted patch that puts HVBUF_X2 on the VDDL clock.
+     - Issue 11, with a planted patch that puts HVBUF_X2 on the VDDL clock.
    * - DR4
      - medium
      - A VDDL Metal3 stripe on every VSS edge leaves no Metal3 for VSS via stacks.
      - Recorded in the template: VSS is strapped on Metal2 alone in the block. Inside a cell Metal2 never
        crosses the VSS edge except the VDDL via to the Metal3 rail, centred on the edge and on a Metal2 track.
-     - Issue 4: routed block LVS and the grid check.
+     - Issue 11: routed block LVS and the grid check.
    * - DR5
      - medium
      - The bench names did not give the locked figures, and one bench held both shifters.
      - One bench per cell and figure family, named as in the lock. ``lsxc_convert`` prints ok, rise_ns,
        fall_ns and energy_pj (VDD and VDDL together).
      - signoff spec finds ``lsxc_convert.ok`` and ``lsxc_converts`` is met at both corners. The LSCA benches
-       come with issue 3.
+       come with issue 9.
    * - DR6
      - high
      - With VDD up and VDDL at 0 V the first-stage nodes of LSCA_X1 leak up and the cell draws 75 uA to
        144 uA.
      - Locked rows ``lsca_holds_without_vddl`` and ``lsca_rest_without_vddl``.
-     - Issue 3: bench ``lsca_vddl_off`` at both corners.
+     - Issue 9: bench ``lsca_vddl_off`` at both corners.
    * - DR7
      - high
      - The hot slow corner is the easiest for low-VDDL conversion, and the gated rows never ran cold.
      - Locked rows ``lsca_converts_cold`` and ``lsca_starts_right_cold`` at 0.6 V and -40 C.
-     - Issue 3: signoff spec at -40 C.
+     - Issue 9: signoff spec at -40 C.
    * - DR8
      - medium
      - Release 2 goals locked early would fail every Release 1 run.
@@ -73,7 +75,7 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - medium
      - A latch that fights the write for 10 us uses nanojoules per transition and still converts.
      - Locked rows ``lsca_energy`` and ``lsca_energy_low`` at 10 pJ, and rest current 40 us after each edge.
-     - Issue 3, with a planted latch-fight patch.
+     - Issue 9, and the planted latch-fight patch of issue 10.
    * - DR10
      - medium
      - In LSDFF at 0.45 V, a few millivolts of mismatch let about 40 % of parts capture the next D.
@@ -88,7 +90,7 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - medium
      - LSCA_X1 needs about 48 um2 in one diffusion band against a 35 um2 budget.
      - Budget 50 um2, aim 40 um2.
-     - Issue 3: signoff's ``LSCA_X1.area_um2``.
+     - Issue 10: signoff's ``LSCA_X1.area_um2``.
    * - DR13
      - medium
      - One LSDFF bit slice has a floor of about 100 um2, so 80 um2 per bit is out of reach.
@@ -100,14 +102,14 @@ or release that will cover it, and ``signoff/pending`` holds the row.
        an inserted HVBUF_X2 on LSCA_X1.A puts 3.3 V on an sg13_lv gate and passes every check.
      - Not built yet. The check will drop the exemption, require the same related_power_pin on a net's
        driver and all its loads, declare a supply for each block port, and run on the routed netlist.
-     - Issue 4, with planted cases of HVTIEHI and HVBUF_X2 on a shifter input.
+     - Issue 11, with planted cases of HVTIEHI and HVBUF_X2 on a shifter input.
    * - R2-2
      - high
      - At the bit-slice floor LSDFF2_X1 and LSDFF4_X1 are about 37 um and 73 um wide, so neither has a legal
        place between taps every 36 um.
      - Not built yet. The flow will place LSDFF2_X1 and LSDFF4_X1 first as fixed cells, put HVTAP at both
        ends of each and at most every 36 um in the rest of the row, and the cells carry their own ties.
-     - Release 2 and the block of issue 4.
+     - Release 2 and the block of issue 11.
    * - R2-3
      - medium
      - LSXC_X1 on the bank's control inputs stops converting near 0.8 V, so the bank no longer obeys them at

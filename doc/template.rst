@@ -127,6 +127,48 @@ which are centred on the edge and on a Metal2 track, so those of a flipped neigh
 clear them. VSS of a cell reaches its rail in Metal1. In the block, VSS is strapped on Metal2 alone, because
 the VDDL stripe holds the Metal3 over each VSS edge (design review DR4).
 
+Pairs across the VSS edge
+-------------------------
+
+signoff's abutment check places every pair of row cells side by side but only a sample of them above and
+below, so the pairs of design review DR1 are drawn as an array cell of their own. ``DR1_ARRAY`` is placed
+by ``python -m relevo.arrays`` from the built cells and a placement list, which also writes its structural
+schematic ``cells/DR1_ARRAY.spice``. It is listed in ``signoff/relevo.toml`` as a block (``row = false``),
+so signoff's drc, lvs and pex run on it in every ``signoff run``.
+
+The array has eight rows, and rows 2k and 2k + 1 share a VSS edge. On each edge one row (the ladder)
+repeats LSXC_X1 and HVTAP every 12 sites, and the other (the vernier) repeats LSXC_X1, HVFILL1 and HVTAP
+every 13 sites, so each vernier shifter sits one site further along the ladder than the one before it.
+Every edge therefore holds:
+
+- HVTAP facing LSXC_X1 at every site offset, from two sites clear on the left to two sites clear on the
+  right, with the tap above the shifter and below it;
+- two LSXC_X1 facing each other at every shift from −12 to 12 sites, which takes in the diagonal pairs one
+  and two sites apart.
+
+.. table:: Edges of DR1_ARRAY (flips as in DEF)
+
+   ====  ==========  ==================  ==================
+   Edge  Rows        Upper row           Lower row
+   ====  ==========  ==================  ==================
+   1     0 and 1     ladder, N           vernier, FS
+   2     2 and 3     vernier, N          ladder, S
+   3     4 and 5     ladder, FN          vernier, S
+   4     6 and 7     vernier, FN         ladder, FS
+   ====  ==========  ==================  ==================
+
+Taps and fill take the flip of their row. Each row ends in three shifters side by side, two in the row's
+flip and one in the other, with no gap in rows 0, 1, 2 and 5 and one site of fill in the others, so every
+flip pair stands side by side at both gaps. The rows sharing a VDD edge (1 and 2, 3 and 4, 5 and 6) face
+each other as well. Taps stand at most 16.32 um apart in every row, within the 36 um tap pitch.
+
+``tests/test_arrays.py`` checks that the placement list holds each of these pairings, that the instances
+read back from the drawn array give the same ones, and that every piece of a supply rail carries a label.
+The planted patch ``tests/faults/dr1_island_low.patch`` lowers the VDDL island to 0.33 um, which puts a
+facing tap's substrate tie 0.20 um from it, and the faults check requires signoff's drc to fail on
+``DR1_ARRAY`` with it. In ``signoff run signoff/relevo.toml`` the array passes drc and lvs with 1,024
+devices, and the patch is caught by NW.f1 in DigiBnd.
+
 Fixed or local n-well edge
 --------------------------
 

@@ -1,0 +1,210 @@
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from relevo import arrays
+from relevo import layers as L
+from relevo import template as T
+from relevo.draw import nm
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build" / "gds"
+FLIP_OF = {db.Trans.R0.rot: "N", db.Trans.M90.rot: "FN", db.Trans.M0.rot: "FS", db.Trans.R180.rot: "S"}
+
+
+@pytest.fixture(scope="module")
+def built():
+    if not all((GDS / f"{name}.gds").is_file() for name in arrays.SITES):
+        subprocess.run(["make", "views"], cwd=ROOT, check=True)
+    return GDS
+
+
+@pytest.fixture(scope="module")
+def drawn(built):
+    return arrays.draw(built)
+
+
+def two_rows(upper, lower):
+    """A lower flipped row and an upper row sharing its VSS edge."""
+    return [lower, upper]
+
+
+# PLACEMENT
+def test_placement_holds_every_dr1_pairing():
+    assert not arrays.wanted() - arrays.pairings(arrays.placement())
+
+
+@pytest.mark.parametrize("knob", ["VERNIER_UNITS", "LADDER_UNITS"])
+def test_one_unit_fewer_loses_pairings(monkeypatch, knob):
+    monkeypatch.setattr(arrays, knob, getattr(arrays, knob) - 1)
+    assert arrays.wanted() - arrays.pairings(arrays.placement())
+
+
+def test_rows_are_one_length_with_taps_at_the_ends():
+    rows = arrays.placement()
+    assert len({arrays.width(row) for row in rows}) == 1
+    for row in rows:
+        assert row[0][0] == "HVTAP" and row[-1][0] == "HVTAP"
+
+
+def test_taps_stand_within_the_tap_pitch():
+    for row in arrays.placement():
+        centres = [(site + arrays.SITES[name] / 2) * T.SITE_WIDTH
+                   for name, _, site in arrays.positions(row) if name == "HVTAP"]
+        assert max(b - a for a, b in zip(centres, centres[1:])) <= T.TAP_PITCH
+
+
+def test_rows_alternate_flips_from_a_flipped_bottom_row():
+    for number, row in enumerate(arrays.placement()):
+        family = arrays.FLIPPED if number % 2 == 0 else arrays.UPRIGHT
+        assert {flip for _, flip in row} <= set(family)
+
+
+# PAIRINGS
+@pytest.mark.parametrize("fill, offset, counted", [(10, 10, True), (12, 12, True), (13, 13, False)])
+def test_tap_right_of_shifter_counts_up_to_two_sites_clear(fill, offset, counted):
+    rows = two_rows([("LSXC_X1", "N"), ("HVFILL1", "N")] + [("HVFILL1", "N")] * 5,
+                    [("HVFILL1", "FS")] * fill + [("HVTAP", "FS")])
+    assert (("LSXC_X1", "N", "HVTAP", "FS", offset) in arrays.pairings(rows)) is counted
+
+
+@pytest.mark.parametrize("fill, offset, counted", [(4, -4, True), (5, -5, False)])
+def test_tap_left_of_shifter_counts_up_to_two_sites_clear(fill, offset, counted):
+    rows = two_rows([("HVFILL1", "N")] * fill + [("LSXC_X1", "N")], [("HVTAP", "FS")])
+    assert (("LSXC_X1", "N", "HVTAP", "FS", offset) in arrays.pairings(rows)) is counted
+
+
+def test_shift_is_lower_minus_upper_in_both_orders():
+    rows = two_rows([("LSXC_X1", "N"), ("HVFILL1", "N"), ("HVFILL1", "N")],
+                    [("HVFILL1", "S"), ("HVFILL1", "S"), ("LSXC_X1", "S")])
+    assert ("LSXC_X1", "N", "LSXC_X1", "S", 2) in arrays.pairings(rows)
+    rows = two_rows([("HVFILL1", "N"), ("HVFILL1", "N"), ("LSXC_X1", "N")],
+                    [("LSXC_X1", "S"), ("HVFILL1", "S"), ("HVFILL1", "S")])
+    assert ("LSXC_X1", "N", "LSXC_X1", "S", -2) in arrays.pairings(rows)
+
+
+@pytest.mark.parametrize("gap, counted", [(2, True), (3, False)])
+def test_side_by_side_counts_up_to_two_sites(gap, counted):
+    row = [("LSXC_X1", "FN")] + [("HVFILL1", "N")] * gap + [("LSXC_X1", "N")]
+    rows = two_rows(row, [("HVFILL1", "FS")] * arrays.width(row))
+    assert (("side", "FN", "N", gap) in arrays.pairings(rows)) is counted
+
+
+def test_rows_sharing_vdd_give_no_vss_pairings():
+    rows = [[("HVFILL1", "FS")] * 10, [("LSXC_X1", "N")], [("LSXC_X1", "S")], [("HVFILL1", "N")] * 10]
+    found = arrays.pairings(rows)
+    assert not any(pair[0] == "LSXC_X1" and pair[2] == "LSXC_X1" for pair in found)
+
+
+def test_unknown_cell_in_a_row_fails():
+    with pytest.raises(KeyError):
+        arrays.pairings([[("HVINV_X9", "FS")], [("LSXC_X1", "N")]])
+
+
+# LAYOUT
+def test_drawn_instances_give_the_placed_pairings(drawn):
+    """Reads cells, flips and sites back from the drawn instances, so a wrong transform or row shows."""
+    top = drawn.cell(arrays.NAME)
+    height, site = nm(T.ROW_HEIGHT), nm(T.SITE_WIDTH)
+    rows = {}
+    for instance in top.each_inst():
+        box = instance.bbox_per_layer(drawn.layer(*L.PRBOUNDARY))
+        assert box.bottom % height == 0 and box.left % site == 0
+        flip = FLIP_OF[instance.trans.rot]
+        rows.setdefault(box.bottom // height, []).append((box.left // site, instance.cell.name, flip))
+    read = [[(name, flip) for _, name, flip in sorted(rows[number])] for number in sorted(rows)]
+    assert read == arrays.placement()
+    assert arrays.pairings(read) == arrays.pairings(arrays.placement())
+
+
+def test_drawn_cells_tile_the_array(drawn):
+    top = drawn.cell(arrays.NAME)
+    boundary = drawn.layer(*L.PRBOUNDARY)
+    region = db.Region()
+    total = 0
+    for instance in top.each_inst():
+        box = instance.bbox_per_layer(boundary)
+        region.insert(box)
+        total += box.area()
+    rows = arrays.placement()
+    outline = db.Box(0, 0, nm(arrays.width(rows[0]) * T.SITE_WIDTH), nm(len(rows) * T.ROW_HEIGHT))
+    assert region.merged().area() == total == outline.area()
+    assert region.bbox() == outline
+
+
+def test_every_rail_piece_is_labelled(drawn):
+    top = drawn.cell(arrays.NAME)
+    rows = arrays.placement()
+    length = nm(arrays.width(rows[0]) * T.SITE_WIDTH)
+
+    def labels(layer, name):
+        return [text.text_pos for text in top.shapes(drawn.layer(*L.TEXT_OF[layer])).each() if text.text_string == name]
+
+    # VDD and VSS: one rail along each row edge, from end to end
+    metal = db.Region(top.begin_shapes_rec(drawn.layer(*L.METAL1))).merged()
+    for name, edges in (("VDD", range(0, len(rows) + 1, 2)), ("VSS", range(1, len(rows), 2))):
+        points = labels(L.METAL1, name)
+        assert sorted(point.y for point in points) == [nm(edge * T.ROW_HEIGHT) for edge in edges]
+        for point in points:
+            piece = next(polygon for polygon in metal.each() if polygon.inside(point))
+            assert piece.bbox().left <= 0 and piece.bbox().right >= length
+
+    # VDDL: every piece of Metal3 holds a label
+    points = labels(L.METAL3, "VDDL")
+    pieces = list(db.Region(top.begin_shapes_rec(drawn.layer(*L.METAL3))).merged().each())
+    assert pieces
+    assert all(any(piece.inside(point) for point in points) for piece in pieces)
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        arrays.draw(tmp_path)
+
+
+def test_cell_of_the_wrong_size_fails(tmp_path, built):
+    for name in arrays.SITES:
+        (tmp_path / f"{name}.gds").write_bytes((built / f"{name}.gds").read_bytes())
+    (tmp_path / "HVTAP.gds").write_bytes((built / "HVFILL1.gds").read_bytes())
+    layout = db.Layout()
+    layout.read(str(tmp_path / "HVTAP.gds"))
+    layout.cell("HVFILL1").name = "HVTAP"
+    layout.write(str(tmp_path / "HVTAP.gds"))
+    with pytest.raises(ValueError, match="HVTAP"):
+        arrays.draw(tmp_path)
+
+
+def test_file_without_its_cell_fails(tmp_path, built):
+    for name in arrays.SITES:
+        (tmp_path / f"{name}.gds").write_bytes((built / f"{name}.gds").read_bytes())
+    (tmp_path / "HVTAP.gds").write_bytes((built / "HVFILL1.gds").read_bytes())
+    with pytest.raises(ValueError, match="holds no cell HVTAP"):
+        arrays.draw(tmp_path)
+
+
+def test_garbled_cell_fails(tmp_path, built):
+    for name in arrays.SITES:
+        (tmp_path / f"{name}.gds").write_bytes((built / f"{name}.gds").read_bytes())
+    (tmp_path / "LSXC_X1.gds").write_bytes((built / "LSXC_X1.gds").read_bytes()[:300])
+    with pytest.raises(RuntimeError):
+        arrays.draw(tmp_path)
+
+
+def test_flip_that_does_not_fit_its_row_fails(built):
+    rows = [[("HVTAP", "N")], [("HVTAP", "N")]]
+    with pytest.raises(ValueError, match="row 0"):
+        arrays.draw(built, rows)
+
+
+# SCHEMATIC
+def test_schematic_has_one_instance_per_placed_cell():
+    rows = arrays.placement()
+    text = arrays.schematic(rows)
+    assert text.startswith("* Generated by relevo.arrays")
+    instances = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(instances) == sum(len(row) for row in rows)
+    shifters = [words for words in instances if words[-1] == "LSXC_X1"]
+    assert len({words[1] for words in shifters}) == len({words[2] for words in shifters}) == len(shifters)
+    assert all(words[3:6] == ["VDD", "VDDL", "VSS"] for words in shifters)
+    assert text.splitlines()[1] == f".subckt {arrays.NAME} VDD VDDL VSS"

@@ -13,6 +13,10 @@ and writes its LEF and Verilog views.
 | HVFILL1 | fill | 1 |
 | LSXC_X1 | X = A, A from the VDDL domain, conventional cross-coupled | 10 |
 
+`DR1_ARRAY` is no library cell. It is an array of taps and level shifters that meet across the VSS edge and
+side by side in every flip, placed by `python -m relevo.arrays` so that `signoff` judges these pairs in its
+drc, lvs and pex.
+
 The row template is in `doc/template.rst`, the cells in `doc/cells.rst` and the review of the plan in
 `doc/design_review.rst`. What is not met yet is listed in `signoff/pending`.
 
@@ -23,9 +27,9 @@ Netgen and ngspice:
 
     make
 
-This makes a Python environment in `build/venv` (klayout, pytest) and writes `build/gds`, `build/lef` and
-`build/verilog`. `make update-views` copies the LEF and Verilog views into `lef/` and `verilog/`, where
-they are committed.
+This makes a Python environment in `build/venv` (klayout, pytest) and writes `build/gds`, `build/lef`,
+`build/verilog` and the array schematic `build/cells/DR1_ARRAY.spice`. `make update-views` copies the LEF
+and Verilog views and the array schematic into `lef/`, `verilog/` and `cells/`, where they are committed.
 
 ## Test
 
