@@ -8,6 +8,7 @@ from relevo import arrays
 from relevo import layers as L
 from relevo import template as T
 from relevo.draw import nm
+from relevo.schematic import SchematicError
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -19,6 +20,14 @@ def built():
     if not all((GDS / f"{name}.gds").is_file() for name in arrays.SITES):
         subprocess.run(["make", "views"], cwd=ROOT, check=True)
     return GDS
+
+
+@pytest.fixture
+def copies(tmp_path, built):
+    """A folder holding copies of the built cells, to be damaged by a test."""
+    for name in arrays.SITES:
+        (tmp_path / f"{name}.gds").write_bytes((built / f"{name}.gds").read_bytes())
+    return tmp_path
 
 
 @pytest.fixture(scope="module")
@@ -163,32 +172,25 @@ def test_missing_cell_fails(tmp_path):
         arrays.draw(tmp_path)
 
 
-def test_cell_of_the_wrong_size_fails(tmp_path, built):
-    for name in arrays.SITES:
-        (tmp_path / f"{name}.gds").write_bytes((built / f"{name}.gds").read_bytes())
-    (tmp_path / "HVTAP.gds").write_bytes((built / "HVFILL1.gds").read_bytes())
+def test_cell_of_the_wrong_size_fails(copies, built):
     layout = db.Layout()
-    layout.read(str(tmp_path / "HVTAP.gds"))
+    layout.read(str(built / "HVFILL1.gds"))
     layout.cell("HVFILL1").name = "HVTAP"
-    layout.write(str(tmp_path / "HVTAP.gds"))
+    layout.write(str(copies / "HVTAP.gds"))
     with pytest.raises(ValueError, match="HVTAP"):
-        arrays.draw(tmp_path)
+        arrays.draw(copies)
 
 
-def test_file_without_its_cell_fails(tmp_path, built):
-    for name in arrays.SITES:
-        (tmp_path / f"{name}.gds").write_bytes((built / f"{name}.gds").read_bytes())
-    (tmp_path / "HVTAP.gds").write_bytes((built / "HVFILL1.gds").read_bytes())
+def test_file_without_its_cell_fails(copies, built):
+    (copies / "HVTAP.gds").write_bytes((built / "HVFILL1.gds").read_bytes())
     with pytest.raises(ValueError, match="holds no cell HVTAP"):
-        arrays.draw(tmp_path)
+        arrays.draw(copies)
 
 
-def test_garbled_cell_fails(tmp_path, built):
-    for name in arrays.SITES:
-        (tmp_path / f"{name}.gds").write_bytes((built / f"{name}.gds").read_bytes())
-    (tmp_path / "LSXC_X1.gds").write_bytes((built / "LSXC_X1.gds").read_bytes()[:300])
+def test_garbled_cell_fails(copies, built):
+    (copies / "LSXC_X1.gds").write_bytes((built / "LSXC_X1.gds").read_bytes()[:300])
     with pytest.raises(RuntimeError):
-        arrays.draw(tmp_path)
+        arrays.draw(copies)
 
 
 def test_flip_that_does_not_fit_its_row_fails(built):
@@ -208,3 +210,17 @@ def test_schematic_has_one_instance_per_placed_cell():
     assert len({words[1] for words in shifters}) == len({words[2] for words in shifters}) == len(shifters)
     assert all(words[3:6] == ["VDD", "VDDL", "VSS"] for words in shifters)
     assert text.splitlines()[1] == f".subckt {arrays.NAME} VDD VDDL VSS"
+
+
+def test_schematic_takes_ports_from_the_cell_schematics(tmp_path):
+    for name in arrays.SITES:
+        (tmp_path / f"{name}.spice").write_text((ROOT / "cells" / f"{name}.spice").read_text())
+    (tmp_path / "LSXC_X1.spice").write_text((ROOT / "cells" / "LSXC_X1.spice").read_text()
+                                            .replace(".subckt LSXC_X1 A X VDD", ".subckt LSXC_X1 X A VDD"))
+    shifter = next(line for line in arrays.schematic(folder=tmp_path).splitlines() if line.endswith("LSXC_X1"))
+    assert shifter.split()[1].startswith("X_") and shifter.split()[2].startswith("A_")
+
+
+def test_missing_cell_schematic_fails(tmp_path):
+    with pytest.raises(SchematicError):
+        arrays.schematic(folder=tmp_path)
