@@ -3,7 +3,8 @@ Design review
 
 The plan of the library was reviewed once before any design work (design review DR1 to DR13), and a second
 review of the plan and the specification raised three more cases (R2-1 to R2-3). Nothing in the second
-review was simulated. The table gives, for each finding, the failing case, its severity, what the project
+review was simulated. The circuit of LSCA_X1, which departs from the plan, had a review of its own (R4-0 to
+R4-5, at the end). The table gives, for each finding, the failing case, its severity, what the project
 did about it and the test or run that covers it. Where the part is not built yet, the table names the issue
 or release that will cover it, and ``signoff/pending`` holds the row.
 
@@ -53,19 +54,26 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - The bench names did not give the locked figures, and one bench held both shifters.
      - One bench per cell and figure family, named as in the lock. ``lsxc_convert`` prints ok, rise_ns,
        fall_ns and energy_pj (VDD and VDDL together).
-     - signoff spec finds ``lsxc_convert.ok`` and ``lsxc_converts`` is met at both corners. The LSCA benches
-       come with issue 9.
+     - signoff spec finds ``lsxc_convert.ok`` and ``lsxc_converts`` is met at both corners. The four LSCA
+       benches print every locked LSCA figure in ``make lsca-schematic`` (``signoff sim`` on the schematic),
+       and move into the sign-off with the layout of issue 10.
    * - DR6
      - high
      - With VDD up and VDDL at 0 V the first-stage nodes of LSCA_X1 leak up and the cell draws 75 uA to
        144 uA.
-     - Locked rows ``lsca_holds_without_vddl`` and ``lsca_rest_without_vddl``.
-     - Issue 9: bench ``lsca_vddl_off`` at both corners.
+     - Locked rows ``lsca_holds_without_vddl`` and ``lsca_rest_without_vddl``. LSCA_X1 keeps SET and RESET
+       from both standing high with a weak cross-coupled nMOS pair, and holds the last written one high with
+       an off pMOS, so neither depends on VDDL (``doc/lsca.rst``).
+     - Design evidence on the schematic: ``lsca_vddl_off`` at both corners in ``make lsca-schematic`` (held,
+       at most 0.22 nA) and ``lsca_hold`` (20 ms with VDDL at 0 V). The signed-off runs come with the layout
+       of issue 10.
    * - DR7
      - high
      - The hot slow corner is the easiest for low-VDDL conversion, and the gated rows never ran cold.
      - Locked rows ``lsca_converts_cold`` and ``lsca_starts_right_cold`` at 0.6 V and -40 C.
-     - Issue 9: signoff spec at -40 C.
+     - Design evidence on the schematic: both rows and the stretch row at 0.45 V and -40 C are met at both
+       process corners in ``make lsca-schematic``, and the VDDL sweep of ``doc/lsca.rst`` runs the slow corner
+       at -40 C. The signed-off runs come with the layout of issue 10.
    * - DR8
      - medium
      - Release 2 goals locked early would fail every Release 1 run.
@@ -75,7 +83,9 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - medium
      - A latch that fights the write for 10 us uses nanojoules per transition and still converts.
      - Locked rows ``lsca_energy`` and ``lsca_energy_low`` at 10 pJ, and rest current 40 us after each edge.
-     - Issue 9, and the planted latch-fight patch of issue 10.
+       LSCA_X1 uses weak latch keepers and an eight-fold tail mirror so that the write contest is short.
+     - Design evidence on the schematic: ``lsca_convert`` and ``lsca_idle`` in ``make lsca-schematic``, the
+       sweep and the energy check of ``doc/lsca.rst``. The planted latch-fight patch comes with issue 10.
    * - DR10
      - medium
      - In LSDFF at 0.45 V, a few millivolts of mismatch let about 40 % of parts capture the next D.
@@ -118,3 +128,67 @@ or release that will cover it, and ``signoff/pending`` holds the row.
        on a separate test path with its own output. LSXC_X1 converts down to 0.80 V (typical) and 0.74 V
        (slow) in the pre-layout sweep of ``doc/cells.rst``, which confirms the case.
      - Release 3, with a bank run at low VDDL.
+
+Review of the LSCA_X1 circuit
+-----------------------------
+
+The schematic of LSCA_X1 steers the first-stage pMOS pair with the latch instead of with IN and INB, and adds
+a cross-coupled nMOS pair on SET and RESET (``doc/lsca.rst``). One reviewer who had not worked on the cell was
+given the requirements, the plan, the locked specification, the paper and the schematic, and hunted failures
+in ordinary operation, at limits and mode changes, and against the budgets, in ngspice through
+``signoff sim``. Each finding below was run by the reviewer, except R4-4, which was worked out from the
+template's numbers. The fixes were then made and run again on the schematic.
+
+.. list-table:: Findings of the LSCA_X1 review
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R4-0
+     - high
+     - The plan's first stage, a pMOS pair on IN and INB, cannot steer the tail once the tail node is near
+       1 V: SET stopped one threshold above VDDL, the write fought the latch (34 pJ at 0.45 V, typical) and
+       hung at 95 uA at ss and -40 C. After a VDD ramp with VDDL at 0 V the cell drew 41 uA.
+     - The pair is steered by Q and QB, and SET and RESET are still cleared from the input side. A weak
+       cross-coupled nMOS pair keeps them from both standing high.
+     - ``make lsca-schematic``: every locked LSCA row on the schematic.
+   * - R4-1
+     - high
+     - A slow edge of A held both pairs open, so the latch flipped back and forth: 8 and 68 crossings of X
+       for four edges of 1 us and 10 us at 1.2 V, typical.
+     - A Schmitt trigger on VDDL makes INB, and an inverter makes AP for MN1 and MN6.
+     - ``lsca_slow_edge`` in ``benches/lsca_robust.py`` (1 us and 10 us edges at both corners and at 0.6 V
+       and -40 C, exactly four crossings), run by ``make lsca-schematic``. A wider run of 42 cases from
+       0.3 V to 1.32 V and edges of 100 ns to 10 us was clean.
+   * - R4-2
+     - high
+     - With VDDL at 0 V the tail passes eight times the leakage of the waiting pair into the node that can
+       flip the latch, and the partner that held it low decays: the latch flipped after 0.69 ms at the
+       slow corner (1 s at ss and 25 C) and then toggled.
+     - Off pMOS on SET and RESET keep the written node high, so its partner stays low.
+     - ``lsca_hold`` (20 ms with VDDL at 0 V, both corners) in ``benches/lsca_robust.py``. The same bench
+       with a hold of 3 s at ss and 25 C was run once and held.
+   * - R4-3
+     - medium
+     - Energy exceeds 10 pJ where the write is slow and no row bounds it: 48 pJ at 0.45 V at ss and -40 C,
+       85 pJ at 0.30 V typical. At 0.45 V typical, 1 of 300 mismatch samples used 10.4 pJ (median 1.8 pJ).
+     - None yet. A stronger tail and weaker keepers lower it at the cost of area, which is decided with the
+       layout.
+     - The sweep and the mismatch run of ``doc/lsca.rst``. The mismatch case is a row of
+       ``signoff/pending``.
+   * - R4-4
+     - medium
+     - The layout cannot meet 50 um2 with every nMOS finger in one band over the VDDL zone. The cell had
+       1.0 um fingers, wider than the 0.92 um that band holds.
+     - Fingers are now at most 0.92 um. The band arrangement and the area are for the layout.
+     - Issue 10: signoff's ``LSCA_X1.area_um2``.
+   * - R4-5
+     - low
+     - About one run in a hundred stopped with a time step too small at INB, so a mismatch row could fail
+       for the simulator's sake.
+     - Tighter tolerances, a 1e15 ohm shunt on every node, and one cycle of A in ``lsca_convert``.
+     - 300 mismatch samples at 0.45 V and at 0.5 V, and the 576 runs of the sweep, all ran.

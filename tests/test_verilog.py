@@ -1,4 +1,7 @@
-from relevo.verilog import model
+import pytest
+
+from relevo.schematic import SchematicError
+from relevo.verilog import main, model
 
 
 def test_inverter():
@@ -15,3 +18,18 @@ def test_shifter():
 def test_cell_without_logic():
     text = model("HVTAP")
     assert "module HVTAP ();\nendmodule\n" in text and "assign" not in text
+
+
+def test_current_amplified_shifter():
+    text = model("LSCA_X1")
+    assert "module LSCA_X1 (A, X);" in text and "  assign X = A;\n" in text
+
+
+def test_main_writes_models(tmp_path):
+    assert main(["--out", str(tmp_path), "LSCA_X1"]) == 0
+    assert (tmp_path / "verilog" / "LSCA_X1.v").read_text() == model("LSCA_X1")
+
+
+def test_main_refuses_unknown_cell(tmp_path):
+    with pytest.raises(SchematicError):
+        main(["--out", str(tmp_path), "NOCELL_X1"])
