@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import itertools
-import math
 import shlex
 import subprocess
 import sys
+
+from lsca_sweep import figures, number
 
 CONFIG = "signoff/lsca_schematic.toml"
 OUT = "build/lsca_robust"
@@ -22,14 +23,6 @@ WANTED = {  # figures that a passing run prints
 
 
 # RUNS
-def number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
-
-
 def key(bench, corner, parameters):
     """Parameters compared by value where they are numbers, so that temp=-40.0 matches temp=-40."""
     values = [(name, text if number(text) is None else number(text)) for name, text in parameters]
@@ -55,18 +48,6 @@ def command(folder, bench, ats, cores):
 
 
 # SIGNOFF OUTPUT
-def figures(body):
-    """Named numbers of a figure line, and the items that are no finite number."""
-    found, garbled = {}, []
-    for item in body.split(", "):
-        name, equals, value = item.partition("=")
-        if equals and name.isidentifier() and name not in found and number(value) is not None:
-            found[name] = number(value)
-        else:
-            garbled.append(item)
-    return found, garbled
-
-
 def judge(bench, body):
     """Faults of one run's figure line."""
     if body.startswith("ngspice:"):

@@ -19,8 +19,8 @@ Cload X 0 5f
 * The operating point holds the latch nodes here, and the transient lets them go.
 .ic v(xdut.q)={vdd*(1-level)} v(xdut.qb)={vdd*level}
 
-* With the default tolerances the energy of a slow write came out wrong by up to four times, and some runs
-* stopped with a time step too small at INB. The shunt of 1e15 ohm on every node takes 3 fA at VDD.
+* With the default tolerances some runs stopped with a time step too small at INB. The shunt of 1e15 ohm on
+* every node takes 3 fA at VDD.
 .options method=gear reltol=1e-4 chgtol=1e-16 trtol=1 rshunt=1e15
 
 .control

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 import types
 from pathlib import Path
 
@@ -11,6 +12,9 @@ TYPICAL, SLOW = "typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"
 
 
 def loaded():
+    # The script takes its line parser from lsca_sweep beside it, as it does when run from benches/.
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches"))
     spec = importlib.util.spec_from_file_location("lsca_robust", ROOT / "benches" / "lsca_robust.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
