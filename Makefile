@@ -2,15 +2,14 @@
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := HVINV_X1 HVTAP HVFILL1 LSXC_X1
-SCHEMATIC_ONLY := LSCA_X1
+CELLS := HVINV_X1 HVTAP HVFILL1 LSXC_X1 LSCA_X1
 
 # Runs a command and prints its stage time, keeping its exit status.
 define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views test pytest signoff lsca-schematic update-views clean
+.PHONY: all views test pytest signoff lsca-robust update-views clean
 
 all: views
 
@@ -19,11 +18,9 @@ $(PYTHON): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $(PYTHON)
 
-# The DR1 array is placed from the built cells, so it comes after them. Cells without a layout yet get their
-# Verilog model alone.
+# The DR1 array is placed from the built cells, so it comes after them.
 views: $(PYTHON)
-	$(call timed,views,$(PYTHON) -m relevo.build $(CELLS) && $(PYTHON) -m relevo.arrays \
-		&& $(PYTHON) -m relevo.verilog $(SCHEMATIC_ONLY))
+	$(call timed,views,$(PYTHON) -m relevo.build $(CELLS) && $(PYTHON) -m relevo.arrays)
 
 # Committed LEF, Verilog and array schematics are copied from a fresh build. signoff's rebuilt check
 # compares the two.
@@ -38,14 +35,12 @@ pytest: $(PYTHON)
 signoff: views
 	$(call timed,signoff,signoff run signoff/relevo.toml)
 
-# LSCA_X1 has no layout yet, so its locked rows run on the schematic. signoff sim exits non-zero when a row
-# that gates is missed. The slow-edge and long-hold benches have no row, so lsca_robust judges them.
-LSCA_BENCHES := lsca_convert lsca_startup lsca_idle lsca_vddl_off
-lsca-schematic: $(PYTHON)
-	$(call timed,lsca-schematic,signoff sim signoff/lsca_schematic.toml $(LSCA_BENCHES) --schematic \
-		--out build/signoff/lsca_schematic && $(PYTHON) benches/lsca_robust.py)
+# The slow-edge and long-hold benches of LSCA_X1 have no row of the specification, so lsca_robust runs them on
+# the extracted cell and judges them.
+lsca-robust: $(PYTHON) views
+	$(call timed,lsca-robust,$(PYTHON) benches/lsca_robust.py)
 
-test: views pytest signoff lsca-schematic
+test: views pytest signoff lsca-robust
 
 clean:
 	rm -rf build

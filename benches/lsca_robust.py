@@ -41,7 +41,7 @@ def heads(bench, ats):
 
 
 def command(folder, bench, ats, cores):
-    words = ["signoff", "sim", CONFIG, bench, "--schematic", "--samples", "0", "--corner", ",".join(CORNERS)]
+    words = ["signoff", "sim", CONFIG, bench, "--samples", "0", "--corner", ",".join(CORNERS)]
     for name, values in ats.items():
         words += ["--at", f"{name}={','.join(values)}"]
     return words + ["-j", str(cores), "--out", f"{OUT}/{folder}"]

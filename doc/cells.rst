@@ -2,7 +2,8 @@ Cells
 =====
 
 Every cell is drawn by ``python -m relevo.build`` from its schematic under ``cells/`` on the row template of
-``doc/template.rst``. The layout code reads the device list and sizes from the schematic, places and wires
+``doc/template.rst``. The layout code reads the device list and sizes from the schematic (LSCA_X1's refuses a schematic that
+differs from its table of what it draws), places and wires
 the devices, and signoff's lvs checks the wiring. The areas below are signoff's lvs figures
 (``CELL.area_um2``) from ``signoff run signoff/relevo.toml``.
 
@@ -15,6 +16,8 @@ the devices, and signoff's lvs checks the wiring. The areas below are signoff's 
    HVTAP     n-well and substrate ties       2      5.24
    HVFILL1   fill                            1      2.62
    LSXC_X1   X = A, A from the VDDL domain   10     26.21
+   LSCA_X1   X = A, A from the VDDL domain,  33     86.49
+             current amplified
    ========  ==============================  =====  ===========
 
 HVINV_X1
@@ -133,3 +136,12 @@ After extraction, signoff runs the same bench on the netlist that ``signoff extr
    =====================  ========  ==  =======  =======  =========
 
 The locked row ``lsxc_converts`` is met at both corners in ``signoff run``.
+
+LSCA_X1
+-------
+
+LSCA_X1 is the current-amplified level shifter (X = A, with A from the VDDL domain), which keeps converting
+far below the VDDL at which LSXC_X1 stops. ``doc/lsca.rst`` gives its circuit, benches, layout and results.
+It takes 33 sites against the 50 um2 budget of the plan, and ``signoff/pending`` holds that row. Its
+internal nets run on Metal3 tracks, which the LEF lists as obstructions. A is a Metal1 pin over the Metal2
+track at x = 0.48 um and the Metal1 track at y = 0.84 um, and X covers the Metal2 track at x = 11.04 um.

@@ -4,7 +4,7 @@ Design review
 The plan of the library was reviewed once before any design work (design review DR1 to DR13), and a second
 review of the plan and the specification raised three more cases (R2-1 to R2-3). Nothing in the second
 review was simulated. The circuit of LSCA_X1, which departs from the plan, had a review of its own (R4-0 to
-R4-5, at the end). The table gives, for each finding, the failing case, its severity, what the project
+R4-5), and so did its layout (R5-1 to R5-9, at the end). The table gives, for each finding, the failing case, its severity, what the project
 did about it and the test or run that covers it. Where the part is not built yet, the table names the issue
 or release that will cover it, and ``signoff/pending`` holds the row.
 
@@ -55,8 +55,8 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - One bench per cell and figure family, named as in the lock. ``lsxc_convert`` prints ok, rise_ns,
        fall_ns and energy_pj (VDD and VDDL together).
      - signoff spec finds ``lsxc_convert.ok`` and ``lsxc_converts`` is met at both corners. The four LSCA
-       benches print every locked LSCA figure in ``make lsca-schematic`` (``signoff sim`` on the schematic),
-       and move into the sign-off with the layout of issue 10.
+       benches print every locked LSCA figure, and signoff spec judges each locked LSCA row on the
+       extracted LSCA_X1 in every ``signoff run``.
    * - DR6
      - high
      - With VDD up and VDDL at 0 V the first-stage nodes of LSCA_X1 leak up and the cell draws 75 uA to
@@ -64,16 +64,17 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - Locked rows ``lsca_holds_without_vddl`` and ``lsca_rest_without_vddl``. LSCA_X1 keeps SET and RESET
        from both standing high with a weak cross-coupled nMOS pair, and holds the last written one high with
        an off pMOS, so neither depends on VDDL (``doc/lsca.rst``).
-     - Design evidence on the schematic: ``lsca_vddl_off`` at both corners in ``make lsca-schematic`` (held,
-       at most 0.22 nA) and ``lsca_hold`` (20 ms with VDDL at 0 V). The signed-off runs come with the layout
-       of issue 10.
+     - signoff spec in every ``signoff run``: ``lsca_holds_without_vddl`` and ``lsca_rest_without_vddl``
+       from ``lsca_vddl_off`` on the extracted cell at both corners (held, at most 0.23 nA). ``lsca_hold``
+       (20 ms with VDDL at 0 V) in ``make lsca-robust`` on the extracted cell.
    * - DR7
      - high
      - The hot slow corner is the easiest for low-VDDL conversion, and the gated rows never ran cold.
      - Locked rows ``lsca_converts_cold`` and ``lsca_starts_right_cold`` at 0.6 V and -40 C.
-     - Design evidence on the schematic: both rows and the stretch row at 0.45 V and -40 C are met at both
-       process corners in ``make lsca-schematic``, and the VDDL sweep of ``doc/lsca.rst`` runs the slow corner
-       at -40 C. The signed-off runs come with the layout of issue 10.
+     - signoff spec in every ``signoff run``: both rows met on the extracted cell at both process corners.
+       The stretch row at 0.45 V and -40 C, met on the schematic, is missed on the extracted cell at the slow
+       corner, which converts down to 0.50 V there (``doc/lsca.rst``, ``signoff/pending``). The VDDL sweep
+       of ``doc/lsca.rst`` runs the slow corner at -40 C on the schematic.
    * - DR8
      - medium
      - Release 2 goals locked early would fail every Release 1 run.
@@ -84,8 +85,10 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - A latch that fights the write for 10 us uses nanojoules per transition and still converts.
      - Locked rows ``lsca_energy`` and ``lsca_energy_low`` at 10 pJ, and rest current 40 us after each edge.
        LSCA_X1 uses weak latch keepers and an eight-fold tail mirror so that the write contest is short.
-     - Design evidence on the schematic: ``lsca_convert`` and ``lsca_idle`` in ``make lsca-schematic``, the
-       sweep and the energy check of ``doc/lsca.rst``. The planted latch-fight patch comes with issue 10.
+     - signoff spec in every ``signoff run``: ``lsca_energy``, ``lsca_energy_low`` and the rest-current rows
+       on the extracted cell (at most 2.40 pJ and 0.26 nA). The planted patch ``lsca_latch_fight`` gates MN6
+       from Q instead of AP, and the faults check must see ``lsca_rest_current`` fail (120 uA in a trial
+       run). The sweep and the energy check of ``doc/lsca.rst`` ran on the schematic.
    * - DR10
      - medium
      - In LSDFF at 0.45 V, a few millivolts of mismatch let about 40 % of parts capture the next D.
@@ -100,7 +103,9 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - medium
      - LSCA_X1 needs about 48 um2 in one diffusion band against a 35 um2 budget.
      - Budget 50 um2, aim 40 um2.
-     - Issue 10: signoff's ``LSCA_X1.area_um2``.
+     - signoff's ``LSCA_X1.area_um2`` against the goal of 50 um2 in every ``signoff run``: 86.49 um2, open
+       in ``signoff/pending``. The circuit grew past the estimate (13 HV nMOS in 17 fingers, a Schmitt
+       input, 2 um keepers), and ``doc/lsca.rst`` gives the floor of this template.
    * - DR13
      - medium
      - One LSDFF bit slice has a floor of about 100 um2, so 80 um2 per bit is out of reach.
@@ -155,23 +160,24 @@ template's numbers. The fixes were then made and run again on the schematic.
        hung at 95 uA at ss and -40 C. After a VDD ramp with VDDL at 0 V the cell drew 41 uA.
      - The pair is steered by Q and QB, and SET and RESET are still cleared from the input side. A weak
        cross-coupled nMOS pair keeps them from both standing high.
-     - ``make lsca-schematic``: every locked LSCA row on the schematic.
+     - signoff spec in every ``signoff run``: every locked LSCA row on the extracted cell.
    * - R4-1
      - high
      - A slow edge of A held both pairs open, so the latch flipped back and forth: 8 and 68 crossings of X
        for four edges of 1 us and 10 us at 1.2 V, typical.
      - A Schmitt trigger on VDDL makes INB, and an inverter makes AP for MN1 and MN6.
      - ``lsca_slow_edge`` in ``benches/lsca_robust.py`` (1 us and 10 us edges at both corners and at 0.6 V
-       and -40 C, exactly four crossings), run by ``make lsca-schematic``. A wider run of 42 cases from
-       0.3 V to 1.32 V and edges of 100 ns to 10 us was clean.
+       and -40 C, exactly four crossings), run by ``make lsca-robust`` on the extracted cell. A wider run of
+       42 cases on the schematic from 0.3 V to 1.32 V and edges of 100 ns to 10 us was clean.
    * - R4-2
      - high
      - With VDDL at 0 V the tail passes eight times the leakage of the waiting pair into the node that can
        flip the latch, and the partner that held it low decays: the latch flipped after 0.69 ms at the
        slow corner (1 s at ss and 25 C) and then toggled.
      - Off pMOS on SET and RESET keep the written node high, so its partner stays low.
-     - ``lsca_hold`` (20 ms with VDDL at 0 V, both corners) in ``benches/lsca_robust.py``. The same bench
-       with a hold of 3 s at ss and 25 C was run once and held.
+     - ``lsca_hold`` (20 ms with VDDL at 0 V, both corners) in ``benches/lsca_robust.py``, on the extracted
+       cell in ``make lsca-robust``. The same bench with a hold of 3 s at ss and 25 C was run once on the
+       schematic and held.
    * - R4-3
      - medium
      - Energy exceeds 10 pJ where the write is slow and no row bounds it: 48 pJ at 0.45 V at ss and -40 C,
@@ -184,11 +190,104 @@ template's numbers. The fixes were then made and run again on the schematic.
      - medium
      - The layout cannot meet 50 um2 with every nMOS finger in one band over the VDDL zone. The cell had
        1.0 um fingers, wider than the 0.92 um that band holds.
-     - Fingers are now at most 0.92 um. The band arrangement and the area are for the layout.
-     - Issue 10: signoff's ``LSCA_X1.area_um2``.
+     - Fingers are now at most 0.92 um. The layout puts all 17 nMOS fingers in one row and takes 86.49 um2.
+     - signoff's ``LSCA_X1.area_um2`` against its goal, open in ``signoff/pending``.
    * - R4-5
      - low
      - About one run in a hundred stopped with a time step too small at INB, so a mismatch row could fail
        for the simulator's sake.
      - Tighter tolerances, a 1e15 ohm shunt on every node, and one cycle of A in ``lsca_convert``.
      - 300 mismatch samples at 0.45 V and at 0.5 V, and the 576 runs of the sweep, all ran.
+
+Review of the LSCA_X1 layout
+----------------------------
+
+The layout of LSCA_X1 routes its internal nets on Metal3 tracks, where the plan has level-shifter cells wire
+inside on Metal2, and it misses the area budget (``doc/lsca.rst``). One reviewer who had not worked on the
+layout was given the plan, its review, the locked specification, the schematic, the generator and the
+extracted results, and hunted failures in ordinary operation, at limits and mode changes, and against the
+budgets. The reviewer ran OpenROAD trials of a small block (placement, power grid, VDDL Metal3 on the VSS
+edges, global and detailed routing), KLayout overlays of flipped cells facing LSCA_X1 across VSS and VDD
+with space checks at the rule values (not the kit's deck), and ``signoff sim`` on the extracted netlist with
+its wiring capacitance changed and on the fault schematics. R5-6 is a hand estimate. After the fixes, the
+overlay and the two routing trials were run again on the new LEF and GDS.
+
+.. list-table:: Findings of the LSCA_X1 layout review
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R5-1
+     - high
+     - Pin A could be reached only by Metal2 straight down across the VSS edge: upwards its track was blocked
+       by a Metal2 column at y = 2.28 um and by the Metal3 tracks. With two LSCA_X1 facing across VSS at 0
+       and 1 site, the trial's detailed routing ended with 5 violations on the A nets.
+     - The A poly runs on to the left end of the zone, and the pin stands over the Metal2 track at
+       x = 0.48 um, which the cell keeps free up to y = 3.26 um with no inner Metal3 across it below
+       3.88 um. The VSS drop that stood there moved past the zone.
+     - The reviewer's two trials, run again: 0 violations each. The routed block of issue 11 with LSCA_X1
+       facing LSCA_X1 and LSXC_X1 across VSS.
+   * - R5-2
+     - high
+     - The Metal2 jog from a VDDL source to its track started on the VSS edge, so a flipped neighbour's
+       jog or pad came within 0.06 um to 0.205 um of it (M2.b 0.21 um), LSCA_X1 against LSCA_X1 and against
+       LSXC_X1, in both hands.
+     - The jog stays 0.355 um above the edge (``JOG_LOWEST``), and the nMOS source's via stands on its
+       track.
+     - The overlay, run again: no case across VSS or VDD against LSCA_X1, LSXC_X1, HVTAP, HVINV_X1 or
+       HVFILL1 at -40 to 40 sites in both hands. signoff drc on ``DR1_ARRAY`` with LSCA_X1 pairs.
+   * - R5-3
+     - medium
+     - The extracted cell loses the cold margin to wiring: it converts down to 0.50 V at ss and -40 C, and
+       with every wiring capacitor removed it converts down to 0.45 V. SET and RESET, and Q and QB, lie on
+       adjacent tracks (3.46 fF and 2.60 fF of coupling), and P1 and P2 exist as tracks only because each
+       pair's nMOS stand in different stacks.
+     - None yet: a compact floorplan with each pair in one stack, the first stage beside the latch,
+       complementary nets apart and short Metal2 wiring. It is the same work as the area of R5-6.
+     - The comparison of ``doc/lsca.rst`` and the row ``study:lsca_aim:cold_0.45V`` of ``signoff/pending``.
+   * - R5-4
+     - medium
+     - A Metal2 column grew to y = 5.12 um, 0.196 um from the Metal2 pad of a via stack that pdngen drops on
+       the VDD rail (M2.b 0.21 um).
+     - A terminal more than 0.45 um above its track grows its Metal2 downwards. The highest Metal2 of the
+       cell now ends at 5.045 um.
+     - The routed block of issue 11 with VDD stripes over LSCA_X1.
+   * - R5-5
+     - medium
+     - The cell's Metal3 obstructions (y = 1.01 um to 4.49 um) leave the router 2 of 13 horizontal Metal3
+       tracks over its 15.84 um. Shown from the LEF, not by a congested routing run.
+     - None yet: the compact floorplan of R5-3 would wire on Metal1 and Metal2.
+     - The congestion of the routed block of issue 11, and the row ``study:lsca_layout:metal3`` of
+       ``signoff/pending``.
+   * - R5-6
+     - medium
+     - The 50 um2 budget is out of reach with this circuit: the VDDL zone alone needs 22 sites
+       (57.7 um2), and with the 17 HV nMOS gates the floor is about 26 sites (68 um2). Of the 86.5 um2 drawn,
+       about 18 um2 is layout and about 18 um2 is circuit.
+     - Open: a circuit change (a smaller input stage, shorter keepers) and the floorplan of R5-3.
+     - signoff's ``LSCA_X1.area_um2`` against its goal, open in ``signoff/pending``.
+   * - R5-7
+     - medium
+     - The planted latch fight hangs the cell and is caught by conversion and rest current. It is not the
+       DR9 case of a cell that converts and burns energy, so ``lsca_energy`` is not shown to catch a fight.
+     - Open. The variant with MN5 on RESET converts and uses 63.4 pJ, but MN5's poly carries INB to the
+       thin-oxide gates under it, so planting it means redrawing that poly in the patch.
+     - The row ``study:lsca_fault:energy_fight`` of ``signoff/pending``.
+   * - R5-8
+     - low
+     - The cut rising pair still converts at ss and 125 C (rise of 33.4 us at 1.2 V), because leakage writes
+       SET within the 50 us half period. The patch said the latch never takes a rising edge.
+     - The patch's text now says so. No row bounds the slow corner's delay, so the slow-corner conversion
+       rows cannot tell a cut write path from a working one.
+     - ``lsca_converts_low`` fails at the typical corner in the faults check.
+   * - R5-9
+     - low
+     - The cold comparison left out energy: the schematic converts at 0.45 V and -40 C with 48.1 pJ per
+       transition, the extracted cell at 0.50 V with 8.04 pJ.
+     - ``doc/lsca.rst`` gives the energy beside the cold result.
+     - ``doc/lsca.rst``.
+

@@ -5,8 +5,8 @@ LSCA_X1 gives X = A, with A from the VDDL domain, and keeps converting far below
 and the kit's ``sg13g2_LevelUp`` stop. Its front end is the current amplifier of A wide input voltage range
 level shifter circuit for extremely low-voltage digital LSIs (Osaki, Hirose, Kuroki, Numa, Section 2): two
 series nMOS watch the input and its complement, and their current is the only current that the shifting
-stage ever gets. We re-designed it for SG13G2 at schematic level. The schematic is ``cells/LSCA_X1.spice``,
-and the layout follows in issue 10.
+stage ever gets. We re-designed it for SG13G2. The schematic is ``cells/LSCA_X1.spice``, and
+``relevo/cells/lsca.py`` draws the layout (section Layout below).
 
 Circuit
 -------
@@ -166,20 +166,27 @@ schematic at 0.45 V), and about one run in a hundred stopped with a time step to
 shunt of 1e15 ohm on every node takes 3 fA at VDD. ``lsca_convert`` makes one rising and one falling edge
 only, because a third edge at the end of the run was where most of the remaining failures stopped.
 
-LSCA_X1 has no layout yet, so it is not a cell of ``signoff/relevo.toml``: its drc, lvs, pex and abutment
-items would fail for want of a GDS, and the failing drc check would also keep the DR1 fault from being
-judged. ``signoff/lsca_schematic.toml`` includes the project's configuration and adds
-LSCA_X1 with its schematic alone and the benches above. ``make lsca-schematic``, which ``make test`` runs,
-holds every locked LSCA row to the schematic with ``signoff sim ... --schematic`` and then runs
-``benches/lsca_robust.py``, which fails unless every run of ``lsca_slow_edge`` (1 us and 10 us edges at both
-corners, and at 0.6 V and -40 C) and ``lsca_hold`` (both corners) passes.
+The four benches of the locked figures are [[bench]] entries of ``signoff/relevo.toml``, so ``signoff run``
+judges every locked LSCA row on the extracted netlist at both corners. ``signoff/lsca_schematic.toml``
+includes that configuration and adds the benches that no row reads: ``lsca_slow_edge``, ``lsca_hold`` and
+``kobe_window``. ``make lsca-robust``, which ``make test`` runs, runs ``benches/lsca_robust.py`` on the
+extracted cell, and it fails unless every run of ``lsca_slow_edge`` (1 us and 10 us edges at both corners, and
+at 0.6 V and -40 C) and ``lsca_hold`` (both corners) passes. The sweep, the energy check and the paper's
+circuit run on schematics with ``--schematic``.
 
 Results
 -------
 
-Every locked LSCA row is met on the schematic in ``make lsca-schematic``, the stretch rows of conversion at
-0.35 V and at 0.45 V and -40 C included. The stretch row ``lsca_energy_aim`` (1 pJ) is missed at 1.90 pJ at
-0.45 V at the typical corner.
+Every locked LSCA row is met on the extracted cell in ``signoff run signoff/relevo.toml``, and was met on
+the schematic before the layout. The stretch rows fare as follows.
+
+- Conversion at 0.35 V: met on both.
+- Conversion at 0.45 V and -40 C: met on the schematic and missed on the extracted cell at the slow corner
+  (section Extracted against schematic).
+- ``lsca_energy_aim`` (1 pJ at 0.45 V, typical): missed at 1.90 pJ on the schematic and 2.40 pJ on the
+  extracted cell.
+
+The sweep and the tables of this section ran on the schematic.
 
 The sweep ``python3 benches/lsca_sweep.py`` runs the four locked benches at every point of a 20 mV grid from
 the corner's VDDL down to 0.20 V, plus 0.45 V, at the typical corner, at the slow corner and at the slow corner
@@ -327,3 +334,140 @@ The edges differ by 15 % to 100 %, so a swapped edge or a factor of two would sh
 1.2 V, C VDD^2/2 with 9.2 fF at X (the 5 fF load, 2.93 fF of HVINV_X1 input and 1.27 fF of the output
 inverter's drains, from the kit's models), gives 0.050 pJ, a lower bound that the simulated 0.725 pJ
 exceeds by the short-circuit current of the output and latch and the current of the amplifier.
+
+Layout
+------
+
+``relevo/cells/lsca.py`` draws LSCA_X1 in 33 sites (15.84 um, 86.49 um2 in signoff's lvs figure
+``LSCA_X1.area_um2``). The generator refuses a schematic whose devices, sizes or finger counts differ from
+its table of what it draws. signoff's drc, abutment, lvs, pex, lef, original and logic pass for it in
+``signoff run signoff/relevo.toml``.
+
+- **VDDL zone.** The ThickGateOx hole runs from 0.43 um to 10.10 um. In it stand the sg13_lv nMOS (MNAF
+  alone, then MNB, MNA2 and MNA1 in one stack) and the VDDL island with MPA1, MPA2 and MPB in one stack,
+  MPAF beside it and the island's N+ tie last. Every sg13_lv finger is 0.26 um.
+- **A.** The six input gates join in poly under the actives, and the poly runs on to the left end of the
+  zone. The contact and the pin A stand there, left of the thin-oxide actives. The pin covers the Metal2
+  track at x = 0.48 um and the Metal1 track at y = 0.84 um. The cell's Metal2 keeps M2.b from that track
+  up to y = 3.26 um, and no inner Metal3 crosses it below y = 3.88 um, so the router can reach A from above
+  as well as from below (design review R5-1).
+- **INB to the HV gates.** The sg13_lv gates on INB join in poly above the actives in two groups. Each group
+  rises in poly into the gates of MN5 or MN3 standing over it. A poly contact cannot stand between the
+  thin-oxide actives and the HV nMOS over them: Gat.b to the HV end caps and Cnt.e to the thin-oxide actives
+  leave no room for one.
+- **HV nMOS.** All thirteen stand in one row of 17 gates over the zone and beside it, top-aligned. The
+  sources of full-width devices are contacted low, on a Metal1 lane at y = 1.90 um that reaches the VSS rail
+  at x = 10.23 um, past the zone. Drains are contacted high, next to the gap.
+- **HV pMOS.** They stand in one row, bottom-aligned. Past MPQB, whose 2 um gate comes first, every pMOS
+  column stands on an nMOS column.
+- **Gate contacts.**
+  - The HV nMOS gates are contacted in the gap at y = 2.92 um, each pair of fingers joined by poly.
+  - The narrow pMOS gates are contacted above their actives at y = 3.98 um.
+  - The MP2 gates join above their actives and are contacted at y = 4.90 um.
+  - MPHS and MPHR have their gates on VDD.
+  - MNQ, MNX, MPX, MPQ and MN2 share one piece of poly on QB.
+- **X.** X runs straight up from MNX to MPX across the gap. The pin covers the Metal2 track at x = 11.04 um.
+- **Internal nets.** T, N1 and N2 stay in Metal1. Each other internal net has a Metal3 track of its own, nine
+  from y = 1.11 um to 4.39 um (``TRACK``). Every terminal reaches its track with a Via1, a Metal2 column and
+  a Via2 at its own x. Every terminal stands on the 0.415 um pitch of the HV gates and diffusions. Columns of
+  different nets are therefore never closer than 0.215 um when their heights overlap, and the tracks were
+  chosen so that no two such columns overlap in height. Every Metal2 column ends at y = 5.045 um or lower,
+  0.21 um below the Metal2 pad of a via stack that the power grid may drop on the VDD rail (R5-4). The plan
+  has level-shifter cells wire inside on Metal2. The Metal3 tracks are a departure from it, and they are
+  obstructions in the LEF for the router of the block (R5-5).
+- **VDDL to the rail.** Each VDDL via to the Metal3 rail stands on a Metal2 track on the VSS edge. Where a
+  source is not on a track, the Metal2 jog to the track stays 0.355 um above the edge, so a flipped
+  neighbour's via pad, which reaches 0.145 um past the edge, keeps M2.b from it (R5-2).
+
+Area
+~~~~
+
+The cell misses the 50 um2 budget (aim 40 um2, design review DR12) by 73 %, and ``signoff/pending`` holds the
+row. The DR12 estimate counted 11 sg13_hv_nmos in one band. The circuit that met the locked rows has 13 in
+17 fingers, 11 sg13_lv gates and two pMOS keepers 2 um long. Three rows set the width.
+
+- The HV nMOS need 15.4 um in one row.
+- The HV pMOS need 14.3 um in one row, of which the two keepers take 4.8 um.
+- The VDDL zone is 9.7 um.
+
+Two nMOS rows beside the zone (0.92 um and 0.63 um fingers in the full band) would shorten the nMOS row.
+The lower row's drains and gates then need their own way to the gap. For a first placement of that kind, a
+search over the Metal3 tracks found no assignment that kept their Metal2 columns apart. Even so, 19 sites (9.12 um, 49.8 um2) need the pMOS row at about 9 um, which
+the keepers alone rule out unless they stand in two sub-rows of 0.3 um, and the zone at 9 um with a Schmitt
+input of eight devices. A hand estimate of design review R5-6 puts the floor of this circuit in this
+template near 26 sites (68 um2): the VDDL zone alone needs 22 sites. The budget therefore needs a change of the circuit (shorter keepers, a smaller input
+stage) as well as a denser floorplan. We did not make that change in this issue, because every locked row
+would have to be run again on a new schematic.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These commands made the figures below, each once on the extracted netlist and once more with
+``--schematic``:
+
+- ``signoff sim signoff/relevo.toml lsca_convert lsca_startup lsca_idle lsca_vddl_off --samples 0`` (every
+  row's own points);
+- ``signoff sim signoff/relevo.toml lsca_convert --samples 0 --corner typ_1p20V_3p30V_25C,slow_1p08V_3p00V_125C
+  --at vddl=0.40,0.35,0.32,0.30,0.28,0.26``;
+- ``signoff sim signoff/relevo.toml lsca_convert --samples 0 --corner slow_1p08V_3p00V_125C --at temp=-40 --at
+  vddl=0.6,0.55,0.5,0.48,0.46,0.45,0.44``.
+
+.. table:: LSCA_X1, schematic then extracted
+
+   ===========================  ================  ================  ==============  ================
+   Condition                    rise_ns           fall_ns           energy_pj       Rest (nA)
+   ===========================  ================  ================  ==============  ================
+   tt 25 C, 1.2 V               0.827 / 1.308     1.991 / 3.000     0.725 / 1.111   0.025 / 0.047
+   ss 125 C, 1.08 V             1.351 / 2.256     3.329 / 5.162     0.594 / 0.947   0.236 / 0.259
+   tt 25 C, 0.45 V              268.8 / 505.5     245.7 / 1261.9    1.899 / 2.398   0.025 / 0.049
+   ss 125 C, 0.45 V             207.7 / 482.8     95.5 / 381.6      0.608 / 1.350   0.238 / 0.254
+   tt -40 C, 0.6 V              18.3 / 30.3       20.2 / 76.6       0.544 / 1.225
+   ss -40 C, 0.6 V              158.4 / 271.5     166.5 / 886.4     0.745 / 1.377
+   ===========================  ================  ================  ==============  ================
+
+The rest current is ``lsca_idle.vdd_na``. With VDDL at 0 V, ``lsca_vddl_off.vdd_na`` went from 0.027 nA to
+0.050 nA (typical) and from 0.218 nA to 0.227 nA (slow), and X held in every run.
+
+The extracted cell converts down to 0.32 V at the typical corner (the schematic to 0.28 V), down to 0.26 V,
+the lowest point run, at the slow corner at 125 C (both), and down to 0.50 V at the slow corner at -40 C (the
+schematic to 0.45 V). Here a point converts when ``ok`` is 1, over the points listed above only. At those
+lowest cold points the schematic uses 48.1 pJ per transition at 0.45 V and the extracted cell 8.04 pJ at
+0.50 V, with a fall of 33.2 us. So the
+extracted cell misses the stretch row ``lsca_converts_cold_aim`` (0.45 V, -40 C), and ``signoff/pending``
+holds it. Its locked row at 0.6 V and -40 C keeps a margin of about 0.1 V at the slow corner.
+
+The wiring causes the loss. In the extracted netlist of these runs, SET, RESET, Q and QB each carry 6 fF to
+7 fF and D, P1 and P2 about 3.5 fF, most of it on their Metal3 tracks of up to 14 um. In the schematic these
+nodes hold only gate and junction capacitance. At low VDDL the write is a subthreshold current that charges
+D, then SET or RESET, so the delays grow with that capacitance. The falling edge, whose nodes carry the
+longer tracks (RESET from 2.76 um to 14.99 um, Q from 1.57 um to 14.27 um), slows the most: four to five
+times at 0.45 V and -40 C. A floorplan that keeps the two pairs, the first stage and the latch close together
+would shorten those tracks. The area section above asks for such a floorplan too.
+
+With every wiring capacitor of the extracted netlist removed, the cell converted down to 0.45 V at the slow
+corner and -40 C again (a run of design review R5-3), so the layout, not the devices, costs this margin.
+
+``benches/lsca_robust.py`` passed 10 of 10 runs on the extracted cell: every slow edge was clean and the
+20 ms hold held at both corners.
+
+Faults
+~~~~~~
+
+Two planted patches under ``tests/faults/`` change the schematic and the layout generator alike, so that lvs
+still matches and only the circuit is wrong. ``signoff run`` plants each in a copy of the project.
+
+- ``lsca_cut_rising_pair``: MN2's source becomes a net of its own, and no Via1 joins its diffusion to the
+  P1 track. The rising pair never conducts, and ``lsca_converts_low`` must fail. In a trial run it failed
+  with every other conversion row at the typical corner. At the slow corner and 125 C leakage still writes
+  the rising edge within the half period (a rise of 33.4 us at 1.2 V), and no row bounds that delay
+  (design review R5-8).
+- ``lsca_latch_fight``: MN6, which clears RESET, is gated from Q instead of AP, the first-stage discharge
+  gated from the latch that design review DR9 warns of. ``lsca_rest_current`` must fail. In a trial run it
+  read 120396 nA at 1.2 V, typical.
+
+A schematic run of other latch-gated variants found the cells that convert and still burn energy that DR9
+describes. With MN5's gate on RESET, the cell converts at the corner's VDDL with 63.4 pJ (typical) and
+14.3 pJ (slow) per transition, and fails ``lsca_energy``. That variant is not planted. MN5's gate shares
+its poly with the thin-oxide INB gates under it, so the patch would have to redraw the INB poly. The planted
+fight hangs the cell, so it shows that the rest-current rows catch a fight and not that the energy rows do
+(design review R5-7, a row of ``signoff/pending``).

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import lef, verilog
 from . import template as T
-from .cells import hv, shifters
+from .cells import hv, lsca, shifters
 from .schematic import read
 
 CELLS = {
@@ -12,6 +12,7 @@ CELLS = {
     "HVTAP": lambda: hv.hvtap(),
     "HVFILL1": lambda: hv.hvfill(1),
     "LSXC_X1": lambda: shifters.lsxc(SCHEMATIC.get("LSXC_X1", "cells/LSXC_X1.spice")),
+    "LSCA_X1": lambda: lsca.lsca(SCHEMATIC.get("LSCA_X1", "cells/LSCA_X1.spice")),
 }
 SCHEMATIC = {}
 

@@ -13,6 +13,7 @@ CONT_TO_GATE = 0.11
 POLY_ENDCAP = 0.18
 POLY_PAD = 0.30            # poly around a gate contact
 CONT_POLY_TO_ACTIV = 0.14
+GATE_TO_ACTIV = 0.07      # Gat.d
 M1_ENDCAP = 0.05
 M1_WIDTH = 0.16
 M1_SPACE = 0.18
@@ -99,6 +100,17 @@ class Cell:
         self.box(L.METAL1, *metal)
         return metal
 
+    def thin_contact(self, x, y, upright=False):
+        """One contact on a thin-oxide diffusion, with Metal1 that ends on its sides, or above and below it if
+        upright. Returns the Metal1 box."""
+        self.box(L.CONT, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+        long, short = CONT / 2 + M1_ENDCAP, M1_WIDTH / 2
+        if upright:
+            long, short = short, long
+        metal = (snap(x - long), snap(y - short), snap(x + long), snap(y + short))
+        self.box(L.METAL1, *metal)
+        return metal
+
     def gate_contact(self, x, y):
         """Contact on poly centred on (x, y), with its poly pad and a Metal1 pad."""
         pad = POLY_PAD / 2
@@ -145,38 +157,63 @@ class Cell:
 class Stack:
     """A row of transistors with shared diffusion, left to right, each gate a vertical poly line.
 
-    items alternate ("d", net) for a contacted diffusion column and ("g", net, width) for a gate, starting and
-    ending with a diffusion. x0 is the left edge of the active, base the y of the band edge that every gate
-    starts from, and up tells which way the gates grow. self.x holds the x of every item.
+    items alternate ("d", net) for a contacted diffusion column and ("g", net, width) or ("g", net, width,
+    length) for a gate, starting and ending with a diffusion. x0 is the left edge of the active, base the y of
+    the band edge that every gate starts from, and up tells which way the gates grow. length is that of gates
+    that give none. thin draws one contact a diffusion with the DigiBnd enclosure, for the 0.26 um sg13_lv
+    fingers. reach maps a diffusion's index to the y range that its contacts may use. self.x holds the x of
+    every item.
     """
 
-    def __init__(self, cell, items, x0, base, length, up=True):
+    def __init__(self, cell, items, x0, base, length, up=True, thin=False, reach=None, upright=()):
         if kinds := sorted({item[0] for item in items} - {"d", "g"}):
             raise ValueError(f"a stack alternates diffusions (d) and gates (g), and holds no items of kind {kinds}")
         if len(items) < 3:
             raise ValueError(f"a stack alternates diffusions and gates and holds a gate, not just {len(items)} items")
         if items[0][0] != "d" or items[-1][0] != "d" or any(a[0] == b[0] for a, b in zip(items, items[1:])):
             raise ValueError("a stack alternates diffusions and gates and ends on diffusions")
-        self.cell, self.items, self.length = cell, items, length
-        pitch = CONT / 2 + CONT_TO_GATE + length / 2
-        self.x = [snap(x0 + CONT_IN_ACTIV + CONT / 2 + n * pitch) for n in range(len(items))]
+        self.cell, self.items = cell, items
+        self.lengths = {n: (items[n][3] if len(items[n]) > 3 else length) for n in range(1, len(items), 2)}
+        x = [snap(x0 + CONT_IN_ACTIV + CONT / 2)]
+        for n in range(1, len(items)):
+            gate = n if n % 2 else n - 1
+            x.append(snap(x[-1] + CONT / 2 + CONT_TO_GATE + self.lengths[gate] / 2))
+        self.x = x
         self.x0, self.x1 = x0, snap(self.x[-1] + CONT / 2 + CONT_IN_ACTIV)
         edge = CONT / 2 + CONT_IN_ACTIV
 
         def span(width):
             return (base, snap(base + width)) if up else (snap(base - width), base)
 
+        # Where a wider gate shares a diffusion with a narrower one, its active stops short of the narrower
+        # gate's end cap by Gat.d, and the contacts stay where both actives overlap.
+        stepped = CONT / 2 + CONT_TO_GATE - GATE_TO_ACTIV
         self.span, self.metal = {}, {}
         for n in range(1, len(items), 2):
             y0, y1 = span(items[n][2])
-            cell.box(L.ACTIV, self.x[n - 1] - edge, y0, self.x[n + 1] + edge, y1)
-            cell.box(L.GATPOLY, self.x[n] - length / 2, y0 - POLY_ENDCAP, self.x[n] + length / 2, y1 + POLY_ENDCAP)
+            half = self.lengths[n] / 2
+            left = stepped if n >= 3 and items[n - 2][2] < items[n][2] else edge
+            right = stepped if n + 2 < len(items) and items[n + 2][2] < items[n][2] else edge
+            cell.box(L.ACTIV, self.x[n - 1] - left, y0, self.x[n + 1] + right, y1)
+            cell.box(L.GATPOLY, self.x[n] - half, y0 - POLY_ENDCAP, self.x[n] + half, y1 + POLY_ENDCAP)
             self.span[n] = (y0, y1)
         for n in range(0, len(items), 2):
             widths = [items[m][2] for m in (n - 1, n + 1) if 0 <= m < len(items)]
-            y0, y1 = span(max(widths))
-            self.span[n] = (y0, y1)
+            self.span[n] = span(max(widths))
+            y0, y1 = span(min(widths))
+            if thin:
+                self.metal[n] = cell.thin_contact(self.x[n], snap((y0 + y1) / 2), upright=n in upright)
+                continue
+            if n in (reach or {}):
+                y0, y1 = max(y0, reach[n][0]), min(y1, reach[n][1])
             self.metal[n] = cell.contacts(self.x[n], y0, y1)
 
     def net(self, n):
         return self.items[n][1]
+
+    def gates(self, net):
+        """Indices of the gates on net."""
+        return [n for n in range(1, len(self.items), 2) if self.items[n][1] == net]
+
+    def diffusions(self, net):
+        return [n for n in range(0, len(self.items), 2) if self.items[n][1] == net]

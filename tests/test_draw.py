@@ -91,7 +91,16 @@ def test_shared_diffusion_takes_wider_gate(first, second, up):
     items = [("d", "VSS"), ("g", "A", first), ("d", "N"), ("g", "B", second), ("d", "Y")]
     stack = Stack(cell, items, 0.12, base, 0.45, up=up)
     assert stack.span[2] == ((base, snap(base + 1.0)) if up else (snap(base - 1.0), base))
-    assert len(column_of(cell, stack.x[2])) == 3
+    # The contacts stay over both actives, and the wider active keeps Gat.d from the narrower gate.
+    assert len(column_of(cell, stack.x[2])) == 2
+    narrow = 1 if first < second else 3
+    wide = 4 - narrow
+    gate_edge = stack.x[narrow] + (0.225 if narrow == 1 else -0.225)
+    actives = [box.bbox() for box in db.Region(cell.top.shapes(cell.layout.layer(*L.ACTIV))).each()]
+    wide_box = [box for box in actives if abs(box.height() / 1000 - 1.0) < 1e-6]
+    assert len(wide_box) == 1
+    edge = wide_box[0].left / 1000 if narrow == 1 else wide_box[0].right / 1000
+    assert abs(edge - gate_edge) == pytest.approx(0.07)
 
 
 def column_of(cell, x):
@@ -115,3 +124,11 @@ def column_of(cell, x):
 ])
 def test_snap(value, snapped):
     assert snap(value) == snapped
+
+
+# THIN-OXIDE CONTACTS
+@pytest.mark.parametrize("upright, size", [(False, (0.26, 0.16)), (True, (0.16, 0.26))])
+def test_thin_contact_metal_ends(upright, size):
+    cell = Cell("PROBE", 4)
+    metal = cell.thin_contact(1.0, 0.91, upright=upright)
+    assert (round(metal[2] - metal[0], 3), round(metal[3] - metal[1], 3)) == size

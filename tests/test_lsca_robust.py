@@ -60,7 +60,7 @@ def test_all_pass(monkeypatch, capsys):
     assert printed[-1] == "lsca_robust: 10 of 10 runs pass"
     assert len(printed) == 11 and all(line.endswith(": pass") for line in printed[:-1])
     assert "lsca_slow_edge slow_1p08V_3p00V_125C temp=-40 tr=10u vddl=0.6: pass" in printed
-    assert commands[1][3:] == ["lsca_slow_edge", "--schematic", "--samples", "0", "--corner", f"{TYPICAL},{SLOW}",
+    assert commands[1][3:] == ["lsca_slow_edge", "--samples", "0", "--corner", f"{TYPICAL},{SLOW}",
                                "--at", "temp=-40", "--at", "vddl=0.6", "--at", "tr=1u,10u",
                                "-j", "3", "--out", "build/lsca_robust/slow_edge_cold"]
 

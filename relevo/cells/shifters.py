@@ -1,70 +1,14 @@
 from .. import layers as L
 from .. import template as T
-from ..draw import CONT, M1_WIDTH, POLY_ENDCAP, VIA, Cell, Stack, snap
+from ..draw import M1_WIDTH, POLY_ENDCAP, Cell, Stack, snap
 from ..schematic import read
+from .parts import TIE_WIDTH, by_name, check, metal_pad, poly_contact, single_contact, via1, via2
 
 H = T.ROW_HEIGHT
 GAP_CONTACT_Y = 3.17     # gate contacts between the nMOS and pMOS bands
 A_BAR = (1.11, 1.26)     # poly joining the input gates, just above the thin-oxide actives
 AN_CONTACT_Y = 1.52      # contact on the poly joining the AN gates, just under the HV nMOS
 TRACK_Y = 0.91           # Metal1 through the thin-oxide contacts
-TIE_WIDTH = 0.31         # VDDL tie in the island, wide enough for the least active area
-
-
-def by_name(devices, *names):
-    found = {one.name: one for one in devices}
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"the schematic lacks {missing}")
-    return [found[name] for name in names]
-
-
-def check(device, model, fingers, length, widest):
-    if device.model != model or device.ng != fingers or device.l != length:
-        raise ValueError(f"{device.name} must be {model}, ng={fingers}, l={length}")
-    if device.finger > widest + 1e-9:
-        raise ValueError(f"{device.name}: {device.finger} um fingers exceed {widest} um")
-
-
-def metal_pad(cell, x, y, width, height, layer=L.METAL1):
-    cell.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def poly_contact(cell, x, y, tall=True):
-    """Contact on poly centred on (x, y). The poly pad must be drawn by the caller or already there."""
-    cell.box(L.GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    cell.box(L.CONT, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
-    if tall:
-        metal_pad(cell, x, y, M1_WIDTH, CONT + 0.10)
-    else:
-        metal_pad(cell, x, y, CONT + 0.10, M1_WIDTH)
-
-
-def cover(cell, layer, x, y, along, side):
-    """Metal over a via: end caps along the wire, the side enclosure across it."""
-    long, short = VIA + 2 * 0.05, VIA + 2 * side
-    width, height = (short, long) if along == "v" else (long, short)
-    metal_pad(cell, x, y, width, height, layer)
-
-
-def via1(cell, x, y, m1="v", m2="v"):
-    half = VIA / 2
-    cell.box(L.VIA1, x - half, y - half, x + half, y + half)
-    cover(cell, L.METAL1, x, y, m1, 0.01)
-    cover(cell, L.METAL2, x, y, m2, 0.005)
-
-
-def via2(cell, x, y, m2="v", m3="h"):
-    half = VIA / 2
-    cell.box(L.VIA2, x - half, y - half, x + half, y + half)
-    cover(cell, L.METAL2, x, y, m2, 0.005)
-    cover(cell, L.METAL3, x, y, m3, 0.005)
-
-
-def single_contact(cell, x, y):
-    """One contact on a thin-oxide diffusion, with Metal1 that ends on its sides."""
-    cell.box(L.CONT, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
-    metal_pad(cell, x, y, CONT + 0.10, M1_WIDTH)
 
 
 def lsxc(schematic, name="LSXC_X1", sites=10):

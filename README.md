@@ -12,10 +12,7 @@ and writes its LEF and Verilog views.
 | HVTAP | n-well and substrate ties under the rails | 2 |
 | HVFILL1 | fill | 1 |
 | LSXC_X1 | X = A, A from the VDDL domain, conventional cross-coupled | 10 |
-
-LSCA_X1, the current-amplified level shifter (X = A, A from the VDDL domain down to 0.28 V at the typical
-corner), is designed at schematic level in `doc/lsca.rst` and has no layout yet. Its benches run on the
-schematic through `signoff/lsca_schematic.toml`.
+| LSCA_X1 | X = A, A from the VDDL domain, current amplified, down to 0.32 V at the typical corner | 33 |
 
 `DR1_ARRAY` is no library cell. It is an array of taps and level shifters that meet across the VSS edge and
 side by side in every flip, placed by `python -m relevo.arrays` so that `signoff` judges these pairs in its
@@ -40,8 +37,8 @@ and Verilog views and the array schematic into `lef/`, `verilog/` and `cells/`, 
     make test
 
 This builds the views, runs the tests under `tests/`, then `signoff run signoff/relevo.toml`, and last
-`make lsca-schematic`, which holds the locked LSCA_X1 rows to its schematic with `signoff sim` and runs the
-slow-edge and long-hold benches through `benches/lsca_robust.py`.
+`make lsca-robust`, which runs the slow-edge and long-hold benches of LSCA_X1 on its extracted netlist
+through `benches/lsca_robust.py`.
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines and is not
 part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
