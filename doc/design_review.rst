@@ -26,7 +26,8 @@ or release that will cover it, and ``signoff/pending`` holds the row.
        facing holes are always 0.86 um apart and a tie is 0.34 um from an island.
      - signoff drc on the array cell ``DR1_ARRAY`` in every ``signoff run``. It holds HVTAP facing
        LSXC_X1 across VSS at every site offset, two LSXC_X1 facing each other across VSS at every shift up
-       to two sites clear, and LSXC_X1 side by side with no gap and one site apart, each in every flip
+       to two sites clear, and LSXC_X1 side by side with no gap and one site apart, each in every flip, and
+       the same pairs across VSS of LSCA_X1 with HVTAP, LSXC_X1 and LSCA_X1, each flip or its mirror image
        (``doc/template.rst``). The planted patch ``dr1_island_low`` lowers the VDDL island, and the faults
        check requires drc to fail on ``DR1_ARRAY`` with it. signoff abutment adds its own sample of pairs.
        The pairs in the routed block come with issue 11.

@@ -136,38 +136,63 @@ by ``python -m relevo.arrays`` from the built cells and a placement list, which 
 schematic ``cells/DR1_ARRAY.spice``. It is listed in ``signoff/relevo.toml`` as a block (``row = false``),
 so signoff's drc, lvs and pex run on it in every ``signoff run``.
 
-The array has eight rows, and rows 2k and 2k + 1 share a VSS edge. On each edge one row (the ladder)
-repeats LSXC_X1 and HVTAP every 12 sites, and the other (the vernier) repeats LSXC_X1, HVFILL1 and HVTAP
-every 13 sites, so each vernier shifter sits one site further along the ladder than the one before it.
-Every edge therefore holds:
+The array has eight rows of 1,284 sites (616 um by 44 um), and rows 2k and 2k + 1 share a VSS edge. Each
+row holds two sections, and on each edge one row of a section is its ladder and the other its vernier.
+
+- In the first section the ladder repeats LSXC_X1 and HVTAP every 12 sites, and the vernier repeats LSXC_X1,
+  HVFILL1 and HVTAP every 13 sites, so each vernier shifter sits one site further along the ladder than the
+  one before it.
+- In the wide section the ladder repeats LSCA_X1, LSXC_X1 and HVTAP every 45 sites (24 times), and the vernier
+  repeats LSCA_X1, LSXC_X1, HVFILL1 and HVTAP every 46 sites (23 times).
+
+The first section holds, on every edge and so in every flip:
 
 - HVTAP facing LSXC_X1 at every site offset, from two sites clear on the left to two sites clear on the
   right, with the tap above the shifter and below it;
 - two LSXC_X1 facing each other at every shift from −12 to 12 sites, which takes in the diagonal pairs one
   and two sites apart.
 
+The wide section adds the pairs with LSCA_X1:
+
+- HVTAP facing LSCA_X1, above it and below it, at every site offset over its VDDL zone and two sites beyond
+  on each side. The ThickGateOx hole ends 10.10 um into the cell, so the zone takes 22 of its 33 sites, at
+  the left in N and FS and at the right in FN and S;
+- LSXC_X1 above LSCA_X1 at every shift from −35 to 12 sites, and LSCA_X1 above LSXC_X1 from −12 to 35;
+- two LSCA_X1 facing each other at every shift from −35 to 35 sites.
+
+We count these pairs up to their images. A pair mirrored in a vertical line, reflected in the VSS edge, or
+both, holds the same shapes turned over, so DRC judges it alike. Edge 1 (N over FS) is the mirror image of
+edge 3 (FN over S), so it holds no wide section, and its rows are filled with a tap every 45 sites instead.
+Holding every LSCA_X1 pair in every flip as drawn takes 364 LSCA_X1 instead of 141, and signoff's lvs check
+then took 167 s, because it runs on the flattened array.
+
 .. table:: Edges of DR1_ARRAY (flips as in DEF)
 
-   ====  ==========  ==================  ==================
-   Edge  Rows        Upper row           Lower row
-   ====  ==========  ==================  ==================
-   1     0 and 1     ladder, N           vernier, FS
-   2     2 and 3     vernier, N          ladder, S
-   3     4 and 5     ladder, FN          vernier, S
-   4     6 and 7     vernier, FN         ladder, FS
-   ====  ==========  ==================  ==================
+   ====  ==========  ==================  ==================  ============
+   Edge  Rows        Upper row           Lower row           Wide section
+   ====  ==========  ==================  ==================  ============
+   1     0 and 1     ladder, N           vernier, FS         no
+   2     2 and 3     vernier, N          ladder, S           yes
+   3     4 and 5     ladder, FN          vernier, S          yes
+   4     6 and 7     vernier, FN         ladder, FS          yes
+   ====  ==========  ==================  ==================  ============
 
-Taps and fill take the flip of their row. Each row ends in three shifters side by side, two in the row's
-flip and one in the other, with no gap in rows 0, 1, 2 and 5 and one site of fill in the others, so every
-flip pair stands side by side at both gaps. The rows sharing a VDD edge (1 and 2, 3 and 4, 5 and 6) face
-each other as well. Taps stand at most 16.32 um apart in every row, within the 36 um tap pitch.
+Taps and fill take the flip of their row. Each row ends in three LSXC_X1 side by side, two in the row's flip
+and one in the other, with no gap in rows 0, 1, 2 and 5 and one site of fill in the others, so every flip
+pair stands side by side at both gaps. The rows sharing a VDD edge (1 and 2, 3 and 4, 5 and 6) face each
+other as well. Taps stand at most 26.88 um apart in every row, within the 36 um tap pitch.
 
-``tests/test_arrays.py`` checks that the placement list holds each of these pairings, that the instances
-read back from the drawn array give the same ones, and that every piece of a supply rail carries a label.
-The planted patch ``tests/faults/dr1_island_low.patch`` lowers the VDDL island to 0.33 um, which puts a
-facing tap's substrate tie 0.20 um from it, and the faults check requires signoff's drc to fail on
-``DR1_ARRAY`` with it. In ``signoff run signoff/relevo.toml`` the array passes drc and lvs with 1,024
-devices, and the patch is caught by NW.f1 in DigiBnd.
+``tests/test_arrays.py`` checks that the placement list holds each of these pairings, that leaving out one
+unit or one wide section loses some, that the images found for a pair are those of the rows turned over, that
+the zone width matches the hole in the built LSCA_X1, that the instances read back from the drawn array give
+the same pairings, and that every piece of a supply rail carries a label. The planted patch
+``tests/faults/dr1_island_low.patch`` lowers the VDDL island to 0.33 um, which puts a facing tap's substrate
+tie 0.20 um from it, and the faults check requires signoff's drc to fail on ``DR1_ARRAY`` with it.
+
+We ran ``make views``, the tests of ``tests/test_arrays.py`` and ``signoff run signoff/relevo.toml`` with the
+array of 141 LSCA_X1 and 269 LSXC_X1. The array passes drc (18 s), lvs with 6,382 devices (24 s) and pex
+(24 s), and the patch is still caught. The whole run took 57 s, against 44 s with the array of LSXC_X1 alone
+on the same machine. The array with every LSCA_X1 pair in every flip as drawn also passes drc.
 
 Fixed or local n-well edge
 --------------------------

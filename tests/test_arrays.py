@@ -40,15 +40,68 @@ def two_rows(upper, lower):
     return [lower, upper]
 
 
+def held(kind):
+    """Wanted pairings of one kind, (upper cell, lower cell), and those of them the placement lacks."""
+    pairs = {pair for pair in arrays.wanted() if pair[0] != "side" and (pair[0], pair[2]) == kind}
+    return pairs, pairs & arrays.missing(arrays.placement())
+
+
+def shifter_pairs(rows):
+    return {pair for pair in arrays.pairings(rows) if pair[0] in arrays.ZONE_SITES and pair[2] in arrays.ZONE_SITES}
+
+
 # PLACEMENT
 def test_placement_holds_every_dr1_pairing():
-    assert not arrays.wanted() - arrays.pairings(arrays.placement())
+    assert not arrays.missing(arrays.placement())
 
 
-@pytest.mark.parametrize("knob", ["VERNIER_UNITS", "LADDER_UNITS"])
+@pytest.mark.parametrize("knob", ["VERNIER_UNITS", "LADDER_UNITS", "WIDE_VERNIER_UNITS", "WIDE_LADDER_UNITS"])
 def test_one_unit_fewer_loses_pairings(monkeypatch, knob):
     monkeypatch.setattr(arrays, knob, getattr(arrays, knob) - 1)
-    assert arrays.wanted() - arrays.pairings(arrays.placement())
+    assert arrays.missing(arrays.placement())
+
+
+@pytest.mark.parametrize("edge", [1, 2, 3])
+def test_every_wide_edge_is_needed(monkeypatch, edge):
+    monkeypatch.setattr(arrays, "WIDE_EDGES", tuple(one for one in arrays.WIDE_EDGES if one != edge))
+    assert arrays.missing(arrays.placement())
+
+
+# One case per LSCA_X1 pairing kind: the wanted offsets of every flip pair, from first to last, all held.
+@pytest.mark.parametrize("kind, ranges", [
+    (("HVTAP", "LSCA_X1"), {"FS": (-24, 4), "S": (-35, -7)}),
+    (("LSCA_X1", "HVTAP"), {"N": (-4, 24), "FN": (7, 35)}),
+    (("LSXC_X1", "LSCA_X1"), {"": (-35, 12)}),
+    (("LSCA_X1", "LSXC_X1"), {"": (-12, 35)}),
+    (("LSCA_X1", "LSCA_X1"), {"": (-35, 35)}),
+])
+def test_lsca_pairings_are_held_at_every_offset(kind, ranges):
+    pairs, lacking = held(kind)
+    for up in arrays.UPRIGHT:
+        for low in arrays.FLIPPED:
+            first, last = ranges.get(low, ranges.get(up, ranges.get("")))
+            offsets = sorted(pair[4] for pair in pairs if pair[1] == up and pair[3] == low)
+            assert offsets == list(range(first, last + 1))
+    assert not lacking
+
+
+def test_tap_offsets_follow_the_zone_in_both_flips():
+    assert arrays.tap_offsets("LSCA_X1", "N") == arrays.tap_offsets("LSCA_X1", "FS") == range(-4, 25)
+    assert arrays.tap_offsets("LSCA_X1", "FN") == arrays.tap_offsets("LSCA_X1", "S") == range(7, 36)
+    assert arrays.tap_offsets("LSXC_X1", "N") == arrays.tap_offsets("LSXC_X1", "S") == range(-4, 13)
+
+
+def test_shifts_run_two_sites_clear_either_way():
+    assert arrays.shifts("LSXC_X1", "LSXC_X1") == range(-12, 13)
+    assert arrays.shifts("LSXC_X1", "LSCA_X1") == range(-35, 13)
+    assert arrays.shifts("LSCA_X1", "LSXC_X1") == range(-12, 36)
+
+
+@pytest.mark.parametrize("sites", [0, 1, 44, 45, 46, 91])
+def test_pad_fills_exactly_and_ends_each_pitch_in_a_tap(sites):
+    row = arrays.pad("N", sites)
+    assert arrays.width(row) == sites
+    assert sum(1 for name, _ in row if name == "HVTAP") == sites // arrays.PAD_PITCH
 
 
 def test_rows_are_one_length_with_taps_at_the_ends():
@@ -107,6 +160,32 @@ def test_rows_sharing_vdd_give_no_vss_pairings():
     assert not any(pair[0] == "LSXC_X1" and pair[2] == "LSXC_X1" for pair in found)
 
 
+def test_images_match_the_pairings_of_turned_rows():
+    """An LSCA_X1 over an LSXC_X1, 17 sites apart, and the rows mirrored, reflected in the VSS edge and both."""
+    rows = two_rows([("HVFILL1", "N")] * 3 + [("LSCA_X1", "N")] + [("HVFILL1", "N")] * 20,
+                    [("HVFILL1", "FS")] * 20 + [("LSXC_X1", "FS")] + [("HVFILL1", "FS")] * 26)
+
+    def mirror(rows):
+        return [[(name, arrays.MIRROR[flip]) for name, flip in reversed(row)] for row in rows]
+
+    def reflect(rows):
+        return [[(name, arrays.REFLECT[flip]) for name, flip in row] for row in reversed(rows)]
+
+    (pair,) = shifter_pairs(rows)
+    assert pair == ("LSCA_X1", "N", "LSXC_X1", "FS", 17)
+    turned = shifter_pairs(mirror(rows)) | shifter_pairs(reflect(rows)) | shifter_pairs(mirror(reflect(rows)))
+    assert turned | {pair} == arrays.images(pair)
+    assert len(arrays.images(pair)) == 4
+
+
+def test_only_lsca_pairings_count_through_their_images():
+    lsca = two_rows([("LSCA_X1", "FN")], [("LSCA_X1", "S")])
+    lsxc = two_rows([("LSXC_X1", "FN")], [("LSXC_X1", "S")])
+    assert ("LSCA_X1", "N", "LSCA_X1", "FS", 0) not in arrays.missing(lsca)
+    assert ("LSXC_X1", "N", "LSXC_X1", "FS", 0) in arrays.missing(lsxc)
+    assert ("LSXC_X1", "FN", "LSXC_X1", "S", 0) not in arrays.missing(lsxc)
+
+
 def test_unknown_cell_in_a_row_fails():
     with pytest.raises(KeyError):
         arrays.pairings([[("HVINV_X9", "FS")], [("LSXC_X1", "N")]])
@@ -160,11 +239,22 @@ def test_every_rail_piece_is_labelled(drawn):
             piece = next(polygon for polygon in metal.each() if polygon.inside(point))
             assert piece.bbox().left <= 0 and piece.bbox().right >= length
 
-    # VDDL: every piece of Metal3 holds a label
+    # VDDL: every piece of Metal3 on a VSS edge holds a label
     points = labels(L.METAL3, "VDDL")
-    pieces = list(db.Region(top.begin_shapes_rec(drawn.layer(*L.METAL3))).merged().each())
-    assert pieces
+    pieces = [piece for piece in db.Region(top.begin_shapes_rec(drawn.layer(*L.METAL3))).merged().each()
+              if any(piece.bbox().bottom < nm(edge * T.ROW_HEIGHT) < piece.bbox().top for edge in range(1, len(rows), 2))]
+    assert len(pieces) >= len(rows) // 2
     assert all(any(piece.inside(point) for point in points) for piece in pieces)
+
+
+@pytest.mark.parametrize("name", ["LSXC_X1", "LSCA_X1"])
+def test_zone_sites_cover_the_thick_oxide_hole(built, name):
+    layout = db.Layout()
+    layout.read(str(built / f"{name}.gds"))
+    oxide = db.Region(layout.cell(name).begin_shapes_rec(layout.layer(*L.THICKGATEOX))).merged()
+    (hole,) = list((db.Region(oxide.bbox()) - oxide).each())
+    site = nm(T.SITE_WIDTH)
+    assert (arrays.ZONE_SITES[name] - 1) * site < hole.bbox().right <= arrays.ZONE_SITES[name] * site
 
 
 def test_missing_cell_fails(tmp_path):
@@ -206,7 +296,8 @@ def test_schematic_has_one_instance_per_placed_cell():
     assert text.startswith("* Generated by relevo.arrays")
     instances = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert len(instances) == sum(len(row) for row in rows)
-    shifters = [words for words in instances if words[-1] == "LSXC_X1"]
+    shifters = [words for words in instances if words[-1] in arrays.ZONE_SITES]
+    assert {words[-1] for words in shifters} == set(arrays.ZONE_SITES)
     assert len({words[1] for words in shifters}) == len({words[2] for words in shifters}) == len(shifters)
     assert all(words[3:6] == ["VDD", "VDDL", "VSS"] for words in shifters)
     assert text.splitlines()[1] == f".subckt {arrays.NAME} VDD VDDL VSS"
