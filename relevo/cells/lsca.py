@@ -199,12 +199,13 @@ def metal_box(cell, x, y, width, height):
     cell.box(L.METAL1, snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
 
 
-def landing(cell, x, y, gate_points, above_points):
-    """Metal1 under a terminal's Via1, large enough for M1.d: gate contacts in the gap widen, those above the
-    narrow pMOS grow taller, nMOS drains reach down towards the lane and pMOS drains down into the gap."""
-    if (x, y) in gate_points:
-        metal_box(cell, x, y, 0.32, 0.29)
-    elif (x, y) in above_points:
+def landing(cell, x, y, above_points):
+    """Metal1 under a terminal's Via1, large enough for M1.d: contacts above the narrow pMOS grow taller, nMOS
+    drains reach down towards the lane and pMOS drains down into the gap. Gate contacts in the gap have
+    their pads already."""
+    if y == GAP_Y:
+        return
+    if (x, y) in above_points:
         metal_box(cell, x, y, 0.26, 0.35)
     elif y < T.NMOS_TOP:
         cell.box(L.METAL1, x - 0.115, 2.16, x + 0.115, y + 0.11)
@@ -347,13 +348,12 @@ def hv_wiring(cell, zone, u, v, c, pa, pb):
         "P1": [diff(u, 10), diff(v, 0)],
         "P2": [diff(u, 18), diff(v, 4)],
     }
-    gate_points = {(x, GAP_Y) for x in gap.values()}
     above_points = {(x, ABOVE_Y) for x in top.values()}
     for net, points in terms.items():
         y = TRACK[net]
         for x, y0 in points:
             # Metal2 that would grow past the track towards the VDD rail grows downwards instead.
             rise(cell, x, y0, y, grow=-1 if y0 > y + 0.45 else 1)
-            landing(cell, x, y0, gate_points, above_points)
+            landing(cell, x, y0, above_points)
         xs = [x for x, _ in points]
         cell.box(L.METAL3, min(xs) - 0.145, y - 0.10, max(xs) + 0.145, y + 0.10)
