@@ -19,7 +19,6 @@ M1_WIDTH = 0.16
 M1_SPACE = 0.18
 M1_WIDE_SPACE = 0.22
 VIA = 0.19
-VIA_ENDCAP = 0.05
 M2_WIDTH = 0.20
 M2_SPACE = 0.21
 
@@ -118,18 +117,6 @@ class Cell:
         self.box(L.CONT, x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
         half = CONT / 2 + M1_ENDCAP
         self.box(L.METAL1, x - half, y - half, x + half, y + half)
-
-    def via1(self, x, y):
-        self.box(L.VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        half = VIA / 2 + VIA_ENDCAP
-        self.box(L.METAL1, x - half, y - half, x + half, y + half)
-        self.box(L.METAL2, x - half, y - half, x + half, y + half)
-
-    def via2(self, x, y):
-        self.box(L.VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        half = VIA / 2 + VIA_ENDCAP
-        self.box(L.METAL2, x - half, y - half, x + half, y + half)
-        self.box(L.METAL3, x - half, y - half, x + half, y + half)
 
     # WIRES AND PINS
     def wire(self, layer, points, width):

@@ -2,7 +2,8 @@ from .. import layers as L
 from .. import template as T
 from ..draw import CONT, CONT_IN_ACTIV, CONT_TO_GATE, M1_WIDTH, POLY_ENDCAP, Cell, Stack, snap
 from ..schematic import read
-from .parts import HOLE_PAST_ACTIVE, NMOS_TO_NWELL, NWELL_PAST_PMOS, island, poly_contact, via1, via2, vddl_drop, vddl_rail
+from .parts import (HOLE_PAST_ACTIVE, NMOS_TO_NWELL, NWELL_PAST_PMOS, island, metal_pad, poly_contact, via1, via2,
+                    vddl_drop, vddl_rail)
 
 H = T.ROW_HEIGHT
 KEEPER_L = 2.0           # gate length of the latch's pMOS keepers
@@ -195,10 +196,6 @@ def zone_wiring(cell, naf, n, p, paf, tie_x):
     return zone
 
 
-def metal_box(cell, x, y, width, height):
-    cell.box(L.METAL1, snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
-
-
 def landing(cell, x, y, above_points):
     """Metal1 under a terminal's Via1, large enough for M1.d: contacts above the narrow pMOS grow taller, nMOS
     drains reach down towards the lane and pMOS drains down into the gap. Gate contacts in the gap have
@@ -206,7 +203,7 @@ def landing(cell, x, y, above_points):
     if y == GAP_Y:
         return
     if (x, y) in above_points:
-        metal_box(cell, x, y, 0.26, 0.35)
+        metal_pad(cell, x, y, 0.26, 0.35)
     elif y < T.NMOS_TOP:
         cell.box(L.METAL1, x - 0.115, 2.16, x + 0.115, y + 0.11)
     elif y < D_Y - 0.5:
@@ -274,7 +271,7 @@ def hv_wiring(cell, zone, u, v, c, pa, pb):
             raise ValueError(f"the INB gate at {u.x[k]} stands over no thin-oxide INB bar {x0}..{x1}")
         poly(cell, g0, TOP_BAR[0], g1, snap(T.NMOS_TOP - 0.92 - POLY_ENDCAP))
     for x in gap.values():
-        metal_box(cell, x, GAP_Y, 0.32, 0.29)
+        metal_pad(cell, x, GAP_Y, 0.32, 0.29)
     rise(cell, gap["INB_L"], GAP_Y, TRACK["INB"])
     rise(cell, gap["INB_R"], GAP_Y, TRACK["INB"])
     rise(cell, gap["AP_6"], GAP_Y, TRACK["AP"])
@@ -306,7 +303,7 @@ def hv_wiring(cell, zone, u, v, c, pa, pb):
     mp2_top = snap(T.PMOS_BOTTOM + 1.2 + POLY_ENDCAP)
     poly(cell, d0, mp2_top, d1, snap(mp2_top + 0.16))
     poly_contact(cell, pa.x[7], D_Y)
-    metal_box(cell, pa.x[7], D_Y, 0.30, 0.30)
+    metal_pad(cell, pa.x[7], D_Y, 0.30, 0.30)
     # MPHS AND MPHR: GATES ON VDD
     for k in (3, 13):
         g0, g1 = gate_edges(pa, k)

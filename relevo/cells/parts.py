@@ -64,11 +64,6 @@ def via2(cell, x, y, m2="v", m3="h"):
     cover(cell, L.METAL3, x, y, m3, 0.005)
 
 
-def single_contact(cell, x, y):
-    """One contact on a thin-oxide diffusion, with Metal1 that ends on its sides."""
-    cell.thin_contact(x, y)
-
-
 def island(cell, pmos_x0, pmos_x1):
     """The VDDL n-well island over the sg13_lv pMOS actives pmos_x0..pmos_x1, its pSD and its N+ tie on the
     right. Returns (tie x, island right edge)."""

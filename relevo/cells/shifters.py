@@ -2,7 +2,7 @@ from .. import layers as L
 from .. import template as T
 from ..draw import M1_WIDTH, POLY_ENDCAP, Cell, Stack, snap
 from ..schematic import read
-from .parts import TIE_WIDTH, by_name, check, metal_pad, poly_contact, single_contact, via1, via2
+from .parts import TIE_WIDTH, by_name, check, island, metal_pad, poly_contact, vddl_drop, vddl_rail, via1
 
 H = T.ROW_HEIGHT
 GAP_CONTACT_Y = 3.17     # gate contacts between the nMOS and pMOS bands
@@ -83,23 +83,16 @@ def lsxc(schematic, name="LSXC_X1", sites=10):
     lv_x0 = snap(hole[0] + 0.27)
     lv_n = [snap(lv_x0 + 0.15 + n * 0.255) for n in range(3)]                        # VSS, A, AN
     cell.box(L.ACTIV, lv_x0, T.LV_BOTTOM, snap(lv_n[2] + 0.15), T.LV_TOP)
-    island_x0 = snap(lv_n[2] + 0.15 + 0.31)
-    lv_p0 = snap(island_x0 + 0.31)
+    lv_p0 = snap(lv_n[2] + 0.15 + 0.31 + 0.31)
     lv_p = [snap(lv_p0 + 0.15 + n * 0.255) for n in range(3)]                        # AN, A, VDDL
     cell.box(L.ACTIV, lv_p0, T.LV_BOTTOM, snap(lv_p[2] + 0.15), T.LV_TOP)
-    psd_x1 = snap(lv_p[2] + 0.15 + 0.18)
-    tie_x0 = snap(psd_x1 + 0.05)
-    tie_x = snap(tie_x0 + TIE_WIDTH / 2)
-    cell.box(L.ACTIV, tie_x0, T.ISLAND_TIE_BOTTOM, snap(tie_x0 + TIE_WIDTH), T.ISLAND_TIE_TOP)
-    island_x1 = snap(tie_x0 + TIE_WIDTH + 0.24)
-    if tie_x0 + TIE_WIDTH + 0.27 > hole[1] + 1e-9:
+    tie_x, _ = island(cell, lv_p0, snap(lv_p[2] + 0.15))
+    if tie_x + TIE_WIDTH / 2 + 0.27 > hole[1] + 1e-9:
         raise ValueError(f"{name}: the VDDL zone does not fit in {sites} sites")
-    cell.box(L.NWELL, island_x0, T.ISLAND_BOTTOM, island_x1, T.ISLAND_TOP)
-    cell.box(L.PSD, snap(lv_p0 - 0.18), T.ISLAND_PSD_BOTTOM, psd_x1, T.ISLAND_PSD_TOP)
     for x in (lv_n[1], lv_p[1]):
         cell.box(L.GATPOLY, x - T.LV_L / 2, snap(T.LV_BOTTOM - POLY_ENDCAP), x + T.LV_L / 2, A_BAR[1])
     for x in (lv_n[0], lv_n[2], lv_p[0], lv_p[2], tie_x):
-        single_contact(cell, x, TRACK_Y)
+        cell.thin_contact(x, TRACK_Y)
 
     # A: POLY BAR OVER THE THIN-OXIDE GATES UP TO MN1
     cell.box(L.GATPOLY, g1 - half, A_BAR[0], lv_p[1] + T.LV_L / 2, A_BAR[1])
@@ -121,15 +114,8 @@ def lsxc(schematic, name="LSXC_X1", sites=10):
 
     # VDDL: SOURCE AND TIE, DOWN TO THE METAL3 RAIL
     cell.wire(L.METAL1, [(lv_p[2], TRACK_Y), (tie_x, TRACK_Y)], M1_WIDTH)
-    vddl_x = snap(round(lv_p[2] / T.M2_PITCH) * T.M2_PITCH)
-    via1(cell, vddl_x, TRACK_Y, m1="h")
-    # The via to the VDDL rail is centred on the VSS edge and on a Metal2 track, so that the one of a flipped
-    # neighbour either coincides with it or clears it.
-    via2(cell, vddl_x, 0)
-    cell.wire(L.METAL2, [(vddl_x, 0), (vddl_x, TRACK_Y)], 0.20)
-    rail = T.VDDL_RAIL_WIDTH / 2
-    cell.pin("VDDL", L.METAL3, 0, -rail, cell.width, rail)
-    cell.supplies.add("VDDL")
+    vddl_drop(cell, snap(round(lv_p[2] / T.M2_PITCH) * T.M2_PITCH), TRACK_Y)
+    vddl_rail(cell)
 
     # OUTPUT PIN OVER A METAL2 TRACK
     track = snap(int(d5 / T.M2_PITCH) * T.M2_PITCH)
