@@ -3,13 +3,16 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := HVINV_X1 HVTAP HVFILL1 LSXC_X1 LSCA_X1
+export PDK_ROOT ?= /opt/pdk
+BLOCK := build/block
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 # Runs a command and prints its stage time, keeping its exit status.
 define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views test pytest signoff lsca-robust update-views clean
+.PHONY: all views test pytest domain-check block-sim block block-run signoff lsca-robust update-views clean
 
 all: views
 
@@ -32,7 +35,31 @@ update-views: views
 pytest: $(PYTHON)
 	$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
-signoff: views
+domain-check: $(PYTHON)
+	$(call timed,domain-check,$(PYTHON) -m relevo.domain flow/block.v --views verilog)
+
+# The block's logic through the cell models, before placement
+block-sim: views
+	$(call timed,block-sim,mkdir -p $(BLOCK) && iverilog -g2005 -o $(BLOCK)/block_tb flow/block_tb.v flow/block.v \
+		$(CELLS:%=build/verilog/%.v) && vvp -n $(BLOCK)/block_tb | tee $(BLOCK)/block_sim.txt && \
+		grep -q '^PASS' $(BLOCK)/block_sim.txt)
+
+block: views
+	$(call timed,block,$(MAKE) --no-print-directory block-run)
+
+# Place and route, GDS, then the domain check and the testbench on the routed netlist
+block-run:
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	RELEVO_BLOCK_OUT=$(BLOCK) RELEVO_VIEWS=build openroad -exit -no_init -threads 1 flow/block.tcl \
+		> $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log; exit 1; }
+	$(PYTHON) flow/merge_gds.py $(BLOCK)/relevo_block.def --tech-lef $(TECH_LEF) \
+		--lef build/lef/relevo_site.lef $(CELLS:%=build/lef/%.lef) --gds $(CELLS:%=build/gds/%.gds) \
+		--out $(BLOCK)/relevo_block.gds
+	$(PYTHON) -m relevo.domain $(BLOCK)/relevo_block.v --declared flow/block.v --views build/verilog
+	iverilog -g2005 -o $(BLOCK)/routed_tb flow/block_tb.v $(BLOCK)/relevo_block.v $(CELLS:%=build/verilog/%.v)
+	vvp -n $(BLOCK)/routed_tb | tee $(BLOCK)/routed_sim.txt && grep -q '^PASS' $(BLOCK)/routed_sim.txt
+
+signoff: views block
 	$(call timed,signoff,signoff run signoff/relevo.toml)
 
 # The slow-edge and long-hold benches of LSCA_X1 have no row of the specification, so lsca_robust runs them on
@@ -40,7 +67,7 @@ signoff: views
 lsca-robust: $(PYTHON) views
 	$(call timed,lsca-robust,$(PYTHON) benches/lsca_robust.py)
 
-test: views pytest signoff lsca-robust
+test: views pytest domain-check block-sim block signoff lsca-robust
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@ Design review
 
 The plan of the library was reviewed once before any design work (design review DR1 to DR13), and a second
 review of the plan and the specification raised three more cases (R2-1 to R2-3). Nothing in the second
-review was simulated. The circuit of LSCA_X1, which departs from the plan, had a review of its own (R4-0 to
+review was simulated. A review of the plan's changed parts (R3-1 to R3-5) followed, with short OpenROAD
+trials for R3-3 and R3-4. The circuit of LSCA_X1, which departs from the plan, had a review of its own (R4-0 to
 R4-5), and so did its layout (R5-1 to R5-9, at the end). The table gives, for each finding, the failing case, its severity, what the project
 did about it and the test or run that covers it. Where the part is not built yet, the table names the issue
 or release that will cover it, and ``signoff/pending`` holds the row.
@@ -30,7 +31,9 @@ or release that will cover it, and ``signoff/pending`` holds the row.
        the same pairs across VSS of LSCA_X1 with HVTAP, LSXC_X1 and LSCA_X1, each flip or its mirror image
        (``doc/template.rst``). The planted patch ``dr1_island_low`` lowers the VDDL island, and the faults
        check requires drc to fail on ``DR1_ARRAY`` with it. signoff abutment adds its own sample of pairs.
-       The pairs in the routed block come with issue 11.
+       The routed block ``relevo_block`` places LSCA_X1 and LSXC_X1 each facing itself one site apart across
+       VSS in both flips, and HVTAP above and below each of them (``doc/block.rst``), and signoff routed runs
+       the kit's DRC on it in every ``signoff run``.
    * - DR2
      - high
      - LSDFF4_X1 is at least 53 um wide, so its middle devices are about 27 um from a tie and it fits no gap
@@ -42,14 +45,20 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - high
      - An HV buffer on a VDDL clock never clocks the bank and puts 3.3 V on thin oxide, and no tool in the
        flow compares supply domains.
-     - The project's own domain check of the block netlist, without the level-shifter exemption (see R2-1).
-     - Issue 11, with a planted patch that puts HVBUF_X2 on the VDDL clock.
+     - The project's own domain check (``python -m relevo.domain``): the driver of every net and each load on
+       it have the same related power and ground pin, from the one pin table ``relevo/cells/pins.py``. The
+       flow runs no buffering, resizing or clock-tree synthesis, since no Liberty exists yet.
+     - ``make domain-check`` on ``flow/block.v`` and ``make block`` on the routed netlist, in every CI run.
+       The planted patch ``hvbuf_on_vddl_clock`` puts two HVINV_X1 on the VDDL clock in place of HVBUF_X2,
+       which is not drawn yet, and the faults check requires the domain check to fail with it.
    * - DR4
      - medium
      - A VDDL Metal3 stripe on every VSS edge leaves no Metal3 for VSS via stacks.
      - Recorded in the template: VSS is strapped on Metal2 alone in the block. Inside a cell Metal2 never
        crosses the VSS edge except the VDDL via to the Metal3 rail, centred on the edge and on a Metal2 track.
-     - Issue 11: routed block LVS and the grid check.
+       In the block VSS has Metal2 stripes with Via1 to the rails, VDD has Metal4 straps, and VDDL holds the
+       Metal3 of every VSS edge (``doc/block.rst``).
+     - signoff routed (LVS and DRC of the routed block) in every ``signoff run``.
    * - DR5
      - medium
      - The bench names did not give the locked figures, and one bench held both shifters.
@@ -116,16 +125,17 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - high
      - The domain check exempts level-shifter data inputs, which only lets wrong drivers through: HVTIEHI or
        an inserted HVBUF_X2 on LSCA_X1.A puts 3.3 V on an sg13_lv gate and passes every check.
-     - Not built yet. The check will drop the exemption, require the same related_power_pin on a net's
-       driver and all its loads, declare a supply for each block port, and run on the routed netlist.
-     - Issue 11, with planted cases of HVTIEHI and HVBUF_X2 on a shifter input.
+     - The domain check has no exemption. Each block port declares its supply in ``flow/block.v``, and the
+       check runs on the structural Verilog and on the routed netlist.
+     - The planted patch ``hv_output_on_shifter_input`` drives LSCA_X1.A from an HVINV_X1 output in place of
+       HVTIEHI, which is not drawn yet, and the faults check requires the domain check to fail with it.
    * - R2-2
      - high
      - At the bit-slice floor LSDFF2_X1 and LSDFF4_X1 are about 37 um and 73 um wide, so neither has a legal
        place between taps every 36 um.
      - Not built yet. The flow will place LSDFF2_X1 and LSDFF4_X1 first as fixed cells, put HVTAP at both
        ends of each and at most every 36 um in the rest of the row, and the cells carry their own ties.
-     - Release 2 and the block of issue 11.
+     - Release 2, in the routed block.
    * - R2-3
      - medium
      - LSXC_X1 on the bank's control inputs stops converting near 0.8 V, so the bank no longer obeys them at
@@ -134,6 +144,41 @@ or release that will cover it, and ``signoff/pending`` holds the row.
        on a separate test path with its own output. LSXC_X1 converts down to 0.80 V (typical) and 0.74 V
        (slow) in the pre-layout sweep of ``doc/cells.rst``, which confirms the case.
      - Release 3, with a bank run at low VDDL.
+   * - R3-1
+     - high
+     - The bank buffered its clock with HVBUF_X2, but every CLK and D pin of the flip-flops belongs to VDDL,
+       so that buffer is the domain fault itself and never clocks at 1.2 V.
+     - Not built yet. CLK and D will run unbuffered from VDDL ports to the flip-flop pins, with clock-tree
+       synthesis and repair_design kept off VDDL nets.
+     - Release 3: the domain check on the bank's structural Verilog and routed netlist.
+   * - R3-2
+     - medium
+     - HVBUF_X2 on the VDDL clock is caught whether or not the exemption is gone and whether or not port
+       supplies are read, so it proves neither.
+     - Three more planted faults of the block netlist.
+     - The faults check with ``hv_output_on_shifter_input``, ``vddl_port_on_hv_input`` (a VDDL port straight
+       to an HVINV_X1 input) and ``port_supply_deleted`` (the supply of clk_l deleted), each of which must fail
+       ``make domain-check`` with its own message (``doc/block.rst``).
+   * - R3-3
+     - medium
+     - pdngen draws Metal2 VSS stripes straight through a cell that wires inside on Metal2, which shorts VSS to
+       inner nets or to VDDL.
+     - The flow places HVTAP in four columns of every row and lays every strap over a tap column, so no stripe
+       crosses another cell. Both pairs of LSCA_X1 lie between the two VSS stripes, 34.56 um apart.
+     - signoff routed (LVS and DRC) in every ``signoff run``, and ``check_placement`` in the flow. The planted
+       patch ``vss_stripe_over_shifters`` moves the VSS stripes over the shifters, and the faults check
+       requires ``make block`` to stop on the blocked-layers check of ``check_placement``.
+   * - R3-4
+     - low
+     - tapcell put its end cap on top of a fixed wide cell at a row end.
+     - Not built yet. Wide fixed cells will stand at least one tap width from the row ends.
+     - Release 2: ``check_placement`` in the flow and the routed block with the wide flip-flops.
+   * - R3-5
+     - medium
+     - A flip-flop front end without the DR6 disable draws 75 to 144 uA with VDDL at 0 V and can make a false
+       clock edge.
+     - Not built yet. Every front end will be the LSCA_X1 subcircuit unchanged.
+     - Release 2: bench ``lsdff_vddl_off`` on LSDFF_X1 and LSDFF4_X1 at both corners.
 
 Review of the LSCA_X1 circuit
 -----------------------------
@@ -230,8 +275,9 @@ overlay and the two routing trials were run again on the new LEF and GDS.
      - The A poly runs on to the left end of the zone, and the pin stands over the Metal2 track at
        x = 0.48 um, which the cell keeps free up to y = 3.26 um with no inner Metal3 across it below
        3.88 um. The VSS drop that stood there moved past the zone.
-     - The reviewer's two trials, run again: 0 violations each. The routed block of issue 11 with LSCA_X1
-       facing LSCA_X1 and LSXC_X1 across VSS.
+     - The reviewer's two trials, run again: 0 violations each. The routed block ``relevo_block``, where
+       LSCA_X1 faces LSCA_X1 one site apart and LSXC_X1 above and below across VSS, routes without a
+       violation and passes signoff routed in every ``signoff run``.
    * - R5-2
      - high
      - The Metal2 jog from a VDDL source to its track started on the VSS edge, so a flipped neighbour's
@@ -256,14 +302,16 @@ overlay and the two routing trials were run again on the new LEF and GDS.
        the VDD rail (M2.b 0.21 um).
      - A terminal more than 0.45 um above its track grows its Metal2 downwards. The highest Metal2 of the
        cell now ends at 5.045 um.
-     - The routed block of issue 11 with VDD stripes over LSCA_X1.
+     - Not run as found. In ``relevo_block`` every VDD strap and its via stack stand in a tap column, so no
+       via stack lands on LSCA_X1. The Metal2 pads of the stacks in tap column 1 stand 0.29 um from the side of
+       ``ca_pair1_hi``, and signoff routed's DRC passes there.
    * - R5-5
      - medium
      - The cell's Metal3 obstructions (y = 1.01 um to 4.49 um) leave the router 2 of 13 horizontal Metal3
        tracks over its 15.84 um. Shown from the LEF, not by a congested routing run.
      - None yet: the compact floorplan of R5-3 would wire on Metal1 and Metal2.
-     - The congestion of the routed block of issue 11, and the row ``study:lsca_layout:metal3`` of
-       ``signoff/pending``.
+     - The row ``study:lsca_layout:metal3`` of ``signoff/pending``. ``relevo_block`` routes its six LSCA_X1
+       without a violation, but at 7 % Metal3 use in global routing it is too sparse to show congestion.
    * - R5-6
      - medium
      - The 50 um2 budget is out of reach with this circuit: the VDDL zone alone needs 22 sites

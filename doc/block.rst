@@ -1,0 +1,153 @@
+Routed block
+============
+
+``relevo_block`` holds every row cell of the library, placed and routed by OpenROAD, and signoff's routed check
+judges it in every ``signoff run``: each cell must be used as it is now drawn, and the block's GDS must pass the
+kit's DRC and LVS. In Release 1 it shifts a VDDL clock and six VDDL configuration inputs to 3.3 V through both
+level shifters and drives each shifted signal out through HVINV_X1. The floorplan places on purpose the pairs
+of design review DR1, so that the kit's DRC sees them in every run. In Release 3 the block becomes the 16-bit
+register bank.
+
+``make block`` runs the flow and writes ``build/block/relevo_block.odb``, ``.def``, ``.gds`` and the routed
+netlist ``relevo_block.v``. It also runs the domain check and the logic testbench on the routed netlist.
+``make block-sim`` and ``make domain-check`` run the same two on the structural Verilog ``flow/block.v``
+before placement.
+
+Ports
+-----
+
+Every port declares its supply with a ``supply`` attribute in ``flow/block.v``.
+
+.. table:: Ports of relevo_block
+
+   ==========  =========  ======  ==========================================================
+   Port        Direction  Supply  Function
+   ==========  =========  ======  ==========================================================
+   clk_l       input      VDDL    clock of the VDDL domain, shifted by LSCA_X1 ``ca_tap_lo``
+   cfg_l[5:0]  input      VDDL    configuration bits; bits 0 to 4 reach one LSCA_X1 each, every
+                                  bit one LSXC_X1, and bits 0 and 1 a second LSXC_X1
+   mode_h      input      VDD     an HV input through two HVINV_X1
+   clk_hn      output     VDD     inverted clk_l
+   ca_hn[4:0]  output     VDD     inverted cfg_l[4:0] through LSCA_X1
+   xc_hn[7:0]  output     VDD     inverted cfg_l[5:0], cfg_l[0] and cfg_l[1] through LSXC_X1
+   mode_q      output     VDD     mode_h
+   VDD         inout      3.3 V   Metal4 straps
+   VDDL        inout      VDDL    Metal4 straps, top edge
+   VSS         inout      0 V     Metal2 straps
+   ==========  =========  ======  ==========================================================
+
+``flow/block_tb.v`` drives all 256 patterns of the eight inputs through the Verilog models of the cells and
+compares every output.
+
+Floorplan
+---------
+
+The core is six rows of 110 sites (52.80 um by 32.76 um) at (4.80, 5.46) um in a die of 62.40 um by 43.68 um,
+so that the cells' pin tracks fall on the router's Metal1 tracks (0.42 um) and Metal2 tracks (0.48 um). Row 0
+has VSS at its bottom, so rows 1 and 2 and rows 3 and 4 share a VSS edge. HVTAP stands in four columns at sites
+0, 36, 72 and 108 of every row, 17.28 um apart, which meets the template's tap pitch of 36 um and puts a tap at
+each row end. ``flow/floorplan.tcl`` places the taps and the following cells as fixed before placement.
+
+.. table:: Pairs across a VSS edge placed by the floorplan
+
+   ==========================  ====================  =========================================
+   Instances                   Row, site, flip       Pair
+   ==========================  ====================  =========================================
+   ca_pair0_lo, ca_pair0_hi    1, 2, FS; 2, 3, N     LSCA_X1 facing LSCA_X1, one site apart
+   ca_pair1_lo, ca_pair1_hi    1, 39, S; 2, 38, FN   the same pair mirrored
+   xc_pair0_lo, xc_pair0_hi    1, 74, FS; 2, 75, N   LSXC_X1 facing LSXC_X1, one site apart
+   xc_pair1_lo, xc_pair1_hi    1, 86, S; 2, 85, FN   the same pair mirrored
+   ca_tap_lo, tap_over_ca      3, 2, FS; 4, 16, N    HVTAP above LSCA_X1
+   ca_tap_hi, tap_under_ca     4, 38, N; 3, 50, FS   HVTAP below LSCA_X1
+   xc_tap_lo, tap_over_xc      3, 76, FS; 4, 80, N   HVTAP above LSXC_X1
+   xc_tap_hi, tap_under_xc     4, 92, N; 3, 96, FS   HVTAP below LSXC_X1
+   ca_tap_lo, xc_over_ca       3, 2, FS; 4, 22, N    LSXC_X1 above LSCA_X1
+   ca_tap_hi, xc_under_ca      4, 38, N; 3, 56, FS   LSXC_X1 below LSCA_X1
+   ==========================  ====================  =========================================
+
+The placer puts the sixteen HVINV_X1 in the free sites, and HVFILL1 fills every gap after routing.
+
+Supply grid
+-----------
+
+- VDD and VSS run on the Metal1 rails of the rows (``pdngen`` followpins, 0.44 um).
+- VSS is strapped on Metal2 alone (design review DR4): stripes of 0.38 um over tap columns 0 and 2
+  (x = 5.28 um and 39.84 um), with Via1 to every VSS rail, out to the top and bottom edges as VSS pins.
+- VDD is strapped on Metal4 over tap columns 1 and 3 (x = 22.56 um and 57.12 um), with a Via1 to Via3 stack on
+  every VDD rail inside the tap, out to both edges as VDD pins.
+- VDDL is a Metal3 stripe of 0.44 um on each of the four VSS edges, over the VDDL rails of the level shifters,
+  tied by Metal4 straps over tap columns 0 and 2 with a Via3 at every crossing, up to two VDDL pins at the top
+  edge. ``flow/vddl.tcl`` draws it through OpenROAD's database API.
+
+Every strap stands over a tap column, and HVTAP holds Metal1 only, so no stripe crosses a cell that wires inside
+on Metal2 (design review R3-3). Both pairs of LSCA_X1 in rows 1 and 2 lie between the two VSS stripes, which
+are 34.56 um apart, and the LSXC_X1 pairs lie beyond the second. OpenROAD's ``check_placement`` reports a cell whose Metal2 lies under a Metal2 stripe, and the
+flow stops on it. The planted patch ``vss_stripe_over_shifters`` moves the VSS stripes 4.80 um to the right,
+over LSCA_X1 and LSXC_X1, and ``make block`` must then fail with the blocked-layers check.
+
+pdngen cannot draw VDDL. In a trial with ``set_voltage_domain -secondary_power VDDL``, a Metal3 followpin stripe
+and a Metal4 stripe both given ``-nets VDDL``, pdngen warned that it created no shape for VDDL (PDN-0213), drew
+the Metal3 followpins as VDD and VSS on every row edge, which would short the cells' VDDL rails to VSS, and
+drew the Metal4 stripe as VSS. pdngen supports one power and one ground net for its followpins and straps, as
+OpenROAD issues 8763 and 8770 describe, so the VDDL grid is drawn by the flow's own Tcl.
+
+Placement and routing
+---------------------
+
+``flow/block.tcl`` runs OpenROAD with one thread. There is no Liberty yet, so nothing is timing driven, and
+the flow runs no ``repair_design``, no buffering and no clock-tree synthesis. Once Liberty exists these must be
+kept off every VDDL net, because HVBUF_X2 is the only buffer that OpenROAD could insert (design review DR3).
+
+- ``place_pins`` puts signal pins on Metal2 at the top and bottom edges and on Metal3 at the sides.
+- ``global_placement -density 0.6`` and ``detailed_placement`` place the HVINV_X1, and ``check_placement`` runs
+  after placement and again after fill.
+- ``global_route`` and ``detailed_route`` route on Metal2 to Metal5.
+- ``filler_placement HVFILL1`` fills every free site.
+
+``flow/merge_gds.py`` writes the GDS in KLayout. It reads the routed DEF with the kit's technology LEF and the
+cells' LEF views, takes every cell from its own GDS under ``build/gds`` and refuses a cell that has none. The
+DEF layers are mapped by ``flow/sg13g2_block.map``.
+
+Domain check
+------------
+
+``python -m relevo.domain`` checks that the driver of every net and every load on it have the same related
+power and ground pin. Cell pins take their supplies from ``relevo/cells/pins.py``, the one table of every
+cell's pins, which also writes the Verilog models and will write the Liberty pins. Block ports take theirs from
+the ``supply`` attributes of ``flow/block.v``. There is no exemption, for level-shifter inputs or anything else:
+a correct driver of LSCA_X1.A is on VDDL anyway. The check fails on a port without a declaration, an unknown
+cell or pin, a cell without a Verilog view, a net without a driver or with two, and on any line it cannot read.
+
+.. table:: Planted faults of the domain check
+
+   ==============================  ===========================================================  =============
+   Fault                           Change to ``flow/block.v``                                   Design review
+   ==============================  ===========================================================  =============
+   hvbuf_on_vddl_clock             two HVINV_X1 between clk_l and the clock shifter, in place   DR3
+                                   of HVBUF_X2 until it exists
+   hv_output_on_shifter_input      an HVINV_X1 output on LSCA_X1.A, in place of HVTIEHI until   R2-1
+                                   it exists
+   vddl_port_on_hv_input           cfg_l[5] straight to an HVINV_X1 input                       R3-2
+   port_supply_deleted             the supply attribute of clk_l deleted                        R3-2
+   ==============================  ===========================================================  =============
+
+Each is a ``[[fault]]`` entry of ``signoff/relevo.toml`` whose command is ``make domain-check``, so signoff's
+faults check applies each patch to a copy and requires the check to fail there with the message it names.
+The second fault is the only one that shows that no exemption is left.
+
+Results
+-------
+
+From the ``make test`` run of 2026-12-22 on this machine (8 cores):
+
+- The flow (``stage block``) took 3 s, against the plan's budget of 5 min.
+- The block holds 336 instances: 14 level shifters, 16 HVINV_X1, 28 HVTAP (24 in the columns and 4 facing
+  shifters) and 278 HVFILL1. Global routing reports 986 um of wire and uses 7 % of the Metal3 tracks.
+- signoff routed passed: every cell is used as now drawn, the kit's KLayout DRC found no violation and LVS
+  matched 276 devices, which is 6 × 30 + 8 × 8 + 16 × 2 from the schematics of LSCA_X1, LSXC_X1 and HVINV_X1.
+- The domain check passed on ``flow/block.v`` and on the routed netlist (38 nets, 45 loads), and the testbench
+  passed all 256 patterns on both.
+- The faults check caught all five planted faults of the block.
+
+Not checked on the block: timing and power (no Liberty yet), antennas and metal density, which signoff's
+routed check leaves out.

@@ -14,17 +14,21 @@ and writes its LEF and Verilog views.
 | LSXC_X1 | X = A, A from the VDDL domain, conventional cross-coupled | 10 |
 | LSCA_X1 | X = A, A from the VDDL domain, current amplified, down to 0.32 V at the typical corner | 33 |
 
+`relevo_block` is the routed block of every row cell: `flow/block.tcl` places and routes it with OpenROAD,
+`flow/merge_gds.py` writes its GDS in KLayout, and `python -m relevo.domain` checks that every net's driver
+and loads share one supply (`doc/block.rst`).
+
 `DR1_ARRAY` is no library cell. It is an array of taps and level shifters that meet across the VSS edge and
 side by side in every flip, placed by `python -m relevo.arrays` so that `signoff` judges these pairs in its
 drc, lvs and pex.
 
-The row template is in `doc/template.rst`, the cells in `doc/cells.rst`, LSCA_X1 in `doc/lsca.rst` and the
-reviews in `doc/design_review.rst`. What is not met yet is listed in `signoff/pending`.
+The row template is in `doc/template.rst`, the cells in `doc/cells.rst`, LSCA_X1 in `doc/lsca.rst`, the
+block in `doc/block.rst` and the reviews in `doc/design_review.rst`. What is not met yet is listed in `signoff/pending`.
 
 ## Build
 
 On a fresh Debian machine with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic,
-Netgen and ngspice:
+Netgen, ngspice, OpenROAD and Icarus Verilog:
 
     make
 
@@ -36,9 +40,11 @@ and Verilog views and the array schematic into `lef/`, `verilog/` and `cells/`, 
 
     make test
 
-This builds the views, runs the tests under `tests/`, then `signoff run signoff/relevo.toml`, and last
-`make lsca-robust`, which runs the slow-edge and long-hold benches of LSCA_X1 on its extracted netlist
-through `benches/lsca_robust.py`.
+This builds the views and runs the tests under `tests/`. It then checks the supply domains of the block's
+structural Verilog (`make domain-check`), simulates it (`make block-sim`), places and routes it
+(`make block`, which checks and simulates the routed netlist too) and runs `signoff run signoff/relevo.toml`.
+Last, `make lsca-robust` runs the slow-edge and long-hold benches of LSCA_X1 on its extracted netlist
+through `benches/lsca_robust.py`. Each stage prints its time.
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines and is not
 part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
