@@ -24,8 +24,8 @@ Every port declares its supply with a ``supply`` attribute in ``flow/block.v``.
    Port        Direction  Supply  Function
    ==========  =========  ======  ==========================================================
    clk_l       input      VDDL    clock of the VDDL domain, shifted by LSCA_X1 ``ca_tap_lo``
-   cfg_l[5:0]  input      VDDL    configuration bits; bits 0 to 4 reach one LSCA_X1 each, every
-                                  bit one LSXC_X1, and bits 0 and 1 a second LSXC_X1
+   cfg_l[5:0]  input      VDDL    configuration bits, each to one LSXC_X1, bits 0 to 4 also to
+                                  one LSCA_X1 each, and bits 0 and 1 to a second LSXC_X1
    mode_h      input      VDD     an HV input through two HVINV_X1
    clk_hn      output     VDD     inverted clk_l
    ca_hn[4:0]  output     VDD     inverted cfg_l[4:0] through LSCA_X1
@@ -48,22 +48,22 @@ has VSS at its bottom, so rows 1 and 2 and rows 3 and 4 share a VSS edge. HVTAP 
 0, 36, 72 and 108 of every row, 17.28 um apart, which meets the template's tap pitch of 36 um and puts a tap at
 each row end. ``flow/floorplan.tcl`` places the taps and the following cells as fixed before placement.
 
-.. table:: Pairs across a VSS edge placed by the floorplan
+.. table:: Pairs across a VSS edge placed by the floorplan (row, site, flip of each cell)
 
-   ==========================  ====================  =========================================
-   Instances                   Row, site, flip       Pair
-   ==========================  ====================  =========================================
-   ca_pair0_lo, ca_pair0_hi    1, 2, FS; 2, 3, N     LSCA_X1 facing LSCA_X1, one site apart
-   ca_pair1_lo, ca_pair1_hi    1, 39, S; 2, 38, FN   the same pair mirrored
-   xc_pair0_lo, xc_pair0_hi    1, 74, FS; 2, 75, N   LSXC_X1 facing LSXC_X1, one site apart
-   xc_pair1_lo, xc_pair1_hi    1, 86, S; 2, 85, FN   the same pair mirrored
-   ca_tap_lo, tap_over_ca      3, 2, FS; 4, 16, N    HVTAP above LSCA_X1
-   ca_tap_hi, tap_under_ca     4, 38, N; 3, 50, FS   HVTAP below LSCA_X1
-   xc_tap_lo, tap_over_xc      3, 76, FS; 4, 80, N   HVTAP above LSXC_X1
-   xc_tap_hi, tap_under_xc     4, 92, N; 3, 96, FS   HVTAP below LSXC_X1
-   ca_tap_lo, xc_over_ca       3, 2, FS; 4, 22, N    LSXC_X1 above LSCA_X1
-   ca_tap_hi, xc_under_ca      4, 38, N; 3, 56, FS   LSXC_X1 below LSCA_X1
-   ==========================  ====================  =========================================
+   ============  ==========  ============  ==========  ======================================
+   Lower cell    Placed at   Upper cell    Placed at   Pair
+   ============  ==========  ============  ==========  ======================================
+   ca_pair0_lo   1, 2, FS    ca_pair0_hi   2, 3, N     LSCA_X1 facing LSCA_X1, one site apart
+   ca_pair1_lo   1, 39, S    ca_pair1_hi   2, 38, FN   the same pair mirrored
+   xc_pair0_lo   1, 74, FS   xc_pair0_hi   2, 75, N    LSXC_X1 facing LSXC_X1, one site apart
+   xc_pair1_lo   1, 86, S    xc_pair1_hi   2, 85, FN   the same pair mirrored
+   ca_tap_lo     3, 2, FS    tap_over_ca   4, 16, N    HVTAP above LSCA_X1
+   tap_under_ca  3, 50, FS   ca_tap_hi     4, 38, N    HVTAP below LSCA_X1
+   xc_tap_lo     3, 76, FS   tap_over_xc   4, 80, N    HVTAP above LSXC_X1
+   tap_under_xc  3, 96, FS   xc_tap_hi     4, 92, N    HVTAP below LSXC_X1
+   ca_tap_lo     3, 2, FS    xc_over_ca    4, 22, N    LSXC_X1 above LSCA_X1
+   xc_under_ca   3, 56, FS   ca_tap_hi     4, 38, N    LSXC_X1 below LSCA_X1
+   ============  ==========  ============  ==========  ======================================
 
 The placer puts the sixteen HVINV_X1 in the free sites, and HVFILL1 fills every gap after routing.
 

@@ -1,6 +1,3 @@
-# Place and route relevo_block. Run from the repository root:
-#   openroad -exit -no_init -threads 1 flow/block.tcl   (RELEVO_BLOCK_OUT names the run folder)
-
 set out $::env(RELEVO_BLOCK_OUT)
 set views $::env(RELEVO_VIEWS)
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef

@@ -1,5 +1,3 @@
-# Floorplan of relevo_block: six rows of 110 sites, HVTAP columns every 36 sites, and the DR1 pairings.
-
 set cells {HVINV_X1 HVTAP HVFILL1 LSXC_X1 LSCA_X1}
 set site_width 0.48
 set row_height 5.46

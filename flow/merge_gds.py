@@ -1,4 +1,3 @@
-"""Write the GDS of the routed block: the routed DEF with every cell's own GDS in place of its LEF view."""
 import argparse
 import sys
 from pathlib import Path
@@ -35,7 +34,8 @@ def merge(def_file, tech_lef, lefs, cell_gds, map_file, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="merge_gds.py")
+    parser = argparse.ArgumentParser(
+        prog="merge_gds.py", description="GDS of the routed block, with every cell's own GDS in place of its LEF view")
     parser.add_argument("def_file")
     parser.add_argument("--tech-lef", required=True)
     parser.add_argument("--lef", nargs="+", required=True)

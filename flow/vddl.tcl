@@ -1,6 +1,4 @@
-# VDDL grid: Metal3 stripes on every VSS row edge over the cells' VDDL rails, and Metal4 straps over the VSS tap
-# columns with a Via3 at each crossing, up to a VDDL pin at the top edge of the die.
-
+# pdngen draws only one power and one ground net, so VDDL is drawn here through the database
 proc draw_vddl {} {
   set block [ord::get_db_block]
   set tech [ord::get_db_tech]
