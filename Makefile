@@ -55,7 +55,7 @@ block-run:
 	$(PYTHON) flow/merge_gds.py $(BLOCK)/relevo_block.def --tech-lef $(TECH_LEF) \
 		--lef build/lef/relevo_site.lef $(CELLS:%=build/lef/%.lef) --gds $(CELLS:%=build/gds/%.gds) \
 		--out $(BLOCK)/relevo_block.gds
-	$(PYTHON) -m relevo.domain $(BLOCK)/relevo_block.v --declared flow/block.v --views build/verilog
+	$(PYTHON) -m relevo.domain $(BLOCK)/relevo_block_supplies.v --declared flow/block.v --views build/verilog
 	iverilog -g2005 -o $(BLOCK)/routed_tb flow/block_tb.v $(BLOCK)/relevo_block.v $(CELLS:%=build/verilog/%.v)
 	vvp -n $(BLOCK)/routed_tb | tee $(BLOCK)/routed_sim.txt && grep -q '^PASS' $(BLOCK)/routed_sim.txt
 

@@ -9,7 +9,7 @@ of design review DR1, so that the kit's DRC sees them in every run. In Release 3
 register bank.
 
 ``make block`` runs the flow and writes ``build/block/relevo_block.odb``, ``.def``, ``.gds`` and the routed
-netlist ``relevo_block.v``. It also runs the domain check and the logic testbench on the routed netlist.
+netlists ``relevo_block.v`` and ``relevo_block_supplies.v``. It also runs the domain check and the logic testbench on the routed netlist.
 ``make block-sim`` and ``make domain-check`` run the same two on the structural Verilog ``flow/block.v``
 before placement.
 
@@ -20,21 +20,20 @@ Every port declares its supply with a ``supply`` attribute in ``flow/block.v``.
 
 .. table:: Ports of relevo_block
 
-   ==========  =========  ======  ==========================================================
-   Port        Direction  Supply  Function
-   ==========  =========  ======  ==========================================================
-   clk_l       input      VDDL    clock of the VDDL domain, shifted by LSCA_X1 ``ca_tap_lo``
-   cfg_l[5:0]  input      VDDL    configuration bits, each to one LSXC_X1, bits 0 to 4 also to
-                                  one LSCA_X1 each, and bits 0 and 1 to a second LSXC_X1
-   mode_h      input      VDD     an HV input through two HVINV_X1
-   clk_hn      output     VDD     inverted clk_l
-   ca_hn[4:0]  output     VDD     inverted cfg_l[4:0] through LSCA_X1
-   xc_hn[7:0]  output     VDD     inverted cfg_l[5:0], cfg_l[0] and cfg_l[1] through LSXC_X1
-   mode_q      output     VDD     mode_h
-   VDD         inout      3.3 V   Metal4 straps
-   VDDL        inout      VDDL    Metal4 straps, top edge
-   VSS         inout      0 V     Metal2 straps
-   ==========  =========  ======  ==========================================================
+   ===========  =========  ======  =================================================================
+   Port         Direction  Supply  Function
+   ===========  =========  ======  =================================================================
+   clk_l        input      VDDL    clock of the VDDL domain, shifted by LSCA_X1 ``ca_tap_lo``
+   cfg_l[5:0]   input      VDDL    configuration bits, each to two LSXC_X1 and to one or two LSCA_X1
+   mode_h       input      VDD     an HV input through two HVINV_X1
+   clk_hn       output     VDD     inverted clk_l
+   ca_hn[6:0]   output     VDD     inverted cfg_l[5:0] and cfg_l[0] through LSCA_X1
+   xc_hn[11:0]  output     VDD     inverted cfg_l[5:0], twice, through LSXC_X1
+   mode_q       output     VDD     mode_h
+   VDD          inout      3.3 V   Metal4 strap
+   VDDL         inout      VDDL    Metal4 straps, top edge
+   VSS          inout      0 V     Metal2 straps
+   ===========  =========  ======  =================================================================
 
 ``flow/block_tb.v`` drives all 256 patterns of the eight inputs through the Verilog models of the cells and
 compares every output.
@@ -42,48 +41,62 @@ compares every output.
 Floorplan
 ---------
 
-The core is six rows of 110 sites (52.80 um by 32.76 um) at (4.80, 5.46) um in a die of 62.40 um by 43.68 um,
+The core is six rows of 146 sites (70.08 um by 32.76 um) at (4.80, 5.46) um in a die of 79.68 um by 43.68 um,
 so that the cells' pin tracks fall on the router's Metal1 tracks (0.42 um) and Metal2 tracks (0.48 um). Row 0
-has VSS at its bottom, so rows 1 and 2 and rows 3 and 4 share a VSS edge. HVTAP stands in four columns at sites
-0, 36, 72 and 108 of every row, 17.28 um apart, which meets the template's tap pitch of 36 um and puts a tap at
-each row end. ``flow/floorplan.tcl`` places the taps and the following cells as fixed before placement.
+has VSS at its bottom, so rows 1 and 2 and rows 3 and 4 share a VSS edge, and the bottom of row 0 and the top
+of row 5 are VSS edges of their own. HVTAP stands in three columns at sites 0, 72 and 144 of every row, 34.56 um
+apart, which meets the template's tap pitch of 36 um and puts a tap at each row end. ``flow/floorplan.tcl``
+places the taps and the cells below as fixed before placement.
 
 .. table:: Pairs across a VSS edge placed by the floorplan (row, site, flip of each cell)
 
-   ============  ==========  ============  ==========  ======================================
+   ============  ==========  ============  ==========  ==============================================
    Lower cell    Placed at   Upper cell    Placed at   Pair
-   ============  ==========  ============  ==========  ======================================
-   ca_pair0_lo   1, 2, FS    ca_pair0_hi   2, 3, N     LSCA_X1 facing LSCA_X1, one site apart
-   ca_pair1_lo   1, 39, S    ca_pair1_hi   2, 38, FN   the same pair mirrored
-   xc_pair0_lo   1, 74, FS   xc_pair0_hi   2, 75, N    LSXC_X1 facing LSXC_X1, one site apart
+   ============  ==========  ============  ==========  ==============================================
+   ca_pair0_lo   1, 2, FS    ca_pair0_hi   2, 3, N     LSCA_X1 facing LSCA_X1, shifted by one site
+   ca_pair1_lo   1, 37, S    ca_pair1_hi   2, 36, FN   the same pair mirrored
+   ca_pair0_lo   1, 2, FS    ca_pair1_hi   2, 36, FN   LSCA_X1 and LSCA_X1, one site clear
+   ca_pair1_lo   1, 37, S    ca_pair0_hi   2, 3, N     the same pair mirrored
+   xc_pair0_lo   1, 74, FS   xc_pair0_hi   2, 75, N    LSXC_X1 facing LSXC_X1, shifted by one site
    xc_pair1_lo   1, 86, S    xc_pair1_hi   2, 85, FN   the same pair mirrored
+   xc_pair0_lo   1, 74, FS   xc_pair1_hi   2, 85, FN   LSXC_X1 and LSXC_X1, one site clear
+   xc_pair1_lo   1, 86, S    xc_pair0_hi   2, 75, N    the same pair mirrored
+   ca_mix_lo     1, 97, S    xc_mix_hi     2, 131, FN  LSCA_X1 and LSXC_X1, one site clear
+   xc_mix_lo     3, 100, FS  ca_mix_hi     4, 111, N   LSXC_X1 and LSCA_X1, one site clear
    ca_tap_lo     3, 2, FS    tap_over_ca   4, 16, N    HVTAP above LSCA_X1
    tap_under_ca  3, 50, FS   ca_tap_hi     4, 38, N    HVTAP below LSCA_X1
-   xc_tap_lo     3, 76, FS   tap_over_xc   4, 80, N    HVTAP above LSXC_X1
-   tap_under_xc  3, 96, FS   xc_tap_hi     4, 92, N    HVTAP below LSXC_X1
+   xc_tap_lo     3, 74, FS   tap_over_xc   4, 78, N    HVTAP above LSXC_X1
+   tap_under_xc  3, 90, FS   xc_tap_hi     4, 86, N    HVTAP below LSXC_X1
    ca_tap_lo     3, 2, FS    xc_over_ca    4, 22, N    LSXC_X1 above LSCA_X1
    xc_under_ca   3, 56, FS   ca_tap_hi     4, 38, N    LSXC_X1 below LSCA_X1
-   ============  ==========  ============  ==========  ======================================
+   ============  ==========  ============  ==========  ==============================================
 
-The placer puts the sixteen HVINV_X1 in the free sites, and HVFILL1 fills every gap after routing.
+``xc_edge_bottom`` (row 0, site 20) and ``xc_edge_top`` (row 5, site 120) take their VDDL from the stripes on
+the outer VSS edges. The placer puts the 22 HVINV_X1 in the free sites, and HVFILL1 fills every gap after
+routing.
 
 Supply grid
 -----------
 
 - VDD and VSS run on the Metal1 rails of the rows (``pdngen`` followpins, 0.44 um).
 - VSS is strapped on Metal2 alone (design review DR4): stripes of 0.38 um over tap columns 0 and 2
-  (x = 5.28 um and 39.84 um), with Via1 to every VSS rail, out to the top and bottom edges as VSS pins.
-- VDD is strapped on Metal4 over tap columns 1 and 3 (x = 22.56 um and 57.12 um), with a Via1 to Via3 stack on
-  every VDD rail inside the tap, out to both edges as VDD pins.
+  (x = 5.28 um and 74.40 um), with Via1 to every VSS rail, out to the top and bottom edges as VSS pins.
+- VDD is strapped on Metal4 over tap column 1 (x = 39.84 um), with a Via1 to Via3 stack on every VDD rail
+  inside the tap, out to both edges as VDD pins.
 - VDDL is a Metal3 stripe of 0.44 um on each of the four VSS edges, over the VDDL rails of the level shifters,
   tied by Metal4 straps over tap columns 0 and 2 with a Via3 at every crossing, up to two VDDL pins at the top
   edge. ``flow/vddl.tcl`` draws it through OpenROAD's database API.
 
+``check_power_grid`` checks VDD, VSS and VDDL after fill, and the flow stops if a shape or a cell's supply pin
+is not connected to the net's pins. The planted patch ``vddl_via3_missing`` leaves out the Via3 above the
+upper three VSS edges, and ``make block`` must then fail on VDDL.
+
 Every strap stands over a tap column, and HVTAP holds Metal1 only, so no stripe crosses a cell that wires inside
-on Metal2 (design review R3-3). Both pairs of LSCA_X1 in rows 1 and 2 lie between the two VSS stripes, which
-are 34.56 um apart, and the LSXC_X1 pairs lie beyond the second. OpenROAD's ``check_placement`` reports a cell whose Metal2 lies under a Metal2 stripe, and the
-flow stops on it. The planted patch ``vss_stripe_over_shifters`` moves the VSS stripes 4.80 um to the right,
-over LSCA_X1 and LSXC_X1, and ``make block`` must then fail with the blocked-layers check.
+on Metal2 (design review R3-3). Every level shifter lies between the two VSS stripes, which are 69.12 um apart.
+OpenROAD's ``check_placement`` reports a cell that uses Metal2 under a vertical Metal2 stripe, and the flow
+stops on it. The planted patch ``vss_stripe_over_shifters`` moves the VSS stripes 4.80 um to the right, over
+the LSCA_X1 cells beside tap column 0, and ``make block`` must then fail with the blocked-layers check. The VDD
+via stacks are not covered by that check, and signoff routed is what judges them.
 
 pdngen cannot draw VDDL. In a trial with ``set_voltage_domain -secondary_power VDDL``, a Metal3 followpin stripe
 and a Metal4 stripe both given ``-nets VDDL``, pdngen warned that it created no shape for VDDL (PDN-0213), drew
@@ -98,14 +111,20 @@ Placement and routing
 the flow runs no ``repair_design``, no buffering and no clock-tree synthesis. Once Liberty exists these must be
 kept off every VDDL net, because HVBUF_X2 is the only buffer that OpenROAD could insert (design review DR3).
 
-- ``place_pins`` puts signal pins on Metal2 at the top and bottom edges and on Metal3 at the sides.
+- ``place_pins`` puts signal pins on Metal2 at the top and bottom edges and on Metal3 at the sides. It keeps
+  0.96 um clear on each side of a VSS stripe, because a pin on the next Metal2 track would stand 0.19 um from
+  the stripe (M2.b 0.21 um).
 - ``global_placement -density 0.6`` and ``detailed_placement`` place the HVINV_X1, and ``check_placement`` runs
   after placement and again after fill.
-- ``global_route`` and ``detailed_route`` route on Metal2 to Metal5.
+- ``global_route`` and ``detailed_route`` route on Metal2 to Metal5, with at most 64 iterations. The flow stops
+  if detailed routing leaves a violation.
 - ``filler_placement HVFILL1`` fills every free site.
+- ``write_verilog`` writes the routed netlist twice, once with the supply pins for the domain check and once
+  without them for the testbench.
 
 ``flow/merge_gds.py`` writes the GDS in KLayout. It reads the routed DEF with the kit's technology LEF and the
-cells' LEF views, takes every cell from its own GDS under ``build/gds`` and refuses a cell that has none. The
+cells' LEF views, and takes every cell from its own GDS under ``build/gds``. It refuses a cell that has no GDS
+and a cell name found in two GDS files, and writes no time stamps, so the same DEF gives the same bytes. The
 DEF layers are mapped by ``flow/sg13g2_block.map``.
 
 Domain check
@@ -117,6 +136,7 @@ cell's pins, which also writes the Verilog models and will write the Liberty pin
 the ``supply`` attributes of ``flow/block.v``. There is no exemption, for level-shifter inputs or anything else:
 a correct driver of LSCA_X1.A is on VDDL anyway. The check fails on a port without a declaration, an unknown
 cell or pin, a cell without a Verilog view, a net without a driver or with two, and on any line it cannot read.
+The routed netlist carries the supply pins, and each must be tied to the net of its own name.
 
 .. table:: Planted faults of the domain check
 
@@ -140,14 +160,17 @@ Results
 
 From the ``make test`` run of 2026-12-22 on this machine (8 cores):
 
-- The flow (``stage block``) took 3 s, against the plan's budget of 5 min.
-- The block holds 336 instances: 14 level shifters, 16 HVINV_X1, 28 HVTAP (24 in the columns and 4 facing
-  shifters) and 278 HVFILL1. Global routing reports 986 um of wire and uses 7 % of the Metal3 tracks.
+- The flow (``stage block``) took 5 s, against the plan's budget of 5 min. Two runs gave identical DEF,
+  netlists and GDS.
+- The block holds 446 instances: 20 level shifters (8 LSCA_X1, 12 LSXC_X1), 22 HVINV_X1, 22 HVTAP (18 in the
+  columns and 4 facing shifters) and 382 HVFILL1. Global routing reports 1612 um of wire and uses 8.8 % of the
+  Metal3 tracks. Detailed routing left no violation, and ``check_power_grid`` found every shape and supply pin
+  of VDD, VSS and VDDL connected.
 - signoff routed passed: every cell is used as now drawn, the kit's KLayout DRC found no violation and LVS
-  matched 276 devices, which is 6 × 30 + 8 × 8 + 16 × 2 from the schematics of LSCA_X1, LSXC_X1 and HVINV_X1.
-- The domain check passed on ``flow/block.v`` and on the routed netlist (38 nets, 45 loads), and the testbench
-  passed all 256 patterns on both.
-- The faults check caught all five planted faults of the block.
+  matched 380 devices, which is 8 × 30 + 12 × 8 + 22 × 2 from the schematics of LSCA_X1, LSXC_X1 and HVINV_X1.
+- The domain check passed on ``flow/block.v`` and on the routed netlist with its supply pins (50 nets,
+  63 loads), and the testbench passed all 256 patterns on the structural and the routed netlist.
+- The faults check caught all six planted faults of the block.
 
 Not checked on the block: timing and power (no Liberty yet), antennas and metal density, which signoff's
 routed check leaves out.

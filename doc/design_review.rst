@@ -5,7 +5,7 @@ The plan of the library was reviewed once before any design work (design review 
 review of the plan and the specification raised three more cases (R2-1 to R2-3). Nothing in the second
 review was simulated. A review of the plan's changed parts (R3-1 to R3-5) followed, with short OpenROAD
 trials for R3-3 and R3-4. The circuit of LSCA_X1, which departs from the plan, had a review of its own (R4-0 to
-R4-5), and so did its layout (R5-1 to R5-9, at the end). The table gives, for each finding, the failing case, its severity, what the project
+R4-5), and so did its layout (R5-1 to R5-9) and the routed block (R6-1 to R6-7, at the end). The table gives, for each finding, the failing case, its severity, what the project
 did about it and the test or run that covers it. Where the part is not built yet, the table names the issue
 or release that will cover it, and ``signoff/pending`` holds the row.
 
@@ -31,9 +31,10 @@ or release that will cover it, and ``signoff/pending`` holds the row.
        the same pairs across VSS of LSCA_X1 with HVTAP, LSXC_X1 and LSCA_X1, each flip or its mirror image
        (``doc/template.rst``). The planted patch ``dr1_island_low`` lowers the VDDL island, and the faults
        check requires drc to fail on ``DR1_ARRAY`` with it. signoff abutment adds its own sample of pairs.
-       The routed block ``relevo_block`` places LSCA_X1 and LSXC_X1 each facing itself one site apart across
-       VSS in both flips, and HVTAP above and below each of them (``doc/block.rst``), and signoff routed runs
-       the kit's DRC on it in every ``signoff run``.
+       The routed block ``relevo_block`` places across VSS, in both flips, LSCA_X1 and LSXC_X1 each against
+       itself one site clear and facing shifted by one site, LSCA_X1 and LSXC_X1 one site clear, and HVTAP
+       above and below each shifter (``doc/block.rst``). signoff routed runs the kit's DRC on it in every
+       ``signoff run``.
    * - DR2
      - high
      - LSDFF4_X1 is at least 53 um wide, so its middle devices are about 27 um from a tie and it fits no gap
@@ -58,7 +59,9 @@ or release that will cover it, and ``signoff/pending`` holds the row.
        crosses the VSS edge except the VDDL via to the Metal3 rail, centred on the edge and on a Metal2 track.
        In the block VSS has Metal2 stripes with Via1 to the rails, VDD has Metal4 straps, and VDDL holds the
        Metal3 of every VSS edge (``doc/block.rst``).
-     - signoff routed (LVS and DRC of the routed block) in every ``signoff run``.
+     - signoff routed (LVS and DRC of the routed block) in every ``signoff run``, and ``check_power_grid`` on
+       VDD, VSS and VDDL in the flow. The planted patch ``vddl_via3_missing`` cuts three VDDL stripes off the
+       VDDL pins, and the faults check requires ``make block`` to fail on it.
    * - DR5
      - medium
      - The bench names did not give the locked figures, and one bench held both shifters.
@@ -164,7 +167,8 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - pdngen draws Metal2 VSS stripes straight through a cell that wires inside on Metal2, which shorts VSS to
        inner nets or to VDDL.
      - The flow places HVTAP in four columns of every row and lays every strap over a tap column, so no stripe
-       crosses another cell. Both pairs of LSCA_X1 lie between the two VSS stripes, 34.56 um apart.
+       crosses another cell. Every level shifter of the block lies between the two VSS stripes, 69.12 um
+       apart.
      - signoff routed (LVS and DRC) in every ``signoff run``, and ``check_placement`` in the flow. The planted
        patch ``vss_stripe_over_shifters`` moves the VSS stripes over the shifters, and the faults check
        requires ``make block`` to stop on the blocked-layers check of ``check_placement``.
@@ -276,8 +280,8 @@ overlay and the two routing trials were run again on the new LEF and GDS.
        x = 0.48 um, which the cell keeps free up to y = 3.26 um with no inner Metal3 across it below
        3.88 um. The VSS drop that stood there moved past the zone.
      - The reviewer's two trials, run again: 0 violations each. The routed block ``relevo_block``, where
-       LSCA_X1 faces LSCA_X1 one site apart and LSXC_X1 above and below across VSS, routes without a
-       violation and passes signoff routed in every ``signoff run``.
+       LSCA_X1 faces LSCA_X1 and LSXC_X1 above and below across VSS, routes without a violation and passes
+       signoff routed in every ``signoff run``.
    * - R5-2
      - high
      - The Metal2 jog from a VDDL source to its track started on the VSS edge, so a flipped neighbour's
@@ -302,16 +306,18 @@ overlay and the two routing trials were run again on the new LEF and GDS.
        the VDD rail (M2.b 0.21 um).
      - A terminal more than 0.45 um above its track grows its Metal2 downwards. The highest Metal2 of the
        cell now ends at 5.045 um.
-     - Not run as found. In ``relevo_block`` every VDD strap and its via stack stand in a tap column, so no
-       via stack lands on LSCA_X1. The Metal2 pads of the stacks in tap column 1 stand 0.29 um from the side of
-       ``ca_pair1_hi``, and signoff routed's DRC passes there.
+     - In ``relevo_block`` every VDD strap and its via stack stand in a tap column, so no via stack lands on
+       LSCA_X1. In the review of the routed block (R6-5) a copy with the VDD straps moved ten sites onto
+       LSCA_X1 passed signoff routed, LVS and DRC, once.
    * - R5-5
      - medium
      - The cell's Metal3 obstructions (y = 1.01 um to 4.49 um) leave the router 2 of 13 horizontal Metal3
        tracks over its 15.84 um. Shown from the LEF, not by a congested routing run.
      - None yet: the compact floorplan of R5-3 would wire on Metal1 and Metal2.
-     - The row ``study:lsca_layout:metal3`` of ``signoff/pending``. ``relevo_block`` routes its six LSCA_X1
-       without a violation, but at 7 % Metal3 use in global routing it is too sparse to show congestion.
+     - The row ``study:lsca_layout:metal3`` of ``signoff/pending``. ``relevo_block`` routes its eight LSCA_X1
+       without a violation, but it is too sparse to show congestion. In the review of the routed block a
+       copy with six more LSCA_X1 in rows 0 and 5 routed without a violation at 13 % Metal3 use and passed
+       signoff routed, once.
    * - R5-6
      - medium
      - The 50 um2 budget is out of reach with this circuit: the VDDL zone alone needs 22 sites
@@ -340,3 +346,69 @@ overlay and the two routing trials were run again on the new LEF and GDS.
      - ``doc/lsca.rst`` gives the energy beside the cold result.
      - ``doc/lsca.rst``.
 
+Review of the routed block
+--------------------------
+
+One reviewer who had not worked on the block was given the plan, its reviews, the block's documents, the flow,
+the domain check and its tests and faults, and probed copies of the project with OpenROAD and ``signoff run
+--only routed``. The reviewer read OpenROAD's ``check_placement`` source in a reference copy, not in the
+installed build. The block then had four tap columns, 12 shifters and no shifter on the outer VSS edges. Every
+planted break of the VDDL grid that the reviewer tried (a missing Via3, a missing or cut Metal3 stripe, shifter
+VDDL pins joined to VDD) passed ``make block`` and failed signoff routed's LVS. The fixes below were run again
+on the block as it now stands.
+
+.. list-table:: Findings of the routed-block review
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R6-1
+     - medium
+     - Violations left by detailed routing did not stop ``make block``. With the pins crowded into two windows
+       at the top edge and routing capped at 3 iterations, the flow passed with 4 Metal2 spacing violations,
+       which signoff routed's DRC then found.
+     - The flow reads the router's violation count and stops on any, and caps routing at 64 iterations.
+     - Every ``make block``. No planted case: neither the reviewer's crowded pins nor a pin forced beside a
+       VSS stripe leaves a violation in the present flow.
+   * - R6-2
+     - medium
+     - ``place_pins`` kept only the slot under each VSS stripe free, so a pin on the next Metal2 track stood
+       0.19 um from the stripe (M2.b 0.21 um). The kit's DRC found two such pins in the crowded trial.
+     - ``place_pins`` keeps 0.96 um clear on each side of a VSS stripe at the top and bottom edges.
+     - signoff routed's DRC in every ``signoff run``.
+   * - R6-3
+     - low
+     - The block's pairs named "one site apart" were facing pairs shifted by one site. DR1's case, two shifters
+       one site clear across VSS, was in the block only for LSXC_X1, unnamed.
+     - The tap columns stand 72 sites apart, so the floorplan now places LSCA_X1 with LSCA_X1, LSXC_X1 with
+       LSXC_X1, and LSCA_X1 with LSXC_X1 one site clear across VSS in both flips, beside the shifted pairs.
+     - ``tests/test_block_flow.py`` checks the placements, and signoff routed's DRC runs on them.
+   * - R6-4
+     - low
+     - The flow had no grid check of its own, and the routed netlist given to the domain check had no supply
+       pins, so a shifter's VDDL pin joined to VDD passed ``make block``.
+     - ``check_power_grid`` on VDD, VSS and VDDL stops the flow on an unconnected shape or pin, and the domain
+       check reads a routed netlist with supply pins.
+     - The planted patch ``vddl_via3_missing`` in the faults check, and ``tests/test_domain.py``.
+   * - R6-5
+     - low
+     - ``doc/block.rst`` said that ``check_placement`` reports a cell whose Metal2 lies under a Metal2 stripe.
+       It marks the sites under vertical Metal2 and Metal3 special wires only, so VDD via stacks are not
+       checked. A copy with the VDD straps moved ten sites onto LSCA_X1 still passed signoff routed.
+     - The text says what the check covers.
+     - ``doc/block.rst``.
+   * - R6-6
+     - low
+     - The block GDS differed between runs in KLayout's time stamps.
+     - ``flow/merge_gds.py`` writes no time stamps. Two runs now give identical GDS, DEF and netlists.
+     - Two runs of ``make block`` compared byte for byte, once.
+   * - R6-7
+     - low
+     - ``flow/merge_gds.py`` read every cell GDS into one layout, where KLayout merges cells of one name, so a
+       subcell shared by two hierarchical cells would be merged without a word. Every cell GDS is flat today.
+     - Each file is read alone first, and a cell name found in two files stops the merge.
+     - ``tests/test_block_flow.py``.

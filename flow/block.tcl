@@ -58,7 +58,14 @@ write_def $out/1_floorplan.def
 # PLACEMENT
 # No Liberty exists yet, so nothing is timing driven and nothing is buffered or resized. Once it exists,
 # repair_design and clock-tree synthesis must stay off every VDDL net (design review DR3).
-place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 5.0
+# A pin on the Metal2 track beside a VSS strap would come 0.19 um from it (M2.b 0.21 um)
+set clear {}
+foreach column {0 2} {
+  set x [expr {$core_x + [column_centre $column]}]
+  set span [format "%.2f-%.2f" [expr {$x - 0.96}] [expr {$x + 0.96}]]
+  lappend clear -exclude top:$span -exclude bottom:$span
+}
+place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 5.0 {*}$clear
 global_placement -density 0.6
 detailed_placement
 check_placement -verbose
@@ -67,10 +74,19 @@ write_def $out/2_placed.def
 # ROUTING
 set_routing_layers -signal Metal2-Metal5
 global_route -verbose
-detailed_route -output_drc $out/route_drc.rpt -verbose 0
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
+set violations [drt::detailed_route_num_drvs]
+puts "detailed routing left $violations violations"
+if {$violations > 0} {
+  error "detailed routing left $violations violations"
+}
 filler_placement HVFILL1
 check_placement -verbose
+foreach net {VDD VSS VDDL} {
+  check_power_grid -net $net
+}
 
 write_db $out/relevo_block.odb
 write_def $out/relevo_block.def
 write_verilog $out/relevo_block.v
+write_verilog -include_pwr_gnd $out/relevo_block_supplies.v

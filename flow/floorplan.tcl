@@ -2,7 +2,7 @@ set cells {HVINV_X1 HVTAP HVFILL1 LSXC_X1 LSCA_X1}
 set site_width 0.48
 set row_height 5.46
 set rows 6
-set sites 110
+set sites 146
 set core_x 4.80            ;# on the Metal2 tracks
 set core_y 5.46            ;# one row height, on the Metal1 tracks
 set core_width [expr {$sites * $site_width}]
@@ -10,32 +10,38 @@ set core_height [expr {$rows * $row_height}]
 set die_width [expr {$core_width + 2 * $core_x}]
 set die_height [expr {$core_height + 2 * $core_y}]
 
-# Taps stand in the same four columns in every row, 17.28 um apart, within the 36 um tap pitch. VSS straps lie
-# over columns 0 and 2, VDD straps over columns 1 and 3.
-set column_pitch [expr {36 * $site_width}]
-set tap_columns {0 36 72 108}
+# Taps stand in the same three columns in every row, 34.56 um apart, within the 36 um tap pitch. VSS straps lie
+# over columns 0 and 2, the VDD strap over column 1.
+set column_pitch [expr {72 * $site_width}]
+set tap_columns {0 72 144}
 set strap_width 0.38
 
 # name, site, row, orientation
 set fixed {
   ca_pair0_lo 2 1 FS
   ca_pair0_hi 3 2 N
-  ca_pair1_lo 39 1 S
-  ca_pair1_hi 38 2 FN
+  ca_pair1_lo 37 1 S
+  ca_pair1_hi 36 2 FN
   xc_pair0_lo 74 1 FS
   xc_pair0_hi 75 2 N
   xc_pair1_lo 86 1 S
   xc_pair1_hi 85 2 FN
+  ca_mix_lo 97 1 S
+  xc_mix_hi 131 2 FN
   ca_tap_lo 2 3 FS
   tap_over_ca 16 4 N
   xc_over_ca 22 4 N
   ca_tap_hi 38 4 N
   tap_under_ca 50 3 FS
   xc_under_ca 56 3 FS
-  xc_tap_lo 76 3 FS
-  tap_over_xc 80 4 N
-  xc_tap_hi 92 4 N
-  tap_under_xc 96 3 FS
+  xc_tap_lo 74 3 FS
+  tap_over_xc 78 4 N
+  xc_tap_hi 86 4 N
+  tap_under_xc 90 3 FS
+  xc_mix_lo 100 3 FS
+  ca_mix_hi 111 4 N
+  xc_edge_bottom 20 0 N
+  xc_edge_top 120 5 FS
 }
 
 proc row_indices {} {

@@ -6,8 +6,15 @@ import klayout.db as db
 
 
 def merge(def_file, tech_lef, lefs, cell_gds, map_file, out):
-    cells = db.Layout()
+    # KLayout merges cells of one name when it reads a second file, so each file is read alone first
+    cells, owner = db.Layout(), {}
     for path in cell_gds:
+        alone = db.Layout()
+        alone.read(str(path))
+        for cell in alone.each_cell():
+            if cell.name in owner:
+                raise SystemExit(f"merge_gds: cell {cell.name} is in both {owner[cell.name]} and {path}")
+            owner[cell.name] = path
         cells.read(str(path))
 
     options = db.LoadLayoutOptions()
@@ -29,7 +36,9 @@ def merge(def_file, tech_lef, lefs, cell_gds, map_file, out):
                     if layout.cell(inst.cell_index).is_empty()})
     if empty:
         raise SystemExit(f"merge_gds: no drawn layout for {' '.join(empty)}")
-    layout.write(str(out))
+    save = db.SaveLayoutOptions()
+    save.gds2_write_timestamps = False
+    layout.write(str(out), save)
     return top.name
 
 

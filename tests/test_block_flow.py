@@ -79,20 +79,28 @@ def test_fixed_cells_fit_and_do_not_overlap():
 
 
 # Odd rows are flipped, so row r (odd) and row r + 1 share a VSS edge.
-def test_shifter_pairs_one_site_apart_in_both_flips():
+def test_shifter_pairs_across_vss_in_both_flips():
     _, _, placed = floorplan()
     mirror = {"N": "FN", "FN": "N", "FS": "S", "S": "FS"}
     for kind in ("ca", "xc"):
-        offsets = []
-        for pair in ("pair0", "pair1"):
-            low_site, low_row, low_orient = placed[f"{kind}_{pair}_lo"]
-            high_site, high_row, high_orient = placed[f"{kind}_{pair}_hi"]
-            assert low_row % 2 == 1 and high_row == low_row + 1
-            assert low_orient in ("FS", "S") and high_orient in ("N", "FN")
-            offsets.append((high_site - low_site, low_orient, high_orient))
-        (first, low0, high0), (second, low1, high1) = offsets
-        assert abs(first) == 1 and second == -first
-        assert (low1, high1) == (mirror[low0], mirror[high0])
+        low0, high0, low1, high1 = (placed[f"{kind}_pair{pair}_{side}"] for pair in "01" for side in ("lo", "hi"))
+        for low, high in ((low0, high0), (low1, high1)):
+            assert low[1] % 2 == 1 and high[1] == low[1] + 1
+        assert high0[0] - low0[0] == 1 and high1[0] - low1[0] == -1
+        assert (low1[2], high1[2]) == (mirror[low0[2]], mirror[high0[2]])
+
+        # each lower cell of one pair is one site clear of the upper cell of the other
+        width = sites_of(cell_of(kind))
+        assert high1[0] - (low0[0] + width) == 1 and low1[0] - (high0[0] + width) == 1
+
+
+def test_lsca_and_lsxc_one_site_clear():
+    _, _, placed = floorplan()
+    for left, right in (("ca_mix_lo", "xc_mix_hi"), ("xc_mix_lo", "ca_mix_hi")):
+        left_site, left_row, _ = placed[left]
+        right_site, right_row, _ = placed[right]
+        assert left_row % 2 == 1 and right_row == left_row + 1 or right_row % 2 == 1 and left_row == right_row + 1
+        assert right_site - (left_site + sites_of(cell_of(left))) == 1
 
 
 def test_taps_and_lsxc_face_each_shifter_above_and_below():
@@ -101,6 +109,12 @@ def test_taps_and_lsxc_face_each_shifter_above_and_below():
     assert faces(placed, "tap_over_xc", "xc_tap_lo") and faces(placed, "xc_tap_hi", "tap_under_xc")
     assert faces(placed, "xc_over_ca", "ca_tap_lo") and faces(placed, "ca_tap_hi", "xc_under_ca")
     assert not faces(placed, "ca_tap_lo", "tap_over_ca")
+
+
+def test_shifters_on_the_outer_vss_edges():
+    values, _, placed = floorplan()
+    assert placed["xc_edge_bottom"][1:] == (0, "N")
+    assert placed["xc_edge_top"][1:] == (int(values["rows"]) - 1, "FS") and int(values["rows"]) % 2 == 0
 
 
 # GDS MERGE
@@ -138,6 +152,11 @@ def test_merge_takes_each_cell_from_its_gds(tmp_path, views):
 def test_merge_refuses_a_cell_without_gds(tmp_path, views):
     result = merge(tmp_path, views, ["HVINV_X1"])
     assert result.returncode != 0 and "no drawn layout for HVTAP" in result.stdout + result.stderr
+
+
+def test_merge_refuses_a_cell_name_in_two_files(tmp_path, views):
+    result = merge(tmp_path, views, ["HVINV_X1", "HVTAP", "HVINV_X1"])
+    assert result.returncode != 0 and "cell HVINV_X1 is in both" in result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("def_text", [None, "VERSION 5.8 ;\nCOMPONENTS oops\n"])

@@ -30,7 +30,7 @@ def run(tmp_path, capsys):
 
 def test_block_passes(capsys):
     assert domain.main([str(ROOT / "flow" / "block.v"), "--views", str(VIEWS)]) == 0
-    assert capsys.readouterr().out == "domain check: PASS (38 nets, 45 loads)\n"
+    assert capsys.readouterr().out == "domain check: PASS (50 nets, 63 loads)\n"
 
 
 @pytest.mark.parametrize("body, code, line", [
