@@ -7,6 +7,10 @@ export PDK_ROOT ?= /opt/pdk
 BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
+# Compiles flow/block_tb.v against a block netlist and the cell models, and passes only on its PASS line.
+simulate = iverilog -g2005 -o $(BLOCK)/$(2) flow/block_tb.v $(1) $(CELLS:%=build/verilog/%.v) && \
+	vvp -n $(BLOCK)/$(2) | tee $(BLOCK)/$(2).txt && grep -q '^PASS' $(BLOCK)/$(2).txt
+
 # Runs a command and prints its stage time, keeping its exit status.
 define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -40,9 +44,7 @@ domain-check: $(PYTHON)
 
 # The block's logic through the cell models, before placement
 block-sim: views
-	$(call timed,block-sim,mkdir -p $(BLOCK) && iverilog -g2005 -o $(BLOCK)/block_tb flow/block_tb.v flow/block.v \
-		$(CELLS:%=build/verilog/%.v) && vvp -n $(BLOCK)/block_tb | tee $(BLOCK)/block_sim.txt && \
-		grep -q '^PASS' $(BLOCK)/block_sim.txt)
+	$(call timed,block-sim,mkdir -p $(BLOCK) && $(call simulate,flow/block.v,block_tb))
 
 block: views
 	$(call timed,block,$(MAKE) --no-print-directory block-run)
@@ -50,14 +52,14 @@ block: views
 # Place and route, GDS, then the domain check and the testbench on the routed netlist
 block-run:
 	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
-	RELEVO_BLOCK_OUT=$(BLOCK) RELEVO_VIEWS=build openroad -exit -no_init -threads 1 flow/block.tcl \
+	RELEVO_BLOCK_OUT=$(BLOCK) RELEVO_VIEWS=build RELEVO_CELLS="$(CELLS)" RELEVO_TECH_LEF=$(TECH_LEF) \
+		openroad -exit -no_init -threads 1 flow/block.tcl \
 		> $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log; exit 1; }
 	$(PYTHON) flow/merge_gds.py $(BLOCK)/relevo_block.def --tech-lef $(TECH_LEF) \
 		--lef build/lef/relevo_site.lef $(CELLS:%=build/lef/%.lef) --gds $(CELLS:%=build/gds/%.gds) \
 		--out $(BLOCK)/relevo_block.gds
 	$(PYTHON) -m relevo.domain $(BLOCK)/relevo_block_supplies.v --declared flow/block.v --views build/verilog
-	iverilog -g2005 -o $(BLOCK)/routed_tb flow/block_tb.v $(BLOCK)/relevo_block.v $(CELLS:%=build/verilog/%.v)
-	vvp -n $(BLOCK)/routed_tb | tee $(BLOCK)/routed_sim.txt && grep -q '^PASS' $(BLOCK)/routed_sim.txt
+	$(call simulate,$(BLOCK)/relevo_block.v,routed_tb)
 
 signoff: views block
 	$(call timed,signoff,signoff run signoff/relevo.toml)

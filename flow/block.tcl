@@ -1,6 +1,7 @@
 set out $::env(RELEVO_BLOCK_OUT)
 set views $::env(RELEVO_VIEWS)
-set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set tech_lef $::env(RELEVO_TECH_LEF)
+set cells $::env(RELEVO_CELLS)
 source flow/floorplan.tcl
 
 # VIEWS

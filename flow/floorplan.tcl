@@ -1,4 +1,3 @@
-set cells {HVINV_X1 HVTAP HVFILL1 LSXC_X1 LSCA_X1}
 set site_width 0.48
 set row_height 5.46
 set rows 6
