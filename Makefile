@@ -3,6 +3,8 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := HVINV_X1 HVTAP HVFILL1 LSXC_X1 LSCA_X1
+CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
+TYPICAL := typ_1p20V_3p30V_25C
 export PDK_ROOT ?= /opt/pdk
 BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -16,9 +18,9 @@ define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views test pytest domain-check block-sim block block-run signoff lsca-robust update-views clean
+.PHONY: all views models liberty supplies test pytest domain-check block-sim block block-run signoff lsca-robust update-views clean
 
-all: views
+all: views models
 
 $(PYTHON): pyproject.toml
 	/usr/bin/python3 -m venv $(VENV)
@@ -29,10 +31,29 @@ $(PYTHON): pyproject.toml
 views: $(PYTHON)
 	$(call timed,views,$(PYTHON) -m relevo.build $(CELLS) && $(PYTHON) -m relevo.arrays)
 
-# Committed LEF, Verilog and array schematics are copied from a fresh build. signoff's rebuilt check
+# Liberty of each corner from ngspice runs on the netlists that signoff extract writes, and the Verilog models
+# with their delays from the typical Liberty
+models: views
+	$(call timed,extract,signoff extract signoff/relevo.toml $(CELLS) > build/extract.log 2>&1 || \
+		{ cat build/extract.log; exit 1; })
+	$(call timed,characterise,$(PYTHON) -m relevo.characterise $(CELLS))
+	$(MAKE) --no-print-directory liberty supplies
+
+liberty:
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m relevo.liberty --char build/char --lef build/lef --out build/lib --corner $$corner $(CELLS) \
+		|| exit 1; done
+	$(PYTHON) -m relevo.verilog --out build --liberty build/lib/relevo_$(TYPICAL).lib $(CELLS)
+
+# signoff does not compare a pin's related supply with the devices on it, so this check stands in
+supplies:
+	$(PYTHON) -m relevo.supplies $(CORNERS:%=build/lib/relevo_%.lib)
+
+# Committed LEF, Liberty, Verilog and array schematics are copied from a fresh build. signoff's rebuilt check
 # compares the two.
-update-views: views
+update-views: views models
 	cp build/lef/*.lef lef/
+	mkdir -p lib && cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/cells/*.spice cells/
 
@@ -43,10 +64,10 @@ domain-check: $(PYTHON)
 	$(call timed,domain-check,$(PYTHON) -m relevo.domain flow/block.v --views verilog)
 
 # The block's logic through the cell models, before placement
-block-sim: views
+block-sim: models
 	$(call timed,block-sim,mkdir -p $(BLOCK) && $(call simulate,flow/block.v,block_tb))
 
-block: views
+block: models
 	$(call timed,block,$(MAKE) --no-print-directory block-run)
 
 # Place and route, GDS, then the domain check and the testbench on the routed netlist
@@ -61,7 +82,7 @@ block-run:
 	$(PYTHON) -m relevo.domain $(BLOCK)/relevo_block_supplies.v --declared flow/block.v --views build/verilog
 	$(call simulate,$(BLOCK)/relevo_block.v,routed_tb)
 
-signoff: views block
+signoff: views models block
 	$(call timed,signoff,signoff run signoff/relevo.toml)
 
 # The slow-edge and long-hold benches of LSCA_X1 have no row of the specification, so lsca_robust runs them on
@@ -69,7 +90,7 @@ signoff: views block
 lsca-robust: $(PYTHON) views
 	$(call timed,lsca-robust,$(PYTHON) benches/lsca_robust.py)
 
-test: views pytest domain-check block-sim block signoff lsca-robust
+test: views models pytest domain-check block-sim block signoff lsca-robust
 
 clean:
 	rm -rf build

@@ -145,3 +145,83 @@ far below the VDDL at which LSXC_X1 stops. ``doc/lsca.rst`` gives its circuit, b
 It takes 33 sites against the 50 um2 budget of the plan, and ``signoff/pending`` holds that row. Its
 internal nets run on Metal3 tracks, which the LEF lists as obstructions. A is a Metal1 pin over the Metal2
 track at x = 0.48 um and the Metal1 track at y = 0.84 um, and X covers the Metal2 track at x = 11.04 um.
+
+Liberty and Verilog models
+--------------------------
+
+``make models`` characterises every cell with a signal pin on the netlist that ``signoff extract`` writes
+(``build/extracted/CELL.spice``), in ngspice with the kit's corner models, and writes one Liberty file a
+corner under ``lib/`` (``relevo_typ_1p20V_3p30V_25C.lib`` and ``relevo_slow_1p08V_3p00V_125C.lib``). The
+characteriser is ``relevo/characterise.py`` and the writer ``relevo/liberty.py``.
+
+- One ngspice process runs all points of a cell at a corner, one thread, looping with ``alterparam`` and
+  ``reset`` so that the models load once. The runs go in parallel, one folder each under ``build/char``.
+- Each point is a transient in which A rises to set the state, falls and rises again. The output is loaded
+  by a capacitor only. The input is a straight ramp from rail to rail, so a transition of t takes t / 0.6.
+- Delays are taken at 50 % of each pin's own swing, and transitions from 20 % to 80 %, as in the kit's
+  Liberty. Inputs of LSXC_X1 and LSCA_X1 swing to VDDL, inputs of HV cells to VDD.
+- The tables are 7 by 7, input transition by output load. The transition index of a VDDL input is the
+  kit's (0.0186 ns to 2.51 ns). HV inputs take 0.05 ns to 5.6 ns, so that an HV output at its
+  ``max_capacitance`` of 0.2 pF still drives an HV input inside its table (``tests/test_models.py``).
+- Internal energy is the charge drawn from VDD and VDDL over the edge and 20 ns to 25 ns of settling,
+  times each supply, less the rest power at the window's end over the window, less C·VDD² of the load on
+  a rising output. Input capacitance is the charge from the input source over the swing, at a transition
+  of 0.33 ns (VDDL inputs) or 0.7 ns (HV inputs) and a load of 25 fF. Leakage is the power from both
+  supplies 1 ms after each input state is set, which lets the slow tail of LSCA_X1's current settle.
+- Each pin carries ``related_power_pin`` and ``related_ground_pin`` from ``relevo/cells/pins.py``, the
+  pin table that the block's domain check reads too. The shifters carry ``is_level_shifter``,
+  ``level_shifter_type LH``, ``level_shifter_data_pin`` and ``input_signal_level VDDL`` on A,
+  input and output voltage ranges and a ``power_down_function`` on X, as the lpflow_lsbuf cells of
+  sky130_fd_sc_hd do. HVTAP and HVFILL1 have area and pg_pins only.
+
+The Verilog models take their ``specify`` delays from the typical Liberty at a transition of 0.174 ns
+(VDDL inputs) or 0.35 ns (HV inputs) and a load of 12 fF, and say so in their first line. signoff's liberty
+and arcs checks simulate the tables again at both corners. It does not compare a pin's related supply with
+the devices on it, so ``make supplies`` (``python -m relevo.supplies``) checks that every input's gates
+and every output's drains sit in the wells of the pin's related supplies.
+
+On the 8-core build machine the characterisation takes six ngspice runs, 50 transients each. LSCA_X1 takes
+114 s at each corner, LSXC_X1 23 s and HVINV_X1 6 s, so the stage ends in about 2 minutes, and in about
+2.5 minutes on two cores.
+
+The tables below are read from the Liberty files that ``make models`` wrote, at a transition of 0.174 ns
+(VDDL inputs) or 0.35 ns (HV inputs) and a load of 12 fF. Energy is the internal energy of a rising and a
+falling output together. Leakage is the mean of the two input states, from both supplies.
+
+.. table:: HVINV_X1, A to Y
+
+   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+   Corner                 Area   Rise     Fall     Rise      Fall      Energy (fJ)  A (fF)     Leakage
+                          (um2)  (ns)     (ns)     slew (ns) slew (ns)                          (pW)
+   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+   typ_1p20V_3p30V_25C    7.86   0.206    0.100    0.154     0.126     71.6         5.05       0.47
+   slow_1p08V_3p00V_125C  7.86   0.256    0.154    0.207     0.148     38.1         4.83       52.7
+   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+
+.. table:: LSXC_X1, A to X
+
+   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+   Corner                 Area   Rise     Fall     Rise      Fall      Energy (fJ)  A (fF)     Leakage
+                          (um2)  (ns)     (ns)     slew (ns) slew (ns)                          (pW)
+   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+   typ_1p20V_3p30V_25C    26.21  0.482    0.610    0.132     0.108     285.1        5.91       11.6
+   slow_1p08V_3p00V_125C  26.21  1.068    1.199    0.229     0.168     284.7        5.65       187
+   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+
+.. table:: LSCA_X1, A to X
+
+   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+   Corner                 Area   Rise     Fall     Rise      Fall      Energy (fJ)  A (fF)     Leakage
+                          (um2)  (ns)     (ns)     slew (ns) slew (ns)                          (pW)
+   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+   typ_1p20V_3p30V_25C    86.49  1.399    3.047    0.136     0.386     1957         3.88       79.7
+   slow_1p08V_3p00V_125C  86.49  2.290    5.169    0.215     0.594     1566         3.78       1250
+   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+
+Two figures were compared with a second calculation. ``tests/test_models.py`` simulates one table point
+of HVINV_X1, LSXC_X1 and LSCA_X1 again in a deck of its own with ngspice's own measures, and requires the
+delays within 2 % and the rise and fall energies within 5 % of the typical Liberty. The rise and fall
+energies matter there, since signoff compares only their sum. The input capacitance of HVINV_X1 agrees
+with a hand estimate. The kit's models give the thick oxide 7.43 nm in the nMOS and 6.95 nm in the pMOS,
+or 4.65 fF/um2 and 4.97 fF/um2, so gates of 1.0 um and 1.43 um by 0.45 um hold 2.09 fF and 3.20 fF,
+5.3 fF in all against 5.05 fF in the typical Liberty.

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import lef, verilog
+from . import lef
 from . import template as T
 from .cells import hv, lsca, shifters
 from .schematic import read
@@ -29,7 +29,7 @@ def main(argv=None):
         return 2
 
     out = Path(args.out)
-    for folder in ("gds", "lef", "verilog"):
+    for folder in ("gds", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "lef" / "relevo_site.lef").write_text(lef.site_lef())
     for name in names:
@@ -40,7 +40,6 @@ def main(argv=None):
             print(f"{name}: pins {' '.join(lacking)} hold no Via1 at a track crossing", file=sys.stderr)
             return 1
         (out / "lef" / f"{name}.lef").write_text(lef.cell_lef(cell.layout, cell.top, ports))
-        (out / "verilog" / f"{name}.v").write_text(verilog.model(name, ports))
         print(f"{name}: {cell.width:g} um wide, {cell.width * T.ROW_HEIGHT:.2f} um2")
     return 0
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from relevo import build, verilog
+from relevo import build
 from relevo.lef import site_lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,9 +28,8 @@ def test_builds_one_cell(tmp_path, monkeypatch, capsys):
     assert "MACRO HVINV_X1" in lef and "SIZE 1.44 BY 5.46 ;" in lef
     assert [line.split()[1] for line in lef.splitlines() if line.startswith("  PIN ")] == ["A", "Y", "VDD", "VSS"]
     assert (tmp_path / "lef" / "relevo_site.lef").read_text() == site_lef()
-    assert (tmp_path / "verilog" / "HVINV_X1.v").read_text() == verilog.model("HVINV_X1")
     assert sorted(path.name for path in tmp_path.rglob("*.*")) == [
-        "HVINV_X1.gds", "HVINV_X1.lef", "HVINV_X1.v", "relevo_site.lef"]
+        "HVINV_X1.gds", "HVINV_X1.lef", "relevo_site.lef"]
 
 
 def test_unknown_cell_among_known(tmp_path, monkeypatch):

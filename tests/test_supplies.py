@@ -1,0 +1,84 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from relevo import supplies
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "supplies"
+TYPICAL = "lib/relevo_typ_1p20V_3p30V_25C.lib"
+
+
+def check(case, capsys):
+    folder = CASES / case
+    code = supplies.main([str(folder / "relevo.lib"), "--schematics", str(folder)])
+    lines = capsys.readouterr().out.splitlines()
+    return code, [line.removesuffix(f" in {folder / 'relevo.lib'}") for line in lines]
+
+
+def test_library_passes():
+    result = subprocess.run([sys.executable, "-m", "relevo.supplies", TYPICAL], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert (result.returncode, result.stdout) == (0, "SUPPLIES PASS (6 pins in 5 cells)\n")
+
+
+def test_small_cells_pass(capsys):
+    assert check("good", capsys) == (0, ["SUPPLIES PASS (4 pins in 3 cells)"])
+
+
+@pytest.mark.parametrize("case, faults", [
+    # wells
+    ("input_well", ["SHIFT.A: pMOS XMPA2 gated by A has its bulk on VDD, but related_power_pin is VDDL"]),
+    ("output_well", ["SHIFT.X: pMOS XMPX with drain or source on X has its bulk on VDDL, but related_power_pin is VDD"]),
+
+    # supplies, both orders
+    ("vdd_over_vddl", ["SHIFT.A: pMOS XMPA1 gated by A has its bulk on VDDL, but related_power_pin is VDD",
+                       "SHIFT.A: pMOS XMPA2 gated by A has its bulk on VDDL, but related_power_pin is VDD",
+                       "SHIFT.A: related to VDD, but gates the thin-oxide pMOS XMPA1 (sg13_lv_pmos)",
+                       "SHIFT.A: related to VDD, but gates the thin-oxide pMOS XMPA2 (sg13_lv_pmos)",
+                       "SHIFT.A: related to VDD, but gates the thin-oxide nMOS XMNA (sg13_lv_nmos)"]),
+    ("vddl_over_vdd", ["SHIFT.A: pMOS XMPA1 gated by A has its bulk on VDD, but related_power_pin is VDDL",
+                       "SHIFT.A: pMOS XMPA2 gated by A has its bulk on VDD, but related_power_pin is VDDL"]),
+
+    # gates and drains
+    ("thin_gate", ["INV.A: related to VDD, but gates the thin-oxide nMOS XN0 (sg13_lv_nmos)"]),
+    ("input_nmos_only", ["INV.A: A gates no pMOS, so its supply is undecided (seen: nMOS XN0)"]),
+    ("output_nmos_only", ["INV.Y: Y is drain or source of no pMOS, so its supply is undecided (seen: nMOS XN0)"]),
+
+    # pins and supplies
+    ("missing_pin", ["INV.Y: port of the schematic, but neither pin nor pg_pin of the Liberty cell"]),
+    ("extra_pin", ["INV.B: pin of the Liberty cell, but no port of the schematic (ports A Y VDD VSS)"]),
+    ("related_not_pg", ["INV.A: related_power_pin VDDL names no pg_pin of the cell (pg_pins VDD VSS)"]),
+    ("no_related", ["INV.A: no related_ground_pin"]),
+    ("inout", ["INV.Y: direction inout, neither input nor output"]),
+    ("pg_not_port", ["TAP.VDDL: pg_pin of the Liberty cell, but no port of the schematic (ports VDD VSS)"]),
+])
+def test_faults(case, faults, capsys):
+    count = f"{len(faults)} fault" + ("" if len(faults) == 1 else "s")
+    assert check(case, capsys) == (1, faults + [f"SUPPLIES FAIL ({count})"])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled", "garbled/relevo.lib:20: cannot read 'direction'"),
+    ("empty", "empty/relevo.lib: holds no cell"),
+    ("garbled_schematic", "garbled_schematic/INV.spice: cannot read the line"),
+    ("missing_schematic", "no schematic"),
+])
+def test_unreadable(case, message, capsys):
+    code, lines = check(case, capsys)
+    assert code == 2 and message in lines[0] and lines[1:] == ["SUPPLIES FAIL (input unreadable)"]
+
+
+def test_missing_library(capsys):
+    assert supplies.main([str(CASES / "missing.lib"), "--schematics", str(CASES / "good")]) == 2
+    assert capsys.readouterr().out.splitlines() == [f"{CASES / 'missing.lib'}: missing",
+                                                    "SUPPLIES FAIL (input unreadable)"]
+
+
+def test_faults_name_their_library(capsys):
+    library = CASES / "input_well" / "relevo.lib"
+    assert supplies.main([str(library), str(library), "--schematics", str(CASES / "input_well")]) == 1
+    fault = f"SHIFT.A: pMOS XMPA2 gated by A has its bulk on VDD, but related_power_pin is VDDL in {library}"
+    assert capsys.readouterr().out.splitlines() == [fault, fault, "SUPPLIES FAIL (2 faults)"]

@@ -32,15 +32,19 @@ Netgen, ngspice, OpenROAD and Icarus Verilog:
 
     make
 
-This makes a Python environment in `build/venv` (klayout, pytest) and writes `build/gds`, `build/lef`,
-`build/verilog` and the array schematic `build/cells/DR1_ARRAY.spice`. `make update-views` copies the LEF
-and Verilog views and the array schematic into `lef/`, `verilog/` and `cells/`, where they are committed.
+This makes a Python environment in `build/venv` (klayout, pytest) and writes `build/gds`, `build/lef` and
+the array schematic `build/cells/DR1_ARRAY.spice`. It then extracts the cells with `signoff extract`,
+characterises them in ngspice (`python -m relevo.characterise`, one run a cell and corner) and writes the
+Liberty of each corner to `build/lib` and the Verilog models, with their delays from the typical Liberty, to
+`build/verilog` (`doc/cells.rst`). `make update-views` copies the LEF, Liberty and Verilog views and the array
+schematic into `lef/`, `lib/`, `verilog/` and `cells/`, where they are committed.
 
 ## Test
 
     make test
 
-This builds the views and runs the tests under `tests/`. It then checks the supply domains of the block's
+This builds the views and the models, checks that each Liberty pin's related supply is that of the devices
+on it (`make supplies`) and runs the tests under `tests/`. It then checks the supply domains of the block's
 structural Verilog (`make domain-check`), simulates it (`make block-sim`), places and routes it
 (`make block`, which checks and simulates the routed netlist too) and runs `signoff run signoff/relevo.toml`.
 Last, `make lsca-robust` runs the slow-edge and long-hold benches of LSCA_X1 on its extracted netlist
