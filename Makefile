@@ -39,7 +39,9 @@ models: views
 	$(call timed,characterise,$(PYTHON) -m relevo.characterise $(CELLS))
 	$(MAKE) --no-print-directory liberty supplies
 
+# The block's targets take the views of the last characterisation, so a change to the flow does not run it again.
 liberty:
+	@test -d build/char || { echo "no characterisation in build/char: make models first" >&2; exit 1; }
 	for corner in $(CORNERS); do \
 		$(PYTHON) -m relevo.liberty --char build/char --lef build/lef --out build/lib --corner $$corner $(CELLS) \
 		|| exit 1; done
@@ -64,10 +66,10 @@ domain-check: $(PYTHON)
 	$(call timed,domain-check,$(PYTHON) -m relevo.domain flow/block.v --views verilog)
 
 # The block's logic through the cell models, before placement
-block-sim: models
+block-sim: views liberty
 	$(call timed,block-sim,mkdir -p $(BLOCK) && $(call simulate,flow/block.v,block_tb))
 
-block: models
+block: views liberty
 	$(call timed,block,$(MAKE) --no-print-directory block-run)
 
 # Place and route, GDS, then the domain check and the testbench on the routed netlist

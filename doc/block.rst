@@ -107,9 +107,10 @@ OpenROAD issues 8763 and 8770 describe, so the VDDL grid is drawn by the flow's 
 Placement and routing
 ---------------------
 
-``flow/block.tcl`` runs OpenROAD with one thread. There is no Liberty yet, so nothing is timing driven, and
-the flow runs no ``repair_design``, no buffering and no clock-tree synthesis. Once Liberty exists these must be
-kept off every VDDL net, because HVBUF_X2 is the only buffer that OpenROAD could insert (design review DR3).
+``flow/block.tcl`` runs OpenROAD with one thread. It reads no Liberty, so nothing is timing driven, and the
+flow runs no ``repair_design``, no buffering and no clock-tree synthesis. When the flow reads the Liberty of
+``lib/``, these must be kept off every VDDL net, because HVBUF_X2 is the only buffer that OpenROAD could
+insert (design review DR3).
 
 - ``place_pins`` puts signal pins on Metal2 at the top and bottom edges and on Metal3 at the sides. It keeps
   0.96 um clear on each side of a VSS stripe, because a pin on the next Metal2 track would stand 0.19 um from
@@ -132,7 +133,7 @@ Domain check
 
 ``python -m relevo.domain`` checks that the driver of every net and every load on it have the same related
 power and ground pin. Cell pins take their supplies from ``relevo/cells/pins.py``, the one table of every
-cell's pins, which also writes the Verilog models and will write the Liberty pins. Block ports take theirs from
+cell's pins, from which the Verilog models and the Liberty pins are written too. Block ports take theirs from
 the ``supply`` attributes of ``flow/block.v``. There is no exemption, for level-shifter inputs or anything else:
 a correct driver of LSCA_X1.A is on VDDL anyway. The check fails on a port without a declaration, an unknown
 cell or pin, a cell without a Verilog view, a net without a driver or with two, and on any line it cannot read.
@@ -172,5 +173,5 @@ From the ``make test`` run of 2026-12-22 on this machine (8 cores):
   63 loads), and the testbench passed all 256 patterns on the structural and the routed netlist.
 - The faults check caught all six planted faults of the block.
 
-Not checked on the block: timing and power (no Liberty yet), antennas and metal density, which signoff's
+Not checked on the block: timing and power (the flow reads no Liberty), antennas and metal density, which signoff's
 routed check leaves out.

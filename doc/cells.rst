@@ -180,9 +180,9 @@ and arcs checks simulate the tables again at both corners. It does not compare a
 the devices on it, so ``make supplies`` (``python -m relevo.supplies``) checks that every input's gates
 and every output's drains sit in the wells of the pin's related supplies.
 
-On the 8-core build machine the characterisation takes six ngspice runs, 50 transients each. LSCA_X1 takes
-114 s at each corner, LSXC_X1 23 s and HVINV_X1 6 s, so the stage ends in about 2 minutes, and in about
-2.5 minutes on two cores.
+On the 8-core build machine the characterisation takes six ngspice runs, 50 transients each. In the run of
+``make models`` that wrote ``lib/``, LSCA_X1 took 107 s and 103 s at the two corners, LSXC_X1 22 s and HVINV_X1
+6 s, so the stage ended in 108 s. From these times, two cores would need about 2.5 minutes.
 
 The tables below are read from the Liberty files that ``make models`` wrote, at a transition of 0.174 ns
 (VDDL inputs) or 0.35 ns (HV inputs) and a load of 12 fF. Energy is the internal energy of a rising and a

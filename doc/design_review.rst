@@ -48,7 +48,7 @@ or release that will cover it, and ``signoff/pending`` holds the row.
        flow compares supply domains.
      - The project's own domain check (``python -m relevo.domain``): the driver of every net and each load on
        it have the same related power and ground pin, from the one pin table ``relevo/cells/pins.py``. The
-       flow runs no buffering, resizing or clock-tree synthesis, since no Liberty exists yet.
+       flow reads no Liberty and runs no buffering, resizing or clock-tree synthesis.
      - ``make domain-check`` on ``flow/block.v`` and ``make block`` on the routed netlist, in every CI run.
        The planted patch ``hvbuf_on_vddl_clock`` puts two HVINV_X1 on the VDDL clock in place of HVBUF_X2,
        which is not drawn yet, and the faults check requires the domain check to fail with it.
@@ -111,7 +111,9 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - high
      - Full tables on every arc need about 37 min on 8 cores and 149 min on 2.
      - Small constraint tables, one ngspice process per cell and corner, each stage budgeted and timed.
-     - CI prints the time of each stage. The characteriser comes with the Liberty of Release 1.
+     - CI prints the time of each stage. ``make models`` runs one ngspice process a cell and corner with
+       ``alterparam``, six runs of 50 transients that end in about 2 minutes on 8 cores, LSCA_X1 taking
+       about 110 s at each corner (``doc/cells.rst``). No sequential cell is characterised yet.
    * - DR12
      - medium
      - LSCA_X1 needs about 48 um2 in one diffusion band against a 35 um2 budget.
