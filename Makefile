@@ -10,7 +10,7 @@ BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 # Compiles flow/block_tb.v against a block netlist and the cell models, and passes only on its PASS line.
-simulate = iverilog -g2005 -o $(BLOCK)/$(2) flow/block_tb.v $(1) $(CELLS:%=build/verilog/%.v) && \
+simulate = iverilog -g2005 -gspecify -o $(BLOCK)/$(2) flow/block_tb.v $(1) $(CELLS:%=build/verilog/%.v) && \
 	vvp -n $(BLOCK)/$(2) | tee $(BLOCK)/$(2).txt && grep -q '^PASS' $(BLOCK)/$(2).txt
 
 # Runs a command and prints its stage time, keeping its exit status.

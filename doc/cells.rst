@@ -156,37 +156,55 @@ characteriser is ``relevo/characterise.py`` and the writer ``relevo/liberty.py``
 
 - One ngspice process runs all points of a cell at a corner, one thread, looping with ``alterparam`` and
   ``reset`` so that the models load once. The runs go in parallel, one folder each under ``build/char``.
-- Each point is a transient in which A rises to set the state, falls and rises again. The output is loaded
-  by a capacitor only. The input is a straight ramp from rail to rail, so a transition of t takes t / 0.6.
+  The cell is connected by the port order of the extracted subcircuit.
+- Each point is two transients, one for each direction of A. Each starts from the DC state with A at its
+  first level and has one input edge, a straight ramp from rail to rail, so a transition of t takes t / 0.6.
+  The output is loaded by a capacitor only, and the time step is at most 20 ps and half the transition.
 - Delays are taken at 50 % of each pin's own swing, and transitions from 20 % to 80 %, as in the kit's
-  Liberty. Inputs of LSXC_X1 and LSCA_X1 swing to VDDL, inputs of HV cells to VDD.
+  Liberty. Inputs of LSXC_X1 and LSCA_X1 swing to VDDL, inputs of HV cells to VDD. A point fails unless the
+  output starts within 2 % of one rail and ends within 2 % of the other, 20 ns (25 ns for LSCA_X1) after the
+  input ramp.
 - The tables are 7 by 7, input transition by output load. The transition index of a VDDL input is the
-  kit's (0.0186 ns to 2.51 ns). HV inputs take 0.05 ns to 5.6 ns, so that an HV output at its
-  ``max_capacitance`` of 0.2 pF still drives an HV input inside its table (``tests/test_models.py``).
-- Internal energy is the charge drawn from VDD and VDDL over the edge and 20 ns to 25 ns of settling,
-  times each supply, less the rest power at the window's end over the window, less C·VDD² of the load on
-  a rising output. Input capacitance is the charge from the input source over the swing, at a transition
-  of 0.33 ns (VDDL inputs) or 0.7 ns (HV inputs) and a load of 25 fF. Leakage is the power from both
-  supplies 1 ms after each input state is set, which lets the slow tail of LSCA_X1's current settle.
+  kit's (0.0186 ns to 2.51 ns). HV inputs take 0.01 ns to 4.0 ns, which covers every transition that an HV
+  output gives from 1 fF up to its ``max_capacitance`` of 0.2 pF (``tests/test_models.py``).
+- Internal energy is the energy drawn from VDD and VDDL over the edge's window, less the DC leakage of the
+  state it leads to and C·VDD² of the load on a rising output. The supply current of LSCA_X1 decays slowly
+  after an edge (about 0.5 uW at the window's end, 6 % of the edge's energy after it), so to each window the
+  tail of the same edge is added, taken from a 10 ms run of that edge against the power at its end.
+- Input capacitance is the charge from the input source over the swing, at a transition of 0.33 ns (VDDL
+  inputs) or 0.2 ns (HV inputs) and a load of 25 fF. Leakage is the DC power from every source in each
+  input state, the input's own source included, which carries the gate leakage of the sg13_lv input stage.
 - Each pin carries ``related_power_pin`` and ``related_ground_pin`` from ``relevo/cells/pins.py``, the
   pin table that the block's domain check reads too. The shifters carry ``is_level_shifter``,
-  ``level_shifter_type LH``, ``level_shifter_data_pin`` and ``input_signal_level VDDL`` on A,
-  input and output voltage ranges and a ``power_down_function`` on X, as the lpflow_lsbuf cells of
-  sky130_fd_sc_hd do. HVTAP and HVFILL1 have area and pg_pins only.
+  ``level_shifter_type LH``, ``level_shifter_data_pin`` and ``input_signal_level VDDL`` on A and
+  ``std_cell_main_rail`` on VDD, as the lpflow_lsbuf cells of sky130_fd_sc_hd do.
+- Both shifters are ``dont_use``. They share function, pins and supplies, so OpenSTA takes them for
+  equivalent, and a timing repair would swap LSCA_X1 for the faster LSXC_X1, which stops converting below
+  about 0.8 V (design review R7-1). They are placed by hand.
+- The input voltage range is what the locked rows sign off: 1.08 V to 1.2 V for LSXC_X1 (``lsxc_converts``
+  at the two corners) and 0.6 V to 1.2 V for LSCA_X1 (``lsca_converts_cold`` at -40 C; 0.45 V holds at
+  25 C and 125 C by ``lsca_converts_low``). The output range is 3.0 V to 3.3 V. No fast corner is built,
+  so nothing above the typical supplies is claimed.
+- ``power_down_function`` is ``!VDD + !VDDL + VSS`` on LSXC_X1.X and ``!VDD + VSS`` on LSCA_X1.X, which
+  keeps its level with VDDL off (``lsca_holds_without_vddl``). HVTAP and HVFILL1 have area and pg_pins only.
 
 The Verilog models take their ``specify`` delays from the typical Liberty at a transition of 0.174 ns
-(VDDL inputs) or 0.35 ns (HV inputs) and a load of 12 fF, and say so in their first line. signoff's liberty
-and arcs checks simulate the tables again at both corners. It does not compare a pin's related supply with
-the devices on it, so ``make supplies`` (``python -m relevo.supplies``) checks that every input's gates
-and every output's drains sit in the wells of the pin's related supplies.
+(VDDL inputs) or 0.08 ns (HV inputs) and a load of 12 fF, and say so in their first line. ``make block-sim``
+and the routed testbench compile them with ``-gspecify`` and require every output to hold for 10 ps after an
+input change. signoff's liberty and arcs checks simulate the tables again at both corners. It does not
+compare a pin's related supply with the devices on it, so ``make supplies`` (``python -m relevo.supplies``)
+checks that every input's gates and every output's drains sit in the wells of the pin's related supplies,
+that no input related to VDD gates an sg13_lv device, and that pg_pins, voltage names and
+``input_signal_level`` agree.
 
-On the 8-core build machine the characterisation takes six ngspice runs, 50 transients each. In the run of
-``make models`` that wrote ``lib/``, LSCA_X1 took 107 s and 103 s at the two corners, LSXC_X1 22 s and HVINV_X1
-6 s, so the stage ended in 108 s. From these times, two cores would need about 2.5 minutes.
+In the run of ``make models`` that wrote ``lib/``, on the 8-core build machine, the characterisation took
+six ngspice runs of 100 transients and two DC points each. LSCA_X1 took 93 s and 83 s at the two corners,
+LSXC_X1 18 s and 17 s and HVINV_X1 5 s, so the stage ended in 87 s. The characteriser prints the time that
+these runs would take on 2 and 8 cores, here 108 s and 86 s.
 
-The tables below are read from the Liberty files that ``make models`` wrote, at a transition of 0.174 ns
-(VDDL inputs) or 0.35 ns (HV inputs) and a load of 12 fF. Energy is the internal energy of a rising and a
-falling output together. Leakage is the mean of the two input states, from both supplies.
+The tables below are read from the Liberty files that this run wrote, at a transition of 0.174 ns (VDDL
+inputs) or 0.08 ns (HV inputs) and a load of 12 fF. Energy is the internal energy of a rising and a falling
+output together. Leakage is the mean of the two input states.
 
 .. table:: HVINV_X1, A to Y
 
@@ -194,8 +212,8 @@ falling output together. Leakage is the mean of the two input states, from both 
    Corner                 Area   Rise     Fall     Rise      Fall      Energy (fJ)  A (fF)     Leakage
                           (um2)  (ns)     (ns)     slew (ns) slew (ns)                          (pW)
    =====================  =====  =======  =======  ========  ========  ===========  =========  =======
-   typ_1p20V_3p30V_25C    7.86   0.206    0.100    0.154     0.126     71.6         5.05       0.47
-   slow_1p08V_3p00V_125C  7.86   0.256    0.154    0.207     0.148     38.1         4.83       52.7
+   typ_1p20V_3p30V_25C    7.86   0.114    0.072    0.111     0.063     32.2         5.05       0.47
+   slow_1p08V_3p00V_125C  7.86   0.163    0.098    0.175     0.087     25.7         4.84       52.7
    =====================  =====  =======  =======  ========  ========  ===========  =========  =======
 
 .. table:: LSXC_X1, A to X
@@ -204,7 +222,7 @@ falling output together. Leakage is the mean of the two input states, from both 
    Corner                 Area   Rise     Fall     Rise      Fall      Energy (fJ)  A (fF)     Leakage
                           (um2)  (ns)     (ns)     slew (ns) slew (ns)                          (pW)
    =====================  =====  =======  =======  ========  ========  ===========  =========  =======
-   typ_1p20V_3p30V_25C    26.21  0.482    0.610    0.132     0.108     285.1        5.91       11.6
+   typ_1p20V_3p30V_25C    26.21  0.482    0.610    0.132     0.108     285.1        5.91       13.9
    slow_1p08V_3p00V_125C  26.21  1.068    1.199    0.229     0.168     284.7        5.65       187
    =====================  =====  =======  =======  ========  ========  ===========  =========  =======
 
@@ -214,14 +232,21 @@ falling output together. Leakage is the mean of the two input states, from both 
    Corner                 Area   Rise     Fall     Rise      Fall      Energy (fJ)  A (fF)     Leakage
                           (um2)  (ns)     (ns)     slew (ns) slew (ns)                          (pW)
    =====================  =====  =======  =======  ========  ========  ===========  =========  =======
-   typ_1p20V_3p30V_25C    86.49  1.399    3.047    0.136     0.386     1957         3.88       79.7
-   slow_1p08V_3p00V_125C  86.49  2.290    5.169    0.215     0.594     1566         3.78       1250
+   typ_1p20V_3p30V_25C    86.49  1.387    3.060    0.136     0.386     2055         3.91       80.6
+   slow_1p08V_3p00V_125C  86.49  2.341    5.258    0.215     0.594     1749         3.81       1250
    =====================  =====  =======  =======  ========  ========  ===========  =========  =======
 
+signoff's arcs check compares the sum of the rise and fall energies at one point with its own simulation:
+in the run of ``signoff run --only arcs`` on these files, LSCA_X1 gave 2090 fJ against signoff's 1892 fJ at
+the typical corner and 1776 fJ against 1566 fJ at the slow corner, within its factor of 1.35. Our figure
+holds the tail of each edge out to 10 ms, about 0.06 pJ an edge at the typical corner and 0.07 pJ at the
+slow corner. We did not find out which window signoff's figure takes. The other cells agree within 0.2 %.
+
 Two figures were compared with a second calculation. ``tests/test_models.py`` simulates one table point
-of HVINV_X1, LSXC_X1 and LSCA_X1 again in a deck of its own with ngspice's own measures, and requires the
-delays within 2 % and the rise and fall energies within 5 % of the typical Liberty. The rise and fall
-energies matter there, since signoff compares only their sum. The input capacitance of HVINV_X1 agrees
-with a hand estimate. The kit's models give the thick oxide 7.43 nm in the nMOS and 6.95 nm in the pMOS,
-or 4.65 fF/um2 and 4.97 fF/um2, so gates of 1.0 um and 1.43 um by 0.45 um hold 2.09 fF and 3.20 fF,
-5.3 fF in all against 5.05 fF in the typical Liberty.
+of HVINV_X1, LSXC_X1 and LSCA_X1 again in a deck of its own with ngspice's own measures, the input held
+50 us at each level, and requires the delays within 2 % and the rise and fall energies within 5 % of the
+typical Liberty. The rise and fall energies matter there, since signoff compares only their sum. In the
+run that wrote ``lib/``, LSCA_X1's energies at 0.33 ns and 0.2 pF came out 2.1 % and 0.4 % from the
+table. The input capacitance of HVINV_X1 agrees with a hand estimate. The kit's models give the thick oxide
+7.43 nm in the nMOS and 6.95 nm in the pMOS, or 4.65 fF/um2 and 4.97 fF/um2, so gates of 1.0 um and
+1.43 um by 0.45 um hold 2.09 fF and 3.20 fF, 5.3 fF in all against 5.05 fF in the typical Liberty.

@@ -112,8 +112,9 @@ or release that will cover it, and ``signoff/pending`` holds the row.
      - Full tables on every arc need about 37 min on 8 cores and 149 min on 2.
      - Small constraint tables, one ngspice process per cell and corner, each stage budgeted and timed.
      - CI prints the time of each stage. ``make models`` runs one ngspice process a cell and corner with
-       ``alterparam``, six runs of 50 transients that end in about 2 minutes on 8 cores, LSCA_X1 taking
-       about 110 s at each corner (``doc/cells.rst``). No sequential cell is characterised yet.
+       ``alterparam``, six runs of 100 transients and two DC points that end in about 90 s on 8 cores, and
+       prints their time on 2 and 8 cores from each run's seconds (``doc/cells.rst``). No sequential cell is
+       characterised yet.
    * - DR12
      - medium
      - LSCA_X1 needs about 48 um2 in one diffusion band against a 35 um2 budget.
@@ -414,3 +415,94 @@ on the block as it now stands.
        subcell shared by two hierarchical cells would be merged without a word. Every cell GDS is flat today.
      - Each file is read alone first, and a cell name found in two files stops the merge.
      - ``tests/test_block_flow.py``.
+
+Review of the characteriser and Liberty
+---------------------------------------
+
+One reviewer who had not worked on the models was given the plan's characterisation section, DR11 and R2-1,
+the characteriser, the Liberty and Verilog writers, the supply check, the committed Liberty and Verilog, their
+tests and ``doc/cells.rst``. The reviewer ran the tests, read both libraries in OpenSTA, ran OpenROAD's
+``repair_timing`` on a small placed design with a scratch buffer cell added, ran the characteriser's deck of
+LSCA_X1 with windows from 25 ns to 50 us, simulated the block with ``-gspecify`` and ran the supply check on an
+altered Liberty. The characteriser then took each point from a precondition edge and two measured edges 25 ns
+apart. The fixes below were run again in ``make models`` and ``signoff run``.
+
+.. list-table:: Findings of the characteriser review
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R7-1
+     - high
+     - LSCA_X1 and LSXC_X1 have the same function, pins and supplies, so OpenSTA takes them for equivalent.
+       ``repair_timing`` swapped LSCA_X1 for LSXC_X1, even with ``set_dont_touch`` on the VDDL net, and the
+       block would stop converting below about 0.8 V with no tool complaining.
+     - Both shifters are ``dont_use``; they are placed by hand. The flow reads no Liberty and runs no repair
+       (DR3). When it does, every shifter instance is to be ``set_dont_touch`` first.
+     - ``tests/test_liberty.py`` requires ``dont_use`` on every cell with ``is_level_shifter``, and reads it
+       back through OpenSTA. No OpenROAD run of ``repair_timing`` is kept.
+   * - R7-2
+     - high
+     - ``input_voltage_range (0.35, 1.32)`` on both shifters claimed an aim and an unbuilt fast corner. LSXC_X1
+       stops converting near 0.8 V, and LSCA_X1's cold row holds at 0.6 V.
+     - Ranges per cell from the locked rows: LSXC_X1 1.08 V to 1.2 V, LSCA_X1 0.6 V to 1.2 V, outputs 3.0 V to
+       3.3 V.
+     - ``tests/test_liberty.py`` derives each bound from ``signoff/relevo.limits.toml``.
+   * - R7-3
+     - medium
+     - LSCA_X1's supply current still drew about 0.5 uW at the end of its 25 ns window, against 0.1 nW of
+       leakage. Its energies were 6 % (typical) to 12 % (slow) low, and its delays 1 % to 2.6 % short, since
+       each measured edge followed the previous one by 25 ns. Leakage was still falling at 1 ms.
+     - Each point starts from the DC state and has one edge. The DC leakage of the state that the edge leads to
+       is taken off, and the edge's tail beyond the window is added from a 10 ms run. Leakage is the DC power
+       of each state from every source.
+     - ``tests/test_models.py`` holds each level 50 us in its second simulation. signoff arcs now agrees
+       with LSCA_X1's delays within 0.1 %.
+   * - R7-4
+     - medium
+     - ``make block-sim`` compiled without ``-gspecify``, so the delays were never used, and with it
+       ``flow/block_tb.v`` failed 160 of 256 patterns, since its 1 ns step was shorter than LSCA_X1's fall
+       delay. HVTAP.v and HVFILL1.v had no ``timescale``.
+     - The testbench holds each pattern 20 ns, compiles with ``-gspecify`` and fails if an output moves within
+       10 ps of an input change. Every model carries ``timescale``.
+     - ``make block-sim`` and the routed testbench in every ``make block``; ``tests/test_verilog.py``.
+   * - R7-5
+     - low
+     - ``power_down_function`` said that LSCA_X1.X is corrupt with VDDL off, which the cell is built to
+       survive. No ``std_cell_main_rail`` marked VDD. Leakage is not split by supply.
+     - LSCA_X1.X has ``!VDD + VSS``, and VDD carries ``std_cell_main_rail``. Leakage stays one figure a state,
+       as signoff compares it.
+     - ``tests/test_liberty.py``.
+   * - R7-6
+     - low
+     - The supply check passed a Liberty whose VDDL pg_pin had ``voltage_name VDD`` and whose A had
+       ``input_signal_level VDD``.
+     - The check requires each pg_pin's voltage name to be its own and in ``voltage_map``, the pg_types of
+       VDD, VDDL and VSS, and ``input_signal_level`` equal to the related power pin.
+     - Four cases in ``tests/cases/supplies``, just past each rule.
+   * - R7-7
+     - low
+     - The HV transition index began at 0.05 ns, above HVINV_X1's fall transitions at small loads (19 ps to
+       43 ps).
+     - The HV index runs from 0.01 ns to 4.0 ns.
+     - ``tests/test_models.py`` requires every output transition inside the HV index at both corners.
+   * - R7-8
+     - low
+     - The deck connected the cell by the pin table's port order, not by the extracted subcircuit's.
+     - The deck reads the ``.subckt`` line and refuses ports that differ.
+     - ``tests/test_characterise.py``.
+   * - R7-9
+     - low
+     - The leakage states were read with no check of the output's level, so a lost latch state would be
+       written under the wrong ``when``.
+     - Each DC state requires the output at its rail, and each point requires it at one rail before the edge.
+     - ``tests/test_characterise.py``, with the states in both orders and an output just past the limit.
+   * - R7-10
+     - low
+     - Nothing estimated the stage's time on the runner's core count (DR11).
+     - The characteriser prints, from each run's seconds, the time on 2 and 8 cores.
+     - ``tests/test_characterise.py`` and the CI log.

@@ -1,4 +1,4 @@
-// Drives every input pattern of relevo_block through the cell models and compares each output.
+// Drives every input pattern of relevo_block through the timed cell models and compares each output.
 `timescale 1ns/1ps
 module block_tb;
   reg clk_l, mode_h;
@@ -6,17 +6,28 @@ module block_tb;
   wire clk_hn, mode_q;
   wire [6:0] ca_hn;
   wire [11:0] xc_hn;
+  wire [20:0] outputs = {clk_hn, ca_hn, xc_hn, mode_q};
+  reg [20:0] want, was;
   integer pattern, errors;
 
   relevo_block dut (.clk_l(clk_l), .cfg_l(cfg_l), .mode_h(mode_h), .clk_hn(clk_hn), .ca_hn(ca_hn),
                     .xc_hn(xc_hn), .mode_q(mode_q));
 
+  // Each pattern is held for 20 ns, longer than the slowest path of the slow Liberty. 10 ps after a change
+  // every output must still hold its old value, which fails if the models lost their specify delays.
   initial begin
     errors = 0;
     for (pattern = 0; pattern < 256; pattern = pattern + 1) begin
+      was = want;
       {mode_h, clk_l, cfg_l} = pattern;
-      #1;
-      if (clk_hn !== ~clk_l || ca_hn !== ~{cfg_l[0], cfg_l} || xc_hn !== ~{cfg_l, cfg_l} || mode_q !== mode_h) begin
+      want = {~clk_l, ~{cfg_l[0], cfg_l}, ~{cfg_l, cfg_l}, mode_h};
+      #0.01;
+      if (pattern > 0 && outputs !== was) begin
+        $display("FAIL pattern %0d: outputs %b moved within 10 ps of the inputs", pattern, outputs);
+        errors = errors + 1;
+      end
+      #20;
+      if (outputs !== want) begin
         $display("FAIL pattern %0d: clk_hn %b ca_hn %b xc_hn %b mode_q %b", pattern, clk_hn, ca_hn, xc_hn,
                  mode_q);
         errors = errors + 1;

@@ -32,13 +32,13 @@ library (relevo_slow_1p08V_3p00V_125C) {
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.05, 0.15, 0.35, 0.7, 1.4, 2.8, 5.6");
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   power_lut_template (power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.05, 0.15, 0.35, 0.7, 1.4, 2.8, 5.6");
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   cell (HVINV_X1) {
@@ -64,10 +64,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00483354;
-      rise_capacitance : 0.00483357;
-      fall_capacitance : 0.00483351;
-      max_transition : 5.6;
+      capacitance : 0.00483618;
+      rise_capacitance : 0.00483627;
+      fall_capacitance : 0.00483608;
+      max_transition : 4;
     }
     pin (Y) {
       direction : output;
@@ -80,84 +80,84 @@ library (relevo_slow_1p08V_3p00V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.05, 0.15, 0.35, 0.7, 1.4, 2.8, 5.6");
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0532287, 0.090936, 0.154635, 0.270362, 0.490388, 0.928776, 1.80444", \
-            "0.0804957, 0.125058, 0.186461, 0.301195, 0.521194, 0.959869, 1.83583", \
-            "0.120091, 0.178676, 0.255971, 0.370851, 0.588192, 1.02522, 1.9004", \
-            "0.177988, 0.253281, 0.35043, 0.492875, 0.713602, 1.14595, 2.01746", \
-            "0.277829, 0.377515, 0.502502, 0.681506, 0.956572, 1.39897, 2.26133", \
-            "0.454664, 0.587715, 0.753353, 0.984907, 1.33119, 1.88396, 2.76964", \
-            "0.777223, 0.955176, 1.17691, 1.48422, 1.93368, 2.63049, 3.73871" \
+            "0.0432115, 0.0820308, 0.144935, 0.259524, 0.478756, 0.916608, 1.79198", \
+            "0.0469423, 0.0856235, 0.149471, 0.264817, 0.48454, 0.922707, 1.79824", \
+            "0.0636807, 0.100206, 0.163362, 0.279091, 0.499329, 0.93794, 1.81376", \
+            "0.0912323, 0.140049, 0.204044, 0.317898, 0.5374, 0.975876, 1.85179", \
+            "0.162227, 0.233258, 0.32558, 0.460725, 0.677216, 1.11086, 1.98359", \
+            "0.304401, 0.409659, 0.541497, 0.729055, 1.01654, 1.47265, 2.33267", \
+            "0.596023, 0.750579, 0.942928, 1.21023, 1.60461, 2.22609, 3.21184" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.05, 0.15, 0.35, 0.7, 1.4, 2.8, 5.6");
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0360602, 0.0562372, 0.0890525, 0.148574, 0.262231, 0.489301, 0.943165", \
-            "0.0441944, 0.0780003, 0.118516, 0.178235, 0.291775, 0.518691, 0.972431", \
-            "0.0443652, 0.0933903, 0.15366, 0.234948, 0.353005, 0.579062, 1.03218", \
-            "0.0310865, 0.0982209, 0.18036, 0.291701, 0.449985, 0.687648, 1.13892", \
-            "-0.0104981, 0.0800681, 0.191571, 0.343674, 0.560196, 0.87974, 1.35679", \
-            "-0.116167, 0.00586772, 0.15686, 0.363918, 0.65985, 1.09684, 1.73911", \
-            "-0.355829, -0.193048, 0.0105926, 0.291276, 0.69427, 1.29184, 2.16999" \
+            "0.026029, 0.0455324, 0.077846, 0.137091, 0.250667, 0.477631, 0.931457", \
+            "0.0310519, 0.0506531, 0.0832857, 0.142755, 0.256437, 0.483471, 0.937324", \
+            "0.0400495, 0.065085, 0.0976206, 0.157185, 0.271006, 0.498024, 0.9519", \
+            "0.0452956, 0.0837575, 0.130202, 0.19344, 0.30684, 0.533586, 0.98721", \
+            "0.0356679, 0.0983918, 0.175016, 0.279019, 0.42645, 0.656395, 1.10823", \
+            "-0.0243364, 0.0716283, 0.189903, 0.351356, 0.581266, 0.9207, 1.41967", \
+            "-0.21612, -0.0743582, 0.101881, 0.344156, 0.691249, 1.20476, 1.95897" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.05, 0.15, 0.35, 0.7, 1.4, 2.8, 5.6");
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0371162, 0.0872973, 0.174958, 0.337959, 0.651884, 1.27988, 2.53607", \
-            "0.0574188, 0.0976687, 0.176555, 0.337946, 0.651798, 1.27987, 2.53607", \
-            "0.0820311, 0.134915, 0.207348, 0.348657, 0.651868, 1.27987, 2.53609", \
-            "0.119393, 0.181853, 0.26958, 0.404872, 0.676599, 1.27989, 2.53609", \
-            "0.179547, 0.259968, 0.364445, 0.526513, 0.789505, 1.33238, 2.53608", \
-            "0.278715, 0.388126, 0.523191, 0.716997, 1.03026, 1.55934, 2.6443", \
-            "0.450253, 0.599267, 0.782682, 1.03398, 1.40973, 2.03824, 3.09908" \
+            "0.0364022, 0.0864552, 0.17432, 0.337586, 0.651645, 1.27977, 2.53603", \
+            "0.0364423, 0.0872971, 0.174743, 0.337845, 0.651724, 1.27983, 2.53605", \
+            "0.0430603, 0.0874929, 0.174876, 0.338027, 0.651857, 1.27984, 2.53609", \
+            "0.0641613, 0.107361, 0.182123, 0.338018, 0.651883, 1.27987, 2.53609", \
+            "0.10913, 0.16966, 0.253867, 0.38678, 0.665374, 1.27988, 2.53609", \
+            "0.195018, 0.280007, 0.388994, 0.556258, 0.826902, 1.35903, 2.53952", \
+            "0.355067, 0.483408, 0.640828, 0.860499, 1.20131, 1.78056, 2.82" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.05, 0.15, 0.35, 0.7, 1.4, 2.8, 5.6");
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0218898, 0.0428461, 0.0860641, 0.165657, 0.319316, 0.626889, 1.24226", \
-            "0.0421215, 0.0657562, 0.0978309, 0.168293, 0.319198, 0.626856, 1.24229", \
-            "0.071708, 0.106233, 0.1476, 0.207675, 0.33397, 0.626889, 1.24226", \
-            "0.11312, 0.161587, 0.217167, 0.293902, 0.410122, 0.659699, 1.24233", \
-            "0.181955, 0.251288, 0.329357, 0.431807, 0.580594, 0.814609, 1.31138", \
-            "0.296606, 0.397848, 0.511328, 0.656049, 0.854998, 1.15471, 1.6243", \
-            "0.49485, 0.641404, 0.807767, 1.01855, 1.30038, 1.70213, 2.30346" \
+            "0.0176151, 0.0421145, 0.0850221, 0.164999, 0.318849, 0.626608, 1.24216", \
+            "0.0175941, 0.0422098, 0.0858548, 0.165318, 0.319103, 0.626756, 1.2422", \
+            "0.0291512, 0.0479703, 0.0865592, 0.165967, 0.319376, 0.626858, 1.24229", \
+            "0.0500288, 0.0770101, 0.110285, 0.174989, 0.319421, 0.626883, 1.24228", \
+            "0.102392, 0.146905, 0.199092, 0.271143, 0.38499, 0.645181, 1.2423", \
+            "0.199239, 0.274128, 0.357845, 0.467047, 0.623616, 0.868151, 1.34634", \
+            "0.384851, 0.507268, 0.645563, 0.820782, 1.0576, 1.40321, 1.93486" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (power_7x7) {
-          index_1 ("0.05, 0.15, 0.35, 0.7, 1.4, 2.8, 5.6");
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0305986, 0.0319177, 0.033184, 0.0342692, 0.0349828, 0.03541, 0.0356389", \
-            "0.0339693, 0.0331968, 0.0331758, 0.03369, 0.034352, 0.0349411, 0.0353273", \
-            "0.0432605, 0.0410338, 0.0387704, 0.0371929, 0.0361935, 0.0357836, 0.035696", \
-            "0.0610064, 0.0572131, 0.0531575, 0.0487026, 0.0444534, 0.0409741, 0.0386602", \
-            "0.0979961, 0.09227, 0.0856293, 0.0777626, 0.0685703, 0.05888, 0.0504505", \
-            "0.173371, 0.165718, 0.155997, 0.143393, 0.127572, 0.108302, 0.0877234", \
-            "0.32563, 0.315938, 0.302922, 0.284667, 0.259774, 0.227259, 0.187778" \
+            "0.0322644, 0.0342557, 0.0350918, 0.0354975, 0.0357067, 0.0358145, 0.0358701", \
+            "0.0307026, 0.032559, 0.0339054, 0.0347904, 0.0353093, 0.035601, 0.0357546", \
+            "0.0312873, 0.0317844, 0.0327257, 0.0338019, 0.0346314, 0.0351808, 0.0355", \
+            "0.0361713, 0.0348801, 0.0341613, 0.0341562, 0.0345034, 0.0349595, 0.0353172", \
+            "0.0558483, 0.0524534, 0.0488644, 0.0450655, 0.0416921, 0.0391346, 0.0375698", \
+            "0.108693, 0.102595, 0.0953904, 0.0867104, 0.0764004, 0.0651191, 0.0548658", \
+            "0.238498, 0.229808, 0.218413, 0.20297, 0.182789, 0.15725, 0.127786" \
           );
         }
         fall_power (power_7x7) {
-          index_1 ("0.05, 0.15, 0.35, 0.7, 1.4, 2.8, 5.6");
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "-0.00882803, -0.00777327, -0.00696132, -0.00642629, -0.00609339, -0.00590308, -0.00580147", \
-            "-0.00590399, -0.00627206, -0.00623895, -0.00605925, -0.00590022, -0.00579578, -0.00574313", \
-            "0.0032778, 0.00110634, -0.000704176, -0.00215325, -0.0032614, -0.00412372, -0.00475532", \
-            "0.021159, 0.0173527, 0.0132715, 0.00908615, 0.00515833, 0.00172001, -0.000998748", \
-            "0.0583464, 0.0528904, 0.0461671, 0.0379971, 0.0289174, 0.0197813, 0.0116713", \
-            "0.134019, 0.126943, 0.117502, 0.10463, 0.0880583, 0.0686908, 0.0490875", \
-            "0.286591, 0.27792, 0.26575, 0.247944, 0.22247, 0.188264, 0.148294" \
+            "-0.00772565, -0.0066065, -0.00614221, -0.00592283, -0.00581366, -0.0057544, -0.00572536", \
+            "-0.00874121, -0.00747135, -0.00669358, -0.00624349, -0.00598453, -0.00584319, -0.00576936", \
+            "-0.00829215, -0.00768708, -0.00701957, -0.00649841, -0.00614792, -0.00593685, -0.00581975", \
+            "-0.00379899, -0.00472756, -0.00518984, -0.00537912, -0.00546852, -0.0055379, -0.00559508", \
+            "0.0159565, 0.0125196, 0.00898943, 0.0055346, 0.00241581, -0.000239381, -0.00229103", \
+            "0.0690939, 0.0633242, 0.0560786, 0.0470411, 0.0366803, 0.0259544, 0.0162009", \
+            "0.199303, 0.191407, 0.180562, 0.165162, 0.144115, 0.117605, 0.0887442" \
           );
         }
       }
@@ -194,14 +194,15 @@ library (relevo_slow_1p08V_3p00V_125C) {
   }
   cell (LSXC_X1) {
     area : 26.2080;
+    dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.35, 1.32);
-    output_voltage_range (3, 3.6);
-    cell_leakage_power : 186.824;
+    input_voltage_range (1.08, 1.2);
+    output_voltage_range (3, 3.3);
+    cell_leakage_power : 187.263;
     leakage_power () {
       when : "A";
-      value : 185.884;
+      value : 186.764;
     }
     leakage_power () {
       when : "!A";
@@ -210,6 +211,7 @@ library (relevo_slow_1p08V_3p00V_125C) {
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
+      std_cell_main_rail : true;
     }
     pg_pin (VDDL) {
       pg_type : primary_power;
@@ -225,9 +227,9 @@ library (relevo_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
-      capacitance : 0.00564902;
-      rise_capacitance : 0.00564773;
-      fall_capacitance : 0.00565031;
+      capacitance : 0.00564851;
+      rise_capacitance : 0.00564903;
+      fall_capacitance : 0.00564799;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -245,52 +247,52 @@ library (relevo_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.851355, 0.913431, 0.989959, 1.10236, 1.30907, 1.73482, 2.60154", \
-            "0.891028, 0.952931, 1.02958, 1.14208, 1.34872, 1.77451, 2.64132", \
-            "0.929729, 0.991849, 1.06843, 1.1809, 1.38775, 1.81361, 2.68046", \
-            "1.0149, 1.07699, 1.15358, 1.26606, 1.47305, 1.89913, 2.76623", \
-            "1.21078, 1.27295, 1.3495, 1.46181, 1.66906, 2.09527, 2.96254", \
-            "1.63598, 1.69804, 1.77465, 1.8873, 2.09463, 2.52102, 3.38832", \
-            "2.52381, 2.58558, 2.66221, 2.77512, 2.98284, 3.40935, 4.27642" \
+            "0.852789, 0.914868, 0.991263, 1.10361, 1.31027, 1.73609, 2.60275", \
+            "0.890839, 0.953074, 1.02958, 1.14201, 1.34871, 1.77449, 2.64123", \
+            "0.929752, 0.991738, 1.06843, 1.18082, 1.38769, 1.81361, 2.68042", \
+            "1.01494, 1.07698, 1.15359, 1.26599, 1.47305, 1.89914, 2.76621", \
+            "1.21077, 1.27289, 1.34947, 1.46193, 1.66907, 2.09535, 2.96255", \
+            "1.63599, 1.69807, 1.77466, 1.88731, 2.09464, 2.52104, 3.38832", \
+            "2.52388, 2.58557, 2.66222, 2.77511, 2.98282, 3.40934, 4.27641" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "1.04633, 1.09749, 1.16155, 1.25336, 1.39702, 1.65341, 2.14924", \
-            "1.05923, 1.11037, 1.17446, 1.26623, 1.40996, 1.6663, 2.16214", \
-            "1.08399, 1.13474, 1.19878, 1.29052, 1.43421, 1.69056, 2.1864", \
-            "1.14469, 1.19531, 1.2593, 1.35094, 1.49456, 1.75093, 2.24677", \
-            "1.27294, 1.32364, 1.38754, 1.4792, 1.62279, 1.87909, 2.37489", \
-            "1.48968, 1.54045, 1.6042, 1.69581, 1.83938, 2.09564, 2.59146", \
-            "1.80665, 1.85754, 1.92148, 2.01315, 2.15686, 2.41323, 2.90904" \
+            "1.04788, 1.09918, 1.16305, 1.25464, 1.39831, 1.65466, 2.15053", \
+            "1.05923, 1.11035, 1.17443, 1.26618, 1.40993, 1.66628, 2.16211", \
+            "1.0839, 1.13474, 1.19882, 1.2905, 1.4342, 1.69056, 2.18639", \
+            "1.14461, 1.19548, 1.25936, 1.35097, 1.49463, 1.75092, 2.24676", \
+            "1.27297, 1.32374, 1.38764, 1.4792, 1.62278, 1.87908, 2.37488", \
+            "1.48965, 1.54038, 1.60418, 1.69581, 1.83936, 2.09564, 2.59146", \
+            "1.8066, 1.85754, 1.92148, 2.01315, 2.15685, 2.41323, 2.90904" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.112959, 0.160056, 0.229337, 0.363034, 0.655716, 1.27927, 2.5354", \
-            "0.112953, 0.159584, 0.229374, 0.362933, 0.655702, 1.27926, 2.53541", \
-            "0.11258, 0.159989, 0.229176, 0.362961, 0.655589, 1.27927, 2.53541", \
-            "0.112582, 0.159278, 0.229115, 0.362724, 0.655554, 1.27926, 2.5354", \
-            "0.112015, 0.159615, 0.22884, 0.362685, 0.655611, 1.27924, 2.53541", \
-            "0.111505, 0.159083, 0.228737, 0.362441, 0.655483, 1.27927, 2.5354", \
-            "0.110698, 0.158166, 0.227897, 0.361904, 0.655334, 1.27926, 2.53541" \
+            "0.112041, 0.158823, 0.228364, 0.362437, 0.655435, 1.27919, 2.53536", \
+            "0.11252, 0.160066, 0.229173, 0.363, 0.655712, 1.27924, 2.53541", \
+            "0.112912, 0.159889, 0.229226, 0.36287, 0.655702, 1.27927, 2.5354", \
+            "0.112682, 0.159295, 0.229164, 0.362877, 0.655663, 1.27928, 2.53541", \
+            "0.112063, 0.159319, 0.228961, 0.362673, 0.655594, 1.27927, 2.53541", \
+            "0.111539, 0.159205, 0.22873, 0.362574, 0.655483, 1.27927, 2.5354", \
+            "0.110949, 0.158137, 0.227711, 0.361878, 0.655424, 1.27927, 2.53541" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0800936, 0.118017, 0.168267, 0.247423, 0.396323, 0.70917, 1.36636", \
-            "0.0800764, 0.11849, 0.167929, 0.247434, 0.396239, 0.7092, 1.36636", \
-            "0.0800392, 0.117938, 0.167988, 0.247339, 0.396294, 0.709188, 1.36636", \
-            "0.0797845, 0.117966, 0.168031, 0.247435, 0.396336, 0.709227, 1.36636", \
-            "0.0798324, 0.118001, 0.168365, 0.247331, 0.396332, 0.70923, 1.36638", \
-            "0.0799941, 0.118666, 0.168284, 0.247343, 0.39632, 0.70924, 1.36638", \
-            "0.0802163, 0.11886, 0.168429, 0.247784, 0.396784, 0.709499, 1.36644" \
+            "0.0796334, 0.117206, 0.166602, 0.246444, 0.395611, 0.708945, 1.36629", \
+            "0.0800872, 0.118485, 0.167825, 0.247411, 0.396244, 0.709191, 1.36636", \
+            "0.0801137, 0.117941, 0.168043, 0.24732, 0.396302, 0.709226, 1.36635", \
+            "0.0801121, 0.118662, 0.168072, 0.24733, 0.396313, 0.709174, 1.36636", \
+            "0.0796777, 0.118653, 0.168112, 0.247339, 0.396262, 0.709229, 1.36638", \
+            "0.0798144, 0.118247, 0.168325, 0.247343, 0.39635, 0.70924, 1.36635", \
+            "0.0804714, 0.11886, 0.168429, 0.247784, 0.396875, 0.709499, 1.36644" \
           );
         }
       }
@@ -300,26 +302,26 @@ library (relevo_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.158908, 0.1533, 0.148183, 0.14255, 0.13636, 0.130672, 0.126566", \
-            "0.158309, 0.15268, 0.147578, 0.141969, 0.135782, 0.130123, 0.126049", \
-            "0.157482, 0.151881, 0.146787, 0.141184, 0.135055, 0.129443, 0.125415", \
-            "0.156897, 0.151309, 0.146239, 0.140667, 0.134612, 0.129103, 0.125185", \
-            "0.159764, 0.154182, 0.149135, 0.143581, 0.137618, 0.132178, 0.128345", \
-            "0.170726, 0.16517, 0.160155, 0.154698, 0.148792, 0.143401, 0.139579", \
-            "0.198424, 0.19293, 0.188027, 0.182748, 0.177006, 0.171612, 0.167633" \
+            "0.159106, 0.153493, 0.14853, 0.142863, 0.136631, 0.130932, 0.12681", \
+            "0.158311, 0.152694, 0.147585, 0.141959, 0.135781, 0.130117, 0.126042", \
+            "0.157468, 0.15187, 0.146786, 0.141167, 0.135048, 0.129444, 0.125417", \
+            "0.156896, 0.15131, 0.146236, 0.140656, 0.134618, 0.129109, 0.125189", \
+            "0.159759, 0.154187, 0.149135, 0.1436, 0.137617, 0.132192, 0.128349", \
+            "0.170727, 0.165185, 0.160156, 0.154704, 0.148794, 0.143402, 0.139585", \
+            "0.198425, 0.192932, 0.188034, 0.182744, 0.177011, 0.17161, 0.16764" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.150348, 0.146399, 0.143255, 0.141038, 0.139565, 0.138523, 0.137737", \
-            "0.146927, 0.142967, 0.139823, 0.137601, 0.136136, 0.135073, 0.134292", \
-            "0.145066, 0.141077, 0.137915, 0.135684, 0.134197, 0.133142, 0.132361", \
-            "0.143101, 0.139096, 0.135923, 0.133676, 0.132177, 0.131109, 0.130335", \
-            "0.14272, 0.138718, 0.135541, 0.133285, 0.131767, 0.130691, 0.129915", \
-            "0.145279, 0.141273, 0.138088, 0.135815, 0.134283, 0.133196, 0.132426", \
-            "0.150337, 0.146297, 0.143061, 0.140724, 0.139145, 0.138018, 0.137238" \
+            "0.150488, 0.146522, 0.143359, 0.141157, 0.139685, 0.138641, 0.137868", \
+            "0.146926, 0.142965, 0.139819, 0.137596, 0.136131, 0.135068, 0.134287", \
+            "0.145062, 0.141077, 0.13792, 0.135683, 0.134197, 0.133139, 0.132359", \
+            "0.143099, 0.139099, 0.135927, 0.133687, 0.132185, 0.131108, 0.130331", \
+            "0.142723, 0.138718, 0.135545, 0.133284, 0.131765, 0.13069, 0.129914", \
+            "0.145277, 0.141272, 0.138086, 0.135816, 0.13428, 0.133197, 0.132426", \
+            "0.150338, 0.146297, 0.143061, 0.140724, 0.139144, 0.138018, 0.137239" \
           );
         }
       }
@@ -327,22 +329,24 @@ library (relevo_slow_1p08V_3p00V_125C) {
   }
   cell (LSCA_X1) {
     area : 86.4864;
+    dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.35, 1.32);
-    output_voltage_range (3, 3.6);
-    cell_leakage_power : 1246.84;
+    input_voltage_range (0.6, 1.2);
+    output_voltage_range (3, 3.3);
+    cell_leakage_power : 1245.33;
     leakage_power () {
       when : "A";
-      value : 1530.77;
+      value : 1533.98;
     }
     leakage_power () {
       when : "!A";
-      value : 962.902;
+      value : 956.674;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
+      std_cell_main_rail : true;
     }
     pg_pin (VDDL) {
       pg_type : primary_power;
@@ -358,16 +362,16 @@ library (relevo_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
-      capacitance : 0.00377916;
-      rise_capacitance : 0.00377939;
-      fall_capacitance : 0.00377894;
+      capacitance : 0.0038112;
+      rise_capacitance : 0.0038098;
+      fall_capacitance : 0.00381261;
       max_transition : 2.5074;
     }
     pin (X) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      power_down_function : "!VDD + !VDDL + VSS";
+      power_down_function : "!VDD + VSS";
       function : "A";
       max_capacitance : 0.2;
       timing () {
@@ -378,52 +382,52 @@ library (relevo_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "2.0719, 2.12954, 2.20729, 2.33258, 2.56141, 3.01391, 3.90992", \
-            "2.11142, 2.16904, 2.24685, 2.3721, 2.60093, 3.05343, 3.94945", \
-            "2.15456, 2.21221, 2.28999, 2.41524, 2.64412, 3.09658, 3.99259", \
-            "2.24633, 2.30394, 2.38176, 2.507, 2.73584, 3.18834, 4.08439", \
-            "2.43531, 2.49288, 2.57069, 2.69597, 2.92477, 3.37726, 4.27328", \
-            "2.81422, 2.87184, 2.94964, 3.07488, 3.30374, 3.75622, 4.65224", \
-            "3.54813, 3.60575, 3.68354, 3.80879, 4.03765, 4.49012, 5.38616" \
+            "2.12466, 2.18214, 2.25988, 2.38489, 2.61374, 3.06621, 3.96224", \
+            "2.16368, 2.22127, 2.29903, 2.42423, 2.65297, 3.10542, 4.00141", \
+            "2.20607, 2.26366, 2.34145, 2.46658, 2.69537, 3.14775, 4.04374", \
+            "2.29688, 2.3545, 2.43219, 2.55741, 2.78613, 3.23858, 4.13457", \
+            "2.4848, 2.54237, 2.62016, 2.74534, 2.97408, 3.42652, 4.32253", \
+            "2.86266, 2.92027, 2.99796, 3.12319, 3.35191, 3.80435, 4.70037", \
+            "3.59477, 3.65234, 3.73014, 3.85533, 4.08406, 4.53646, 5.43246" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "4.80905, 4.93469, 5.0918, 5.30993, 5.62778, 6.11329, 6.86734", \
-            "4.84734, 4.97292, 5.1301, 5.34815, 5.66607, 6.15152, 6.90559", \
-            "4.88627, 5.01176, 5.16892, 5.38705, 5.70485, 6.1904, 6.94441", \
-            "4.96611, 5.09161, 5.24873, 5.46684, 5.78476, 6.27023, 7.02427", \
-            "5.12846, 5.25406, 5.4112, 5.62929, 5.94717, 6.43265, 7.18669", \
-            "5.45096, 5.57652, 5.73375, 5.95178, 6.26967, 6.75511, 7.50914", \
-            "6.03453, 6.1602, 6.31725, 6.53535, 6.85318, 7.33855, 8.0926" \
+            "4.89893, 5.02453, 5.18173, 5.39986, 5.71775, 6.20315, 6.95706", \
+            "4.93705, 5.06266, 5.2199, 5.43807, 5.756, 6.24143, 6.99537", \
+            "4.97551, 5.10112, 5.25836, 5.47653, 5.79446, 6.27989, 7.03383", \
+            "5.05467, 5.18028, 5.33751, 5.55568, 5.87362, 6.35905, 7.11298", \
+            "5.21612, 5.34172, 5.49896, 5.71713, 6.03506, 6.52049, 7.27442", \
+            "5.53671, 5.66241, 5.81955, 6.03771, 6.35563, 6.84104, 7.59496", \
+            "6.11851, 6.24413, 6.40134, 6.61948, 6.93737, 7.42275, 8.17662" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0799134, 0.13272, 0.214552, 0.368038, 0.678546, 1.31262, 2.57334", \
-            "0.0797046, 0.132664, 0.214548, 0.368041, 0.678549, 1.31262, 2.57334", \
-            "0.0799067, 0.132755, 0.214557, 0.367992, 0.678672, 1.31263, 2.57334", \
-            "0.0798724, 0.132606, 0.214557, 0.368053, 0.678673, 1.31264, 2.57334", \
-            "0.0800743, 0.132737, 0.214548, 0.368011, 0.678632, 1.31264, 2.57334", \
-            "0.0800145, 0.132575, 0.214551, 0.367985, 0.678615, 1.31264, 2.57334", \
-            "0.0796834, 0.132624, 0.214413, 0.368045, 0.678609, 1.31265, 2.57334" \
+            "0.0796641, 0.131509, 0.213482, 0.367504, 0.678439, 1.31256, 2.5733", \
+            "0.0799267, 0.132964, 0.214704, 0.368018, 0.678584, 1.31265, 2.57335", \
+            "0.0799354, 0.13296, 0.214689, 0.368021, 0.678661, 1.31265, 2.57335", \
+            "0.0798138, 0.132868, 0.21469, 0.368072, 0.678664, 1.31265, 2.57335", \
+            "0.0799363, 0.132964, 0.21469, 0.36814, 0.678584, 1.31265, 2.57335", \
+            "0.0798135, 0.132868, 0.21469, 0.368075, 0.678663, 1.31265, 2.57335", \
+            "0.0800157, 0.132977, 0.214688, 0.368079, 0.678662, 1.31265, 2.57335" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.365134, 0.471358, 0.594351, 0.755494, 0.986405, 1.35631, 1.99779", \
-            "0.365187, 0.471307, 0.59429, 0.755537, 0.986361, 1.35624, 1.99779", \
-            "0.365214, 0.471418, 0.594419, 0.755551, 0.986349, 1.3563, 1.9978", \
-            "0.365208, 0.471417, 0.59442, 0.755474, 0.986353, 1.35627, 1.99778", \
-            "0.365158, 0.471346, 0.594413, 0.755471, 0.986324, 1.35622, 1.99778", \
-            "0.365146, 0.471281, 0.594238, 0.755436, 0.986344, 1.35617, 1.99773", \
-            "0.36511, 0.47124, 0.594313, 0.75538, 0.986247, 1.3561, 1.9976" \
+            "0.364417, 0.470679, 0.593838, 0.755103, 0.985985, 1.35596, 1.99753", \
+            "0.365366, 0.471264, 0.594335, 0.755476, 0.986305, 1.35618, 1.99772", \
+            "0.365199, 0.471257, 0.594328, 0.755481, 0.986305, 1.35619, 1.99772", \
+            "0.365198, 0.471258, 0.594329, 0.755477, 0.986302, 1.35618, 1.99772", \
+            "0.365193, 0.47125, 0.59432, 0.755471, 0.986293, 1.35617, 1.99771", \
+            "0.365171, 0.471267, 0.594278, 0.755451, 0.986256, 1.35614, 1.99766", \
+            "0.365022, 0.471207, 0.594252, 0.755311, 0.986155, 1.35601, 1.99756" \
           );
         }
       }
@@ -433,26 +437,26 @@ library (relevo_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.73018, 0.727426, 0.724979, 0.722928, 0.721265, 0.720234, 0.719908", \
-            "0.730168, 0.727423, 0.724986, 0.722929, 0.721262, 0.720231, 0.719906", \
-            "0.730407, 0.727652, 0.725212, 0.723154, 0.721498, 0.72046, 0.720137", \
-            "0.7311, 0.728354, 0.725913, 0.723858, 0.722195, 0.721156, 0.720843", \
-            "0.732737, 0.729972, 0.727536, 0.725479, 0.723823, 0.722778, 0.722463", \
-            "0.73595, 0.733201, 0.730759, 0.728697, 0.727043, 0.725999, 0.725692", \
-            "0.741514, 0.738769, 0.736323, 0.734266, 0.732616, 0.731572, 0.73127" \
+            "0.805003, 0.802117, 0.799777, 0.797653, 0.795966, 0.794877, 0.794486", \
+            "0.8048, 0.802028, 0.799546, 0.797454, 0.795749, 0.794653, 0.794267", \
+            "0.804874, 0.802101, 0.799628, 0.797526, 0.795817, 0.794725, 0.794332", \
+            "0.805293, 0.802517, 0.800039, 0.797943, 0.796233, 0.795143, 0.794752", \
+            "0.806414, 0.803639, 0.801163, 0.799063, 0.797363, 0.796266, 0.795878", \
+            "0.808755, 0.805979, 0.803502, 0.801405, 0.799696, 0.798605, 0.798223", \
+            "0.812912, 0.810156, 0.807649, 0.805546, 0.803841, 0.802751, 0.802359" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.862573, 0.853412, 0.84117, 0.824412, 0.802774, 0.777818, 0.753405", \
-            "0.862543, 0.85338, 0.841134, 0.824387, 0.802737, 0.777788, 0.753368", \
-            "0.862607, 0.853446, 0.841199, 0.824453, 0.802801, 0.777849, 0.753431", \
-            "0.862822, 0.853664, 0.841412, 0.824662, 0.803025, 0.778068, 0.753652", \
-            "0.863352, 0.854194, 0.841948, 0.825197, 0.803552, 0.778595, 0.754172", \
-            "0.864586, 0.855414, 0.843181, 0.82642, 0.804787, 0.77983, 0.755407", \
-            "0.866955, 0.857795, 0.845551, 0.828799, 0.807154, 0.782196, 0.757778" \
+            "0.971181, 0.962042, 0.949818, 0.933097, 0.911499, 0.886621, 0.86243", \
+            "0.970977, 0.961837, 0.949614, 0.932893, 0.911296, 0.886418, 0.862226", \
+            "0.970883, 0.961743, 0.949521, 0.9328, 0.911202, 0.886325, 0.862133", \
+            "0.970807, 0.961668, 0.949446, 0.932725, 0.911127, 0.88625, 0.862058", \
+            "0.970796, 0.961656, 0.949434, 0.932713, 0.911116, 0.88624, 0.862049", \
+            "0.971013, 0.961877, 0.949652, 0.932931, 0.911335, 0.886459, 0.862271", \
+            "0.971408, 0.962273, 0.950052, 0.933333, 0.911738, 0.886866, 0.862683" \
           );
         }
       }

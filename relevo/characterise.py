@@ -19,14 +19,15 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 TRANSITION_NS = {
     "VDDL": (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074),   # the kit's own, for 1.2 V logic
-    "VDD": (0.05, 0.15, 0.35, 0.7, 1.4, 2.8, 5.6),
+    "VDD": (0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4.0),
 }
 LOAD_PF = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)
 SETTLE_NS = {"HVINV_X1": 20.0, "LSXC_X1": 20.0, "LSCA_X1": 25.0}   # after each input ramp
-LEAKAGE_SETTLE_NS = 1e6                                            # 1 ms, as a DC state
+TAIL_NS = 1e7                                                      # 10 ms, the run that gives each edge's tail
 CAPACITANCE_POINT = (3, 3)                                          # transition and load index
 SETTLED = 0.02                                                      # of the output swing, at a window's end
-STEP_PS = 20.0                                                      # largest time step of a point
+STEP_PS = 20.0                                                      # largest time step, at most t / 2
+TAIL_GUARD = 0.01                                                   # of the tail run, left out at its end
 END_TOLERANCE = 1e-13                                               # s, a run's end against its last window
 
 LIMITS = "signoff/relevo.limits.toml"
@@ -103,28 +104,47 @@ def ramp_ns(transition):
     return transition / (SLEW_HIGH - SLEW_LOW)
 
 
-def windows(transition, settle):
-    """Start of each input edge (up to set the state, down, then up) and the end of the run, in ns."""
-    period = ramp_ns(transition) + settle
-    starts = [1.0 + k * period for k in range(3)]
-    return starts, starts[-1] + period
+EDGE_NS = 1.0                                                       # start of the input edge
 
 
-def deck(cell, corner, netlist, points):
-    """One ngspice deck that runs every point of a cell at a corner.
+def edge_window(transition, settle):
+    """Start and end of the one input edge's window, in ns."""
+    return EDGE_NS, EDGE_NS + ramp_ns(transition) + settle
 
-    points holds (file, transition ns, load pF, settle ns). Each point is a transient of its own after alterparam
-    and reset, so the models load once."""
+
+def netlist_ports(netlist, cell):
+    """Ports of cell's subcircuit in a SPICE file, in their order."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacterisationError(f"cannot read {netlist}: {error}") from None
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return words[2:]
+    raise CharacterisationError(f"{netlist} holds no subcircuit {cell}")
+
+
+def deck(cell, corner, netlist, points, ports=None):
+    """One ngspice deck that runs every point of a cell at a corner, then the leakage of each input state.
+
+    points holds (file, input rising, transition ns, load pF, settle ns). Each point is a transient of its own
+    after alterparam and reset, so the models load once. It starts from the DC state with the input at its
+    first level and has one input edge. ports is the netlist's port order, by default that of the pin table."""
     given, output, _, supply = arc(cell)
     pins = CELLS[cell]
+    expected = [given, output, *pins.supplies]
+    ports = list(ports or expected)
+    if sorted(port.upper() for port in ports) != sorted(expected):
+        raise CharacterisationError(f"{cell}: the netlist's ports {' '.join(ports)} are not {' '.join(expected)}")
+    swing = corner[supply.lower()]
     saved = [f"v({given.lower()})", f"v({output.lower()})", "i(vvdd)", "i(vin)"]
     lines = [
         f"* characterisation of {cell} at {corner['name']}",
         *model_lines(corner),
         f".temp {corner['temp']:g}",
-        f".param vdd={corner['vdd']:g} vddl={corner['vddl']:g} swing={corner[supply.lower()]:g}",
-        ".param ramp=1n settle=10n load=1f",
-        ".param e0=1n e1={e0+ramp+settle} e2={e1+ramp+settle}",
+        f".param vdd={corner['vdd']:g} vddl={corner['vddl']:g}",
+        f".param first=0 second=0 ramp=1n load=1f edge={EDGE_NS:g}n",
         f".include {netlist}",
         "Vvss VSS 0 0",
         "Vvdd VDD 0 {vdd}",
@@ -133,29 +153,45 @@ def deck(cell, corner, netlist, points):
         lines.append("Vvddl VDDL 0 {vddl}")
         saved.insert(3, "i(vvddl)")
     lines += [
-        f"Vin {given} 0 PWL(0 0 {{e0}} 0 {{e0+ramp}} {{swing}} {{e1}} {{swing}} {{e1+ramp}} 0 {{e2}} 0 "
-        f"{{e2+ramp}} {{swing}})",
-        f"Xdut {' '.join([given, output, *pins.supplies])} {cell}",
+        f"Vin {given} 0 PWL(0 {{first}} {{edge}} {{first}} {{edge+ramp}} {{second}})",
+        f"Xdut {' '.join(port.upper() for port in ports)} {cell}",
         f"Cload {output} 0 {{load}}",
         ".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=12",
+        "option numdgt=15",
     ]
-    for name, transition, load, settle in points:
-        ramp = ramp_ns(transition)
-        _, stop = windows(transition, settle)
-        step = STEP_PS if settle < LEAKAGE_SETTLE_NS else settle * 10
+    for name, rising, transition, load, settle in points:
+        _, stop = edge_window(transition, settle)
+        step = min(STEP_PS, transition * 1e3 / 2) if settle < TAIL_NS else settle * 10
         if step <= 0:
             raise CharacterisationError(f"time step {step} ps")
+        first, second = (0, swing) if rising else (swing, 0)
         lines += [
-            f"alterparam ramp = {ramp:.12g}n",
-            f"alterparam settle = {settle:.12g}n",
+            f"alterparam first = {first:g}",
+            f"alterparam second = {second:g}",
+            f"alterparam ramp = {ramp_ns(transition):.12g}n",
             f"alterparam load = {load:.9g}p",
             "reset",
             f"tran {step / 10:.6g}p {stop:.12g}n 0 {step:.6g}p",
             f"wrdata {name} {' '.join(saved)}",
+            "destroy all",
+        ]
+
+    # Leakage of each input state at DC, from every source, the input's too (gate leakage of thin oxide)
+    power = f"-{corner['vdd']:g}*i(vvdd) - v({given.lower()})*i(vin)"
+    if "VDDL" in pins.supplies:
+        power += f" - {corner['vddl']:g}*i(vvddl)"
+    for state, level in (("low", 0), ("high", swing)):
+        lines += [
+            f"alterparam first = {level:g}",
+            f"alterparam second = {level:g}",
+            "reset",
+            "op",
+            f"let output = v({output.lower()})",
+            f"let power = {power}",
+            f"echo \"leakage {state} $&output $&power\"",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
@@ -239,16 +275,21 @@ def window(data, start, stop):
     return [None if column is None else column[first:last + 1] for column in data]
 
 
-def measure_edge(data, start, stop, input_rising, output_rising, swing, vdd, vddl, load):
+def measure_edge(data, start, stop, input_rising, output_rising, swing, vdd, vddl, load, rest=None):
     """Delay, output transition, energy and input charge of one input edge between start and stop (s).
 
     data holds time, input, output, the VDD current, the VDDL current or None, and the input source's current.
-    load is in F; the load's C*VDD^2 is taken off the energy of a rising output."""
+    load is in F; the load's C*VDD^2 is taken off the energy of a rising output. rest is the leakage power of
+    the state after the edge, taken off over the window; by default the power at the window's end."""
     if data[0][-1] < stop - END_TOLERANCE:
         raise CharacterisationError(f"the run ends at {data[0][-1]:.4g} s, before the window's end {stop:.4g} s")
     stop = min(stop, data[0][-1])
     time, given, output, vdd_current, vddl_current, source_current = window(data, start, stop)
 
+    initial = value_at(time, output, start)
+    origin = 0.0 if output_rising else vdd
+    if abs(initial - origin) > SETTLED * vdd:
+        raise CharacterisationError(f"the output starts at {initial:.4g} V, not within {SETTLED:.0%} of {origin:g} V")
     inputs = crossings(time, given, DELAY_LEVEL * swing, input_rising)
     if len(inputs) != 1:
         raise CharacterisationError(f"the input crosses its middle {len(inputs)} times between {start:.4g} s and "
@@ -275,10 +316,8 @@ def measure_edge(data, start, stop, input_rising, output_rising, swing, vdd, vdd
         raise CharacterisationError(f"the output does not cross {SLEW_LOW:.0%} and {SLEW_HIGH:.0%} of VDD in turn")
     transition = second - first
 
-    power = [-vdd * i for i in vdd_current]
-    if vddl_current is not None:
-        power = [p - vddl * i for p, i in zip(power, vddl_current)]
-    rest = value_at(time, power, stop)
+    power = supply_power(vdd_current, vddl_current, vdd, vddl)
+    rest = value_at(time, power, stop) if rest is None else rest
     energy = integral(time, power, start, stop) - rest * (stop - start)
     if output_rising:
         energy -= load * vdd**2
@@ -288,16 +327,81 @@ def measure_edge(data, start, stop, input_rising, output_rising, swing, vdd, vdd
     return {"delay": delay, "transition": transition, "energy": energy, "charge": charge, "rest": rest}
 
 
+def supply_power(vdd_current, vddl_current, vdd, vddl):
+    power = [-vdd * i for i in vdd_current]
+    if vddl_current is not None:
+        power = [p - vddl * i for p, i in zip(power, vddl_current)]
+    return power
+
+
+def tail(data, edge, stop, vdd, vddl):
+    """The energy of an edge beyond a point's window, as a function of the time after the edge at which the
+    window ends, from the long run. The run's power shortly before its end counts as the rest."""
+    time = data[0]
+    if time[-1] < stop - END_TOLERANCE:
+        raise CharacterisationError(f"the tail run ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    end = stop - TAIL_GUARD * (stop - edge)
+    power = supply_power(data[3], data[4], vdd, vddl)
+    rest = value_at(time, power, end)
+    excess = [p - rest for p in power]
+
+    def beyond(after):
+        return integral(time, excess, edge + after, end) if edge + after < end else 0.0
+
+    return beyond
+
+
+def leakage(log, states, vdd, high_output):
+    """Leakage power of each input state from the DC lines of the run's log.
+
+    A line reads "leakage STATE OUTPUT POWER"; high_output[state] tells at which rail the output must sit."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != "leakage":
+            continue
+        if len(words) != 4 or words[1] not in states or words[1] in found:
+            raise CharacterisationError(f"cannot read the log line {line.strip()!r}")
+        try:
+            output, power = float(words[2]), float(words[3])
+        except ValueError:
+            raise CharacterisationError(f"cannot read the log line {line.strip()!r}") from None
+        if not (math.isfinite(output) and math.isfinite(power)):
+            raise CharacterisationError(f"the log line {line.strip()!r} holds a value that is not finite")
+        rail = vdd if high_output[words[1]] else 0.0
+        if abs(output - rail) > SETTLED * vdd:
+            raise CharacterisationError(f"with the input {words[1]}, the output sits at {output:.4g} V, not {rail:g} V")
+        if power < 0:
+            raise CharacterisationError(f"negative leakage power {power:.3g} W with the input {words[1]}")
+        found[words[1]] = power
+    if missing := [state for state in states if state not in found]:
+        raise CharacterisationError(f"the log gives no leakage with the input {' or '.join(missing)}")
+    return found
+
+
+def estimate(seconds, cores):
+    """Time in s that runs of the given seconds take on a number of cores, longest first."""
+    if cores < 1:
+        raise CharacterisationError(f"{cores} cores")
+    loads = [0.0] * cores
+    for length in sorted(seconds, reverse=True):
+        loads[loads.index(min(loads))] += length
+    return max(loads)
+
+
 # RUNS
 def plan(cell):
-    """(file, transition ns, load pF, settle ns) of every point of a cell, the leakage run last."""
+    """(file, input rising, transition ns, load pF, settle ns) of every point of a cell, and the two tail runs."""
     _, _, _, supply = arc(cell)
     settle = SETTLE_NS.get(cell)
     if settle is None:
         raise CharacterisationError(f"{cell} has no settling time")
-    points = [(f"point_{i}_{j}.txt", transition, load, settle)
-              for i, transition in enumerate(TRANSITION_NS[supply]) for j, load in enumerate(LOAD_PF)]
-    return points + [("leakage.txt", TRANSITION_NS[supply][0], LOAD_PF[0], LEAKAGE_SETTLE_NS)]
+    points = [(f"point_{i}_{j}_{'rise' if rising else 'fall'}.txt", rising, transition, load, settle)
+              for i, transition in enumerate(TRANSITION_NS[supply]) for j, load in enumerate(LOAD_PF)
+              for rising in (True, False)]
+    tails = [(f"tail_{'rise' if rising else 'fall'}.txt", rising, TRANSITION_NS[supply][0], LOAD_PF[0], TAIL_NS)
+             for rising in (True, False)]
+    return points + tails
 
 
 def spiceinit():
@@ -316,7 +420,8 @@ def simulate(cell, corner, out=OUT, netlist=None):
     for stale in folder.glob("*.txt"):
         stale.unlink()
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck(cell, corner, netlist.resolve(), plan(cell)))
+    ports = netlist_ports(netlist, cell)
+    (folder / "run.sp").write_text(deck(cell, corner, netlist.resolve(), plan(cell), ports))
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     began = time.monotonic()
     try:
@@ -334,12 +439,11 @@ def simulate(cell, corner, out=OUT, netlist=None):
     return folder, seconds
 
 
-def table(rows):
-    return [[rows[i][j] for j in range(len(LOAD_PF))] for i in range(len(rows))]
-
-
 def characterise(cell, corner, folder, seconds=0.0):
-    """The figures of a cell at a corner from the waveforms in folder, in Liberty's units (ns, pF, pJ, pW)."""
+    """The figures of a cell at a corner from the waveforms and log in folder, in Liberty's units (ns, pF, pJ, pW).
+
+    The energy of an edge is taken over the point's window, less the leakage of the state it leads to, plus the
+    tail of that edge beyond the window as the long run gives it."""
     given, output, sense, supply = arc(cell)
     pins = CELLS[cell]
     columns = [f"v({given.lower()})", f"v({output.lower()})", "i(vvdd)", "i(vvddl)", "i(vin)"]
@@ -347,6 +451,8 @@ def characterise(cell, corner, folder, seconds=0.0):
         columns.remove("i(vvddl)")
     swing = corner[supply.lower()]
     vdd, vddl = corner["vdd"], corner["vddl"]
+    positive = sense == "positive_unate"
+    where = f"{cell} at {corner['name']}"
 
     def load(name):
         data = read_waveform(folder / name, columns)
@@ -354,44 +460,44 @@ def characterise(cell, corner, folder, seconds=0.0):
             data.insert(4, None)
         return data
 
+    # LEAKAGE AND TAILS
+    points = plan(cell)
+    try:
+        log = (folder / "run.log").read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacterisationError(f"{where}: cannot read the run's log: {error}") from None
+    try:
+        rest = leakage(log, ("low", "high"), vdd, {"low": not positive, "high": positive})
+    except CharacterisationError as error:
+        raise CharacterisationError(f"{where}: {error}") from None
+    tails = {}
+    for name, rising, transition, _, settle in points[-2:]:
+        start, stop = edge_window(transition, settle)
+        try:
+            tails[rising] = tail(load(name), start * 1e-9, stop * 1e-9, vdd, vddl)
+        except CharacterisationError as error:
+            raise CharacterisationError(f"{where}, {name}: {error}") from None
+
+    # TABLES
     transitions = TRANSITION_NS[supply]
     figures = {key: [[None] * len(LOAD_PF) for _ in transitions]
                for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     charge = {}
-    for name, transition, capacitance, settle in plan(cell)[:-1]:
+    for name, rising, transition, capacitance, settle in points[:-2]:
         i, j = transitions.index(transition), LOAD_PF.index(capacitance)
-        starts, stop = windows(transition, settle)
-        ends = starts[1:] + [stop]
-        data = load(name)
-        for edge, input_rising in ((1, False), (2, True)):
-            output_rising = input_rising == (sense == "positive_unate")
-            try:
-                found = measure_edge(data, starts[edge] * 1e-9, ends[edge] * 1e-9, input_rising, output_rising,
-                                     swing, vdd, vddl, capacitance * 1e-12)
-            except CharacterisationError as error:
-                raise CharacterisationError(f"{cell} at {corner['name']}, {name}: {error}") from None
-            side = "rise" if output_rising else "fall"
-            figures[f"cell_{side}"][i][j] = found["delay"] * 1e9
-            figures[f"{side}_transition"][i][j] = found["transition"] * 1e9
-            figures[f"{side}_power"][i][j] = found["energy"] * 1e12
-            if (i, j) == CAPACITANCE_POINT:
-                charge["rise" if input_rising else "fall"] = found["charge"] / swing * 1e12
-
-    # Leakage after each state has held for the long run
-    name, transition, _, settle = plan(cell)[-1]
-    starts, stop = windows(transition, settle)
-    data = load(name)
-    power = [-vdd * i for i in data[3]]
-    if data[4] is not None:
-        power = [p - vddl * i for p, i in zip(power, data[4])]
-    if data[0][-1] < stop * 1e-9 - END_TOLERANCE:
-        raise CharacterisationError(f"{cell} at {corner['name']}: the leakage run ends at {data[0][-1]:.4g} s")
-    low = value_at(data[0], power, starts[2] * 1e-9)
-    high = power[-1]
-    for state, value in (("low", low), ("high", high)):
-        if value < 0:
-            raise CharacterisationError(f"{cell} at {corner['name']}: negative leakage power {value:.3g} W with "
-                                        f"{given} {state}")
+        start, stop = edge_window(transition, settle)
+        output_rising = rising == positive
+        try:
+            found = measure_edge(load(name), start * 1e-9, stop * 1e-9, rising, output_rising, swing, vdd, vddl,
+                                 capacitance * 1e-12, rest["high" if rising else "low"])
+        except CharacterisationError as error:
+            raise CharacterisationError(f"{where}, {name}: {error}") from None
+        side = "rise" if output_rising else "fall"
+        figures[f"cell_{side}"][i][j] = found["delay"] * 1e9
+        figures[f"{side}_transition"][i][j] = found["transition"] * 1e9
+        figures[f"{side}_power"][i][j] = (found["energy"] + tails[rising]((stop - start) * 1e-9)) * 1e12
+        if (i, j) == CAPACITANCE_POINT:
+            charge["rise" if rising else "fall"] = found["charge"] / swing * 1e12
 
     return {
         "cell": cell,
@@ -399,8 +505,9 @@ def characterise(cell, corner, folder, seconds=0.0):
         "arcs": [{"related_pin": given, "pin": output, "sense": sense, "transition": list(transitions),
                   "load": list(LOAD_PF), **figures}],
         "capacitance": {given: charge},
-        "leakage": [{"when": given, "power_pw": high * 1e12}, {"when": f"!{given}", "power_pw": low * 1e12}],
-        "runs": 1, "points": len(plan(cell)), "seconds": round(seconds, 1),
+        "leakage": [{"when": given, "power_pw": rest["high"] * 1e12},
+                    {"when": f"!{given}", "power_pw": rest["low"] * 1e12}],
+        "runs": 1, "points": len(points), "seconds": round(seconds, 1),
     }
 
 
@@ -442,6 +549,7 @@ def main(argv=None):
             print(f"{cell}: no signal pin, so nothing to characterise")
     jobs = [(cell, corner) for corner in chosen for cell in logic]
     failed = 0
+    measured = []
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = [(cell, corner, pool.submit(job, cell, corner, args.out)) for cell, corner in jobs]
         for cell, corner, future in futures:
@@ -453,7 +561,11 @@ def main(argv=None):
                 continue
             print(f"{cell} at {corner['name']}: {figures['runs']} ngspice run, {figures['points']} transients, "
                   f"{figures['seconds']:.1f} s")
+            measured.append(figures["seconds"])
     print(f"characterisation: {len(jobs)} runs on {args.jobs} workers, {time.monotonic() - began:.1f} s")
+    if measured and not failed:
+        print("from the seconds of each run: " + ", ".join(
+            f"{cores} cores {estimate(measured, cores):.0f} s" for cores in (2, 8)))
     return 1 if failed else 0
 
 

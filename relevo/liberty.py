@@ -8,9 +8,18 @@ from pathlib import Path
 from . import schematic
 from .cells.pins import CELLS, SUPPLIES
 
-# Specified supply ranges of the level shifters in V. The input range reaches down to VDDL = 0.35 V, which is
-# an aim, and up to the 1.32 V of the kit's fast 1.2 V corner.
-LEVEL_SHIFTER_RANGES = {"input_voltage_range": (0.35, 1.32), "output_voltage_range": (3.0, 3.6)}
+# LEVEL SHIFTERS
+# The ranges in V cover only what signoff holds. LSXC_X1 converts at the VDDL of both corners (lsxc_converts).
+# LSCA_X1 converts at every temperature down to 0.6 V (lsca_converts_cold) and keeps X with VDDL off
+# (lsca_holds_without_vddl), so its X powers down with VDD alone. Inputs reach up to the highest VDDL
+# characterised and outputs span the corners' VDD.
+LEVEL_SHIFTERS = {
+    "LSXC_X1": {"input_voltage_range": (1.08, 1.2), "output_voltage_range": (3.0, 3.3),
+                "power_down_function": "!VDD + !VDDL + VSS"},
+    "LSCA_X1": {"input_voltage_range": (0.6, 1.2), "output_voltage_range": (3.0, 3.3),
+                "power_down_function": "!VDD + VSS"},
+}
+RANGES = ("input_voltage_range", "output_voltage_range")
 
 NOMINAL = (2, 2)           # index_1 (transition) and index_2 (load) of the nominal point
 SCHEMATICS = Path("cells")
@@ -220,10 +229,13 @@ def template_name(kind, transition, loads):
     return f"{TEMPLATES[kind][0]}_{len(transition)}x{len(loads)}"
 
 
-def write_pg_pins(lines, found):
+def write_pg_pins(lines, found, main_rail=False):
     for supply in found:
         lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {PG_TYPES[supply]};",
-                  f"      voltage_name : {supply};", "    }"]
+                  f"      voltage_name : {supply};"]
+        if main_rail and supply == "VDD":
+            lines.append("      std_cell_main_rail : true;")
+        lines.append("    }")
 
 
 def write_empty_cell(lines, name, size, found):
@@ -235,18 +247,25 @@ def write_empty_cell(lines, name, size, found):
     lines.append("  }")
 
 
+def shifts(name):
+    table_pins = CELLS[name]
+    return any(table_pins.pins[pin].power == "VDDL" for pin in table_pins.inputs)
+
+
 def write_cell(lines, name, size, found, data):
     table_pins = CELLS[name]
-    shifter = any(table_pins.pins[pin].power == "VDDL" for pin in table_pins.inputs)
+    shifter = LEVEL_SHIFTERS[name] if shifts(name) else None
     lines += [f"  cell ({name}) {{", f"    area : {size:.4f};"]
     if shifter:
-        lines += ["    is_level_shifter : true;", "    level_shifter_type : LH;"]
-        lines += [f"    {key} ({number(low)}, {number(high)});" for key, (low, high) in LEVEL_SHIFTER_RANGES.items()]
+        # Level shifters are placed by hand. LSXC_X1 and LSCA_X1 share function and pins, so repair_timing
+        # would swap one for the other.
+        lines += ["    dont_use : true;", "    is_level_shifter : true;", "    level_shifter_type : LH;"]
+        lines += [f"    {key} ({number(shifter[key][0])}, {number(shifter[key][1])});" for key in RANGES]
     mean = sum(power for _, power in data["leakage"]) / len(data["leakage"])
     lines.append(f"    cell_leakage_power : {number(mean)};")
     for when, power in data["leakage"]:
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(power)};", "    }"]
-    write_pg_pins(lines, found)
+    write_pg_pins(lines, found, main_rail=bool(shifter))
 
     # INPUTS
     arcs = data["arcs"]
@@ -263,16 +282,13 @@ def write_cell(lines, name, size, found, data):
                   f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(limit)};", "    }"]
 
     # OUTPUTS
-    powers = [supply for supply in found if PG_TYPES[supply] == "primary_power"]
-    grounds = [supply for supply in found if PG_TYPES[supply] == "primary_ground"]
     for pin in table_pins.outputs:
         related = table_pins.pins[pin]
         limit = min(arcs[(given, pin)]["load"][-1] for given in table_pins.inputs)
         lines += [f"    pin ({pin}) {{", "      direction : output;", f"      related_power_pin : {related.power};",
                   f"      related_ground_pin : {related.ground};"]
         if shifter:
-            off = " + ".join([f"!{supply}" for supply in powers] + grounds)
-            lines.append(f'      power_down_function : "{off}";')
+            lines.append(f'      power_down_function : "{shifter["power_down_function"]}";')
         lines += [f'      function : "{table_pins.function.replace("~", "!")}";',
                   f"      max_capacitance : {number(limit)};"]
         for given in table_pins.inputs:
@@ -299,6 +315,8 @@ def write(corner, cells, char_dir, lef_dir):
         raise LibertyError(f"unknown cells {', '.join(unknown)}")
     if len(set(cells)) != len(cells):
         raise LibertyError("a cell is listed twice")
+    if unknown := [name for name in cells if shifts(name) and name not in LEVEL_SHIFTERS]:
+        raise LibertyError(f"level shifters {', '.join(unknown)} have no supply ranges")
 
     # CELL DATA
     found, data, sizes = {}, {}, {}

@@ -6,10 +6,38 @@ from . import liberty, schematic
 
 RELATED = ("related_power_pin", "related_ground_pin")
 HIGH_SUPPLY = "VDD"      # 3.3 V, never on a thin-oxide gate
+PG_TYPES = {"VDD": "primary_power", "VDDL": "primary_power", "VSS": "primary_ground"}
 
 
 def kind(device):
     return "pMOS" if device.p_type else "nMOS"
+
+
+def check_pg_pin(cell_name, supply, attributes, voltages):
+    label = f"{cell_name}.{supply}"
+    faults = []
+
+    # VOLTAGE
+    # We name every voltage_map entry after the pg_pin that takes it.
+    voltage = attributes.get("voltage_name")
+    if voltage is None:
+        faults.append(f"{label}: no voltage_name")
+    else:
+        if voltage not in voltages:
+            faults.append(f"{label}: voltage_name {voltage} is no voltage_map of the library "
+                          f"(voltage_map {' '.join(voltages) or 'none'})")
+        if voltage != supply:
+            faults.append(f"{label}: voltage_name {voltage}, but the pg_pin is {supply}")
+
+    # TYPE
+    wanted, found = PG_TYPES.get(supply), attributes.get("pg_type")
+    if wanted is None:
+        faults.append(f"{label}: pg_pin is none of the supplies {' '.join(PG_TYPES)}")
+    elif found is None:
+        faults.append(f"{label}: no pg_type")
+    elif found != wanted:
+        faults.append(f"{label}: pg_type {found}, but {supply} is {wanted}")
+    return faults
 
 
 def check_pin(cell_name, pin, attributes, pg_pins, ports, devices):
@@ -30,6 +58,8 @@ def check_pin(cell_name, pin, attributes, pg_pins, ports, devices):
     if faults or not all(supply in ports for supply in supplies):
         return faults
     power, ground = supplies
+    if attributes.get("input_signal_level", power) != power:
+        faults.append(f"{label}: input_signal_level {attributes['input_signal_level']}, but {RELATED[0]} is {power}")
 
     # DEVICES ON THE PIN
     direction = attributes.get("direction")
@@ -40,7 +70,7 @@ def check_pin(cell_name, pin, attributes, pg_pins, ports, devices):
         seen = [device for device in devices if pin in (device.drain, device.source)]
         role, missing = f"with drain or source on {pin}", "is drain or source of no"
     else:
-        return [f"{label}: direction {direction}, neither input nor output"]
+        return faults + [f"{label}: direction {direction}, neither input nor output"]
 
     # WELLS
     for device in seen:
@@ -62,10 +92,12 @@ def check_pin(cell_name, pin, attributes, pg_pins, ports, devices):
     return faults
 
 
-def check_cell(name, cell, ports, devices):
+def check_cell(name, cell, voltages, ports, devices):
     pg_pins = cell["pg_pins"]
     faults = [f"{name}.{supply}: pg_pin of the Liberty cell, but no port of the schematic (ports {' '.join(ports)})"
               for supply in pg_pins if supply not in ports]
+    for supply, attributes in pg_pins.items():
+        faults += check_pg_pin(name, supply, attributes, voltages)
     faults += [f"{name}.{port}: port of the schematic, but neither pin nor pg_pin of the Liberty cell"
                for port in ports if port not in pg_pins and port not in cell["pins"]]
     for pin, entry in cell["pins"].items():
@@ -92,7 +124,8 @@ def main(argv=None):
             for name, cell in library["cells"].items():
                 if name not in circuits:
                     circuits[name] = schematic.read(Path(args.schematics) / f"{name}.spice", name)
-                faults += [f"{line} in {path}" for line in check_cell(name, cell, *circuits[name])]
+                faults += [f"{line} in {path}" for line in check_cell(name, cell, library["voltages"],
+                                                                       *circuits[name])]
                 pins += len(cell["pins"])
                 cells += 1
     except (liberty.LibertyError, schematic.SchematicError) as error:

@@ -201,8 +201,7 @@ def test_missing_limits_fail(tmp_path):
 # STIMULUS
 def test_ramp_spans_the_rails():
     assert C.ramp_ns(0.6) == pytest.approx(1.0)
-    starts, stop = C.windows(0.6, 10.0)
-    assert starts == pytest.approx([1.0, 12.0, 23.0]) and stop == pytest.approx(34.0)
+    assert C.edge_window(0.6, 10.0) == pytest.approx((1.0, 12.0))
 
 
 def test_arcs_of_the_cells():
@@ -215,7 +214,98 @@ def test_arcs_of_the_cells():
 def test_deck_swings_a_shifter_input_to_vddl():
     corner = C.corners()["typ_1p20V_3p30V_25C"]
     text = C.deck("LSXC_X1", corner, "x.spice", C.plan("LSXC_X1"))
-    assert ".param vdd=3.3 vddl=1.2 swing=1.2" in text and "Vvddl VDDL 0 {vddl}" in text
-    assert text.count("reset\n") == 50 and "wrdata leakage.txt" in text
+    assert ".param vdd=3.3 vddl=1.2" in text and "Vvddl VDDL 0 {vddl}" in text
+    assert "alterparam second = 1.2\n" in text and "alterparam second = 3.3" not in text
+    assert text.count("tran ") == 100 and text.count("\nop\n") == 2
+    assert "let power = -3.3*i(vvdd) - v(a)*i(vin) - 1.2*i(vvddl)" in text
     inverter = C.deck("HVINV_X1", corner, "x.spice", C.plan("HVINV_X1"))
-    assert "swing=3.3" in inverter and "VDDL" not in inverter
+    assert "alterparam second = 3.3" in inverter and "VDDL" not in inverter
+
+
+def test_deck_follows_the_netlists_port_order():
+    corner = C.corners()["typ_1p20V_3p30V_25C"]
+    text = C.deck("LSXC_X1", corner, "x.spice", C.plan("LSXC_X1")[:1], ["VDD", "A", "VSS", "X", "VDDL"])
+    assert "Xdut VDD A VSS X VDDL LSXC_X1" in text
+    with pytest.raises(CharacterisationError, match="are not"):
+        C.deck("LSXC_X1", corner, "x.spice", C.plan("LSXC_X1")[:1], ["A", "X", "VDD", "VSS"])
+    with pytest.raises(CharacterisationError, match="are not"):
+        C.deck("LSXC_X1", corner, "x.spice", C.plan("LSXC_X1")[:1], ["A", "X", "VDD", "VDDL", "VSS", "B"])
+
+
+def test_ports_are_read_from_the_subcircuit(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* cell\n.subckt OTHER A B\n.ends\n.SUBCKT lsxc_x1 VDD A X VDDL VSS\n.ends\n")
+    assert C.netlist_ports(path, "LSXC_X1") == ["VDD", "A", "X", "VDDL", "VSS"]
+    with pytest.raises(CharacterisationError, match="no subcircuit"):
+        C.netlist_ports(path, "LSCA_X1")
+    with pytest.raises(CharacterisationError, match="cannot read"):
+        C.netlist_ports(tmp_path / "none.spice", "LSXC_X1")
+
+
+def test_the_smallest_transitions_keep_the_time_step_under_half_of_them():
+    corner = C.corners()["typ_1p20V_3p30V_25C"]
+    text = C.deck("HVINV_X1", corner, "x.spice", C.plan("HVINV_X1")[:1])
+    assert "tran 0.5p 21.0166666667n 0 5p" in text
+
+
+# LEAKAGE
+def test_leakage_of_each_state():
+    log = "noise\nleakage low 3.3 1.5E-12\nleakage high 1e-9 2.5E-12\n"
+    assert C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False}) == {"low": 1.5e-12, "high": 2.5e-12}
+    swapped = "leakage high 1e-9 1.5E-12\nleakage low 3.3 2.5E-12\n"
+    assert C.leakage(swapped, ("low", "high"), 3.3, {"low": True, "high": False}) == {"low": 2.5e-12,
+                                                                                       "high": 1.5e-12}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("leakage low 3.3 1e-12\n", "no leakage with the input high"),
+    ("leakage low 3.3 1e-12\nleakage low 3.3 1e-12\nleakage high 0 1e-12\n", "cannot read"),
+    ("leakage low 3.3\nleakage high 0 1e-12\n", "cannot read"),
+    ("leakage low 3.3 x\nleakage high 0 1e-12\n", "cannot read"),
+    ("leakage low 3.3 nan\nleakage high 0 1e-12\n", "not finite"),
+    ("leakage low 3.3 -1e-12\nleakage high 0 1e-12\n", "negative"),
+    ("leakage low 3.22 1e-12\nleakage high 0 1e-12\n", "sits at 3.22 V"),
+])
+def test_bad_leakage_fails(log, message):
+    with pytest.raises(CharacterisationError, match=message):
+        C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False})
+
+
+def test_output_just_inside_its_rail_passes():
+    log = "leakage low 3.24 1e-12\nleakage high 0.06 1e-12\n"
+    assert C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False})["high"] == 1e-12
+
+
+def test_tail_is_the_excess_over_the_runs_end():
+    times = [k * 1e-6 for k in range(101)]
+    current = [-1e-6 if t < 10e-6 else -1e-9 for t in times]
+    data = [times, [0.0] * 101, [0.0] * 101, current, None, [0.0] * 101]
+    beyond = C.tail(data, 0.0, 100e-6, 3.3, 1.2)
+    excess = 3.3 * (1e-6 - 1e-9)
+    assert beyond(5e-6) == pytest.approx(excess * 5e-6 + excess * 0.5e-6, rel=1e-9)
+    assert beyond(20e-6) == pytest.approx(0.0, abs=1e-24)
+    assert beyond(200e-6) == 0.0
+    with pytest.raises(CharacterisationError, match="ends at"):
+        C.tail(data, 0.0, 101e-6, 3.3, 1.2)
+
+
+def test_output_not_at_its_rail_before_the_edge_fails():
+    data = edge()
+    data[2] = [value + 0.07 for value in data[2]]
+    with pytest.raises(CharacterisationError, match="starts at"):
+        C.measure_edge(data, 0.5 * NS, 10 * NS, True, True, 1.2, 3.3, 1.2, 0.0)
+
+
+def test_energy_takes_the_given_rest_power():
+    found = C.measure_edge(edge(), 0.5 * NS, 10 * NS, True, True, 1.2, 3.3, 1.2, 0.0, rest=0.0)
+    assert found["energy"] == pytest.approx(3.3e-3 * 0.2 * NS + 3.3e-9 * 9.3 * NS, rel=1e-6)
+
+
+# BUDGET
+def test_estimate_puts_the_longest_runs_first():
+    assert C.estimate([100, 20, 20, 5, 5, 5], 2) == 100
+    assert C.estimate([5, 5, 5, 20, 20, 100], 2) == 100
+    assert C.estimate([60, 50, 40], 2) == 90
+    assert C.estimate([40, 50, 60], 8) == 60
+    with pytest.raises(CharacterisationError):
+        C.estimate([1], 0)

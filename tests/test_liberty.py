@@ -1,13 +1,14 @@
 import json
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from relevo import liberty
 from relevo.cells.pins import CELLS, HV, HV_OUT, CellPins
-from relevo.liberty import LEVEL_SHIFTER_RANGES, LibertyError, main, read, write
+from relevo.liberty import LEVEL_SHIFTERS, LibertyError, main, read, write
 
 CORNER = "typ_1p20V_3p30V_25C"
 CONDITIONS = {"name": CORNER, "process": "tt", "vdd": 3.3, "vddl": 1.2, "temp": 25}
@@ -16,6 +17,7 @@ SIGNAL_CELLS = ["HVINV_X1", "LSXC_X1", "LSCA_X1"]
 TRANSITION = [0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0]
 LOAD = [0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1]
 KINDS = liberty.DELAY_TABLES + liberty.POWER_TABLES
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "relevo.limits.toml"
 
 
 def grid(offset):
@@ -85,8 +87,9 @@ def test_pg_pins(library):
         expected = ["VDD", "VDDL", "VSS"] if name.startswith("LS") else ["VDD", "VSS"]
         assert list(cells[name]["pg_pins"]) == expected
         for supply, pg_pin in cells[name]["pg_pins"].items():
+            main_rail = {"std_cell_main_rail": "true"} if name.startswith("LS") and supply == "VDD" else {}
             assert pg_pin == {"pg_type": "primary_ground" if supply == "VSS" else "primary_power",
-                              "voltage_name": supply}
+                              "voltage_name": supply, **main_rail}
 
 
 def test_related_supplies(library):
@@ -103,15 +106,46 @@ def test_level_shifters(library):
         cell = library["cells"][name]
         assert cell["attributes"]["is_level_shifter"] == "true"
         assert cell["attributes"]["level_shifter_type"] == "LH"
-        for key, limits in LEVEL_SHIFTER_RANGES.items():
-            assert cell["attributes"][key] == limits
+        for key in liberty.RANGES:
+            assert cell["attributes"][key] == LEVEL_SHIFTERS[name][key]
         data_pin = cell["pins"]["A"]["attributes"]
         assert (data_pin["level_shifter_data_pin"], data_pin["input_signal_level"]) == ("true", "VDDL")
-        assert cell["pins"]["X"]["attributes"]["power_down_function"] == "!VDD + !VDDL + VSS"
+        assert cell["pg_pins"]["VDD"]["std_cell_main_rail"] == "true"
+        assert "std_cell_main_rail" not in cell["pg_pins"]["VDDL"]
+    powered = {name: library["cells"][name]["pins"]["X"]["attributes"]["power_down_function"]
+               for name in ("LSXC_X1", "LSCA_X1")}
+    assert powered == {"LSXC_X1": "!VDD + !VDDL + VSS", "LSCA_X1": "!VDD + VSS"}
     inverter = library["cells"]["HVINV_X1"]
-    assert "is_level_shifter" not in inverter["attributes"]
+    assert "is_level_shifter" not in inverter["attributes"] and "dont_use" not in inverter["attributes"]
     assert "level_shifter_data_pin" not in inverter["pins"]["A"]["attributes"]
     assert "power_down_function" not in inverter["pins"]["Y"]["attributes"]
+    assert "std_cell_main_rail" not in inverter["pg_pins"]["VDD"]
+
+
+def test_level_shifters_are_dont_use(library):
+    shifters = [name for name, cell in library["cells"].items() if "is_level_shifter" in cell["attributes"]]
+    assert shifters == ["LSXC_X1", "LSCA_X1"]
+    for name in shifters:
+        assert library["cells"][name]["attributes"]["dont_use"] == "true"
+
+
+def test_ranges_are_signed_off(library):
+    limits = tomllib.loads(LIMITS.read_text())
+    (slow,) = [corner for corner in limits["corner"] if corner["process"] == "ss"]
+    (cold,) = [spec for spec in limits["spec"] if spec["name"] == "lsca_converts_cold"]
+    vddl = [corner["params"]["vddl"] for corner in limits["corner"]]
+    vdd = [corner["vdd"] for corner in limits["corner"]]
+    inputs = {name: library["cells"][name]["attributes"]["input_voltage_range"] for name in ("LSXC_X1", "LSCA_X1")}
+    assert inputs == {"LSXC_X1": (slow["params"]["vddl"], max(vddl)), "LSCA_X1": (cold["at"]["vddl"], max(vddl))}
+    for name in inputs:
+        assert library["cells"][name]["attributes"]["output_voltage_range"] == (min(vdd), max(vdd))
+
+
+def test_level_shifter_without_ranges_fails(char_dir, monkeypatch):
+    monkeypatch.delitem(LEVEL_SHIFTERS, "LSCA_X1")
+    with pytest.raises(LibertyError, match="level shifters LSCA_X1 have no supply ranges"):
+        write(CORNER, LIBRARY, char_dir, "lef")
+    assert "cell (HVINV_X1)" in write(CORNER, ["HVINV_X1", "LSXC_X1"], char_dir, "lef")
 
 
 def test_cells_without_signal_pins(library):
@@ -375,7 +409,9 @@ def complaints(path):
     for tool in ("sta", "yosys"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     script = path.with_suffix(".tcl")
-    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n"
+                      "foreach cell [get_lib_cells */*] {\n"
+                      "  puts \"dont_use [get_name $cell] [get_property $cell dont_use]\"\n}\n")
     sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     yosys = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     for tool, run in (("sta", sta), ("yosys", yosys)):
@@ -393,6 +429,8 @@ def test_sta_and_yosys_read_without_warning(char_dir, tmp_path):
     found, sta, yosys = complaints(path)
     assert found == []
     assert f"cells {len(LIBRARY)}" in sta.splitlines()
+    assert [line for line in sta.splitlines() if line.startswith("dont_use")] == [
+        "dont_use HVFILL1 1", "dont_use HVINV_X1 0", "dont_use HVTAP 1", "dont_use LSCA_X1 1", "dont_use LSXC_X1 1"]
     assert f"Imported {len(LIBRARY)} cell types from liberty file." in yosys
 
 

@@ -37,7 +37,7 @@ def test_specify_delay_is_the_nominal_table_entry(cell):
 # LIMITS
 @pytest.mark.parametrize("corner", CORNERS)
 def test_outputs_stay_within_the_inputs_transition_index(corner):
-    # A 3.3 V output at its max_capacitance, from the slowest input, still drives an HV input inside its table.
+    # Every 3.3 V output, up to its max_capacitance, drives an HV input inside that input's transition index.
     library = liberty.read(LIBERTY[corner])
     hv_limit = characterise.TRANSITION_NS["VDD"][-1]
     for cell in ("HVINV_X1", "LSXC_X1", "LSCA_X1"):
@@ -46,12 +46,16 @@ def test_outputs_stay_within_the_inputs_transition_index(corner):
         assert pins[output]["attributes"]["max_capacitance"] == characterise.LOAD_PF[-1]
         slowest = max(max(row) for key in ("rise_transition", "fall_transition") for row in timing[key]["values"])
         assert slowest < hv_limit, f"{cell} at {corner}: {slowest} ns"
+        fastest = min(min(row) for key in ("rise_transition", "fall_transition") for row in timing[key]["values"])
+        assert fastest > characterise.TRANSITION_NS["VDD"][0], f"{cell} at {corner}: {fastest} ns"
 
 
 # SECOND SIMULATION
-# One table point of two cells is simulated again by a deck of its own, with ngspice's own measures, so that a
+# One table point of three cells is simulated again by a deck of its own with ngspice's own measures, so that a
 # swapped edge, sense or supply in the characteriser's arithmetic shows. The rise and fall energies are not
-# simulated separately by signoff, which compares only their sum.
+# simulated separately by signoff, which compares only their sum. The input rises from the DC state and falls
+# after a hold of 50 us, so the slow tail of LSCA_X1's supply current is taken nearly in full, as the
+# characteriser takes it from its 10 ms run. Steps of up to 10 ns keep the run short; the edges set their own.
 SECOND = """* second simulation of {cell}
 {models}
 .temp {temp}
@@ -64,7 +68,7 @@ Xdut A {output} VDD {vddl_port} VSS {cell}
 Cload {output} 0 {load}p
 .options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
 .control
-tran 2p {run}n 0 20p
+tran 1p {run}n 0 {step}n
 let power = -{vdd}*i(vvdd){vddl_power}
 let energy = integ(power)
 meas tran up_delay trig v(a) val={half_in} rise=1 targ v({output_low}) val={half} {up_edge}=1
@@ -79,6 +83,8 @@ quit
 .endc
 .end
 """
+HOLD_NS = 50000
+STEP_NS = 10
 
 
 @pytest.mark.parametrize("cell, point", [("HVINV_X1", (0, 0)), ("LSXC_X1", (6, 0)), ("LSCA_X1", (3, 6))])
@@ -92,16 +98,17 @@ def test_second_simulation_agrees_with_the_typical_liberty(cell, point, tmp_path
     i, j = point
     transition, load = timing["cell_rise"]["index_1"][i], timing["cell_rise"]["index_2"][j]
     ramp = characterise.ramp_ns(transition)
-    hold = characterise.SETTLE_NS[cell]
+    hold = HOLD_NS
     period = 2 * (ramp + hold)
     two = "VDDL" in CELLS[cell].supplies
     deck = SECOND.format(
         cell=cell, models="\n".join(characterise.model_lines(corner)), temp=corner["temp"], netlist=netlist,
         vdd=corner["vdd"], vddl_source=f"Vvddl VDDL 0 {corner['vddl']}" if two else "", swing=swing, ramp=ramp,
-        hold=hold, period=period, output=output, output_low=output.lower(), vddl_port="VDDL" if two else "",
-        load=load, vddl_power=f"-{corner['vddl']}*i(vvddl)" if two else "", half_in=swing / 2,
-        half=corner["vdd"] / 2, up_edge="rise" if sense == "positive_unate" else "fall",
-        down_edge="fall" if sense == "positive_unate" else "rise", middle=1 + ramp + hold, stop=1 + period, run=2 + period)
+        hold=hold, period=period, step=STEP_NS, output=output, output_low=output.lower(),
+        vddl_port="VDDL" if two else "", load=load, vddl_power=f"-{corner['vddl']}*i(vvddl)" if two else "",
+        half_in=swing / 2, half=corner["vdd"] / 2, up_edge="rise" if sense == "positive_unate" else "fall",
+        down_edge="fall" if sense == "positive_unate" else "rise", middle=1 + ramp + hold, stop=1 + period,
+        run=2 + period)
     (tmp_path / "second.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text(characterise.spiceinit())
     done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True,

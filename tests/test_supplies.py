@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -5,6 +6,8 @@ from pathlib import Path
 import pytest
 
 from relevo import supplies
+
+from test_liberty import CORNER, LIBRARY, characterise
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "supplies"
@@ -54,10 +57,48 @@ def test_small_cells_pass(capsys):
     ("no_related", ["INV.A: no related_ground_pin"]),
     ("inout", ["INV.Y: direction inout, neither input nor output"]),
     ("pg_not_port", ["TAP.VDDL: pg_pin of the Liberty cell, but no port of the schematic (ports VDD VSS)"]),
+
+    # pg_pins and signal levels
+    ("voltage_name_other", ["SHIFT.VDDL: voltage_name VDD, but the pg_pin is VDDL"]),
+    ("voltage_unmapped", ["SHIFT.VDDL: voltage_name VDDL is no voltage_map of the library (voltage_map VDD VSS)"]),
+    ("pg_type_backup", ["SHIFT.VDDL: pg_type backup_power, but VDDL is primary_power"]),
+    ("signal_level", ["SHIFT.A: input_signal_level VDD, but related_power_pin is VDDL"]),
 ])
 def test_faults(case, faults, capsys):
     count = f"{len(faults)} fault" + ("" if len(faults) == 1 else "s")
     assert check(case, capsys) == (1, faults + [f"SUPPLIES FAIL ({count})"])
+
+
+# EDITS OF THE GOOD CASE
+EDITS = {
+    "no voltage_name": ("TAP", "      voltage_name : VSS;\n", "", ["TAP.VSS: no voltage_name"]),
+    "no pg_type": ("TAP", "      pg_type : primary_power;\n", "", ["TAP.VDD: no pg_type"]),
+    "ground as power": ("TAP", "primary_ground", "primary_power",
+                        ["TAP.VSS: pg_type primary_power, but VSS is primary_ground"]),
+    "other supply": ("TAP", "    pg_pin (VSS) {", "    pg_pin (VNW) {\n      pg_type : nwell;\n"
+                     "      voltage_name : VDD;\n    }\n    pg_pin (VSS) {",
+                     ["TAP.VNW: pg_pin of the Liberty cell, but no port of the schematic (ports VDD VSS)",
+                      "TAP.VNW: voltage_name VDD, but the pg_pin is VNW",
+                      "TAP.VNW: pg_pin is none of the supplies VDD VDDL VSS"]),
+    "signal level over related": ("INV", "      related_ground_pin : VSS;\n",
+                                  "      related_ground_pin : VSS;\n      input_signal_level : VDDL;\n",
+                                  ["INV.A: input_signal_level VDDL, but related_power_pin is VDD"]),
+}
+
+
+@pytest.mark.parametrize("case", EDITS)
+def test_edited_good_case(case, tmp_path, capsys):
+    cell, old, new, faults = EDITS[case]
+    shutil.copytree(CASES / "good", tmp_path / "case")
+    library = tmp_path / "case" / "relevo.lib"
+    text = library.read_text()
+    start = text.index(f"  cell ({cell})")
+    assert old in text[start:]
+    library.write_text(text[:start] + text[start:].replace(old, new, 1))
+    count = f"{len(faults)} fault" + ("" if len(faults) == 1 else "s")
+    assert supplies.main([str(library), "--schematics", str(tmp_path / "case")]) == 1
+    assert capsys.readouterr().out.splitlines() == [f"{fault} in {library}" for fault in faults] + [
+        f"SUPPLIES FAIL ({count})"]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -82,3 +123,25 @@ def test_faults_name_their_library(capsys):
     assert supplies.main([str(library), str(library), "--schematics", str(CASES / "input_well")]) == 1
     fault = f"SHIFT.A: pMOS XMPA2 gated by A has its bulk on VDD, but related_power_pin is VDDL in {library}"
     assert capsys.readouterr().out.splitlines() == [fault, fault, "SUPPLIES FAIL (2 faults)"]
+
+
+# PLANTED FAULT
+def test_fault_patch_fails_the_check(tmp_path):
+    assert shutil.which("patch"), "patch is not on PATH"
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "relevo", copy / "relevo", ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in ("cells", "lef"):
+        (copy / folder).symlink_to(ROOT / folder)
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "liberty_related_supply.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert (patched.returncode, patched.stdout) == (0, "patching file relevo/liberty.py\n")
+
+    char_dir = characterise(tmp_path / "char")
+    written = subprocess.run([sys.executable, "-m", "relevo.liberty", "--char", str(char_dir), "--out",
+                              str(tmp_path / "lib"), "--lef", "lef", "--corner", CORNER, *LIBRARY], cwd=copy)
+    assert written.returncode == 0
+    result = subprocess.run([sys.executable, "-m", "relevo.supplies", str(tmp_path / "lib" / f"relevo_{CORNER}.lib")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert ("LSXC_X1.A: pMOS XMPA gated by A has its bulk on VDDL, but related_power_pin is VDD in "
+            f"{tmp_path / 'lib' / f'relevo_{CORNER}.lib'}") in result.stdout.splitlines()

@@ -8,7 +8,7 @@ module HVINV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.206, 0.100);
+    (A => Y) = (0.114, 0.072);
   endspecify
 endmodule
 `endcelldefine

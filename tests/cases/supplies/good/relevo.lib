@@ -19,6 +19,7 @@ library (good) {
       direction : input;
       related_power_pin : VDDL;
       related_ground_pin : VSS;
+      input_signal_level : VDDL;
     }
     pin (X) {
       direction : output;
