@@ -180,11 +180,11 @@ characteriser is ``relevo/characterise.py`` and the writer ``relevo/liberty.py``
   ``std_cell_main_rail`` on VDD, as the lpflow_lsbuf cells of sky130_fd_sc_hd do.
 - Both shifters are ``dont_use``. They share function, pins and supplies, so OpenSTA takes them for
   equivalent, and a timing repair would swap LSCA_X1 for the faster LSXC_X1, which stops converting below
-  about 0.8 V (design review R7-1). They are placed by hand.
+  about 0.8 V (design review R7-1). A design instantiates them by name.
 - The input voltage range is what the locked rows sign off: 1.08 V to 1.2 V for LSXC_X1 (``lsxc_converts``
-  at the two corners) and 0.6 V to 1.2 V for LSCA_X1 (``lsca_converts_cold`` at -40 C; 0.45 V holds at
-  25 C and 125 C by ``lsca_converts_low``). The output range is 3.0 V to 3.3 V. No fast corner is built,
-  so nothing above the typical supplies is claimed.
+  at the two corners) and 0.6 V to 1.2 V for LSCA_X1 (``lsca_converts_cold`` at -40 C). At 25 C and 125 C
+  LSCA_X1 also holds ``lsca_converts_low`` at 0.45 V. The output range is 3.0 V to 3.3 V. No fast corner is
+  built, so nothing above the typical supplies is claimed.
 - ``power_down_function`` is ``!VDD + !VDDL + VSS`` on LSXC_X1.X and ``!VDD + VSS`` on LSCA_X1.X, which
   keeps its level with VDDL off (``lsca_holds_without_vddl``). HVTAP and HVFILL1 have area and pg_pins only.
 

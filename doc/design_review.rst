@@ -441,8 +441,8 @@ apart. The fixes below were run again in ``make models`` and ``signoff run``.
      - LSCA_X1 and LSXC_X1 have the same function, pins and supplies, so OpenSTA takes them for equivalent.
        ``repair_timing`` swapped LSCA_X1 for LSXC_X1, even with ``set_dont_touch`` on the VDDL net, and the
        block would stop converting below about 0.8 V with no tool complaining.
-     - Both shifters are ``dont_use``; they are placed by hand. The flow reads no Liberty and runs no repair
-       (DR3). When it does, every shifter instance is to be ``set_dont_touch`` first.
+     - Both shifters are ``dont_use``, since a design instantiates them by name. The flow reads no Liberty and
+       runs no repair (DR3). When it does, every shifter instance is to be ``set_dont_touch`` first.
      - ``tests/test_liberty.py`` requires ``dont_use`` on every cell with ``is_level_shifter``, and reads it
        back through OpenSTA. No OpenROAD run of ``repair_timing`` is kept.
    * - R7-2
@@ -469,7 +469,7 @@ apart. The fixes below were run again in ``make models`` and ``signoff run``.
        delay. HVTAP.v and HVFILL1.v had no ``timescale``.
      - The testbench holds each pattern 20 ns, compiles with ``-gspecify`` and fails if an output moves within
        10 ps of an input change. Every model carries ``timescale``.
-     - ``make block-sim`` and the routed testbench in every ``make block``; ``tests/test_verilog.py``.
+     - ``make block-sim``, the routed testbench in every ``make block`` and ``tests/test_verilog.py``.
    * - R7-5
      - low
      - ``power_down_function`` said that LSCA_X1.X is corrupt with VDDL off, which the cell is built to

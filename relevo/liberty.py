@@ -176,14 +176,18 @@ def load(char_dir, corner, name):
     return {"corner": conditions, "arcs": arcs, "capacitance": capacitance, "leakage": leakage}
 
 
-def area(lef_dir, name):
-    path = Path(lef_dir) / f"{name}.lef"
+def text_of(path):
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise LibertyError(f"{path}: missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"{path}: cannot read ({error})") from None
+
+
+def area(lef_dir, name):
+    path = Path(lef_dir) / f"{name}.lef"
+    text = text_of(path)
     macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*\n(.*?)^END\s+{re.escape(name)}\s*$", text, re.M | re.S)
     size = macro and re.search(rf"^\s*SIZE\s+({NUMBER.pattern})\s+BY\s+({NUMBER.pattern})\s*;", macro[1], re.M)
     if not size:
@@ -257,8 +261,8 @@ def write_cell(lines, name, size, found, data):
     shifter = LEVEL_SHIFTERS[name] if shifts(name) else None
     lines += [f"  cell ({name}) {{", f"    area : {size:.4f};"]
     if shifter:
-        # Level shifters are placed by hand. LSXC_X1 and LSCA_X1 share function and pins, so repair_timing
-        # would swap one for the other.
+        # Level shifters are instantiated by name. LSXC_X1 and LSCA_X1 share function and pins, so
+        # repair_timing would otherwise swap one for the other.
         lines += ["    dont_use : true;", "    is_level_shifter : true;", "    level_shifter_type : LH;"]
         lines += [f"    {key} ({number(shifter[key][0])}, {number(shifter[key][1])});" for key in RANGES]
     mean = sum(power for _, power in data["leakage"]) / len(data["leakage"])
@@ -562,12 +566,7 @@ def read(path):
     internal_power groups, each a dict of attributes and tables. A table holds index_1, index_2 and values as floats.
     """
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{path}: cannot read ({error})") from None
+    text = text_of(path)
     top = Parser(lex(text, path), path).library()
     attributes, raw, children = gather(top, path)
 
