@@ -24,6 +24,7 @@ TRANSITION_NS = {
 LOAD_PF = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)
 SETTLE_NS = {"HVINV_X1": 20.0, "LSXC_X1": 20.0, "LSCA_X1": 25.0}   # after each input ramp
 TAIL_NS = 1e7                                                      # 10 ms, the run that gives each edge's tail
+EDGE_NS = 1.0                                                       # start of the input edge
 CAPACITANCE_POINT = (3, 3)                                          # transition and load index
 SETTLED = 0.02                                                      # of the output swing, at a window's end
 STEP_PS = 20.0                                                      # largest time step, at most t / 2
@@ -102,9 +103,6 @@ def arc(cell):
 
 def ramp_ns(transition):
     return transition / (SLEW_HIGH - SLEW_LOW)
-
-
-EDGE_NS = 1.0                                                       # start of the input edge
 
 
 def edge_window(transition, settle):
@@ -410,9 +408,9 @@ def spiceinit():
     return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in models)
 
 
-def simulate(cell, corner, out=OUT, netlist=None):
+def simulate(cell, corner, out=OUT):
     """Runs ngspice once for a cell at a corner in its own folder; returns the folder and the seconds taken."""
-    netlist = Path(netlist or EXTRACTED.format(cell=cell))
+    netlist = Path(EXTRACTED.format(cell=cell))
     if not netlist.is_file():
         raise CharacterisationError(f"no extracted netlist {netlist}; run signoff extract first")
     folder = Path(out) / corner["name"] / cell

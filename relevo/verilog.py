@@ -80,8 +80,7 @@ def nominal_delays(library, name, path):
     return delays
 
 
-# Cells drawn by relevo.build get their model there. This entry serves cells that have a schematic but no
-# layout yet, and with --liberty it writes models with path delays at the nominal point.
+# With --liberty the models take path delays at the nominal point; cells without a Liberty arc get none.
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m relevo.verilog")
     parser.add_argument("--out", default="build")

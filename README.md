@@ -4,7 +4,8 @@ Relevo is a standard-cell library for IHP SG13G2 on a thick-oxide row. Every cel
 supply (VDD) on sg13_hv devices. The level shifters take a second, low supply (VDDL) for their sg13_lv
 input stage, so 3.3 V configuration registers can be loaded straight from 1.2 V logic and keep working as
 VDDL drops far lower. A Python generator on `klayout.db` draws every cell from its schematic under `cells/`
-and writes its LEF and Verilog views.
+and writes its LEF view. The Liberty and Verilog views come from our own ngspice characterisation of the
+extracted cells.
 
 | Cell | Function | Size (sites x 5.46 um) |
 |---|---|---|
