@@ -2,12 +2,13 @@
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := HVINV_X1 HVTAP HVFILL1 LSXC_X1 LSCA_X1
+CELLS := HVINV_X1 HVINV_X4 HVBUF_X2 HVTIEHI HVTIELO HVTAP HVFILL1 HVFILL2 HVFILL4 LSXC_X1 LSCA_X1
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 TYPICAL := typ_1p20V_3p30V_25C
 export PDK_ROOT ?= /opt/pdk
 BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Compiles flow/block_tb.v against a block netlist and the cell models, and passes only on its PASS line.
 simulate = iverilog -g2005 -gspecify -o $(BLOCK)/$(2) flow/block_tb.v $(1) $(CELLS:%=build/verilog/%.v) && \
@@ -18,7 +19,8 @@ define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views models liberty supplies test pytest domain-check block-sim block block-run signoff lsca-robust update-views clean
+.PHONY: all views models liberty supplies kit-comparison test pytest domain-check block-sim block block-run signoff \
+	lsca-robust update-views clean
 
 all: views models
 
@@ -51,13 +53,22 @@ liberty:
 supplies:
 	$(PYTHON) -m relevo.supplies $(CORNERS:%=build/lib/relevo_%.lib)
 
-# Committed LEF, Liberty, Verilog and array schematics are copied from a fresh build. signoff's rebuilt check
-# compares the two.
+# The row cells beside the kit's nearest cells, from the committed typical Liberty, for doc/cells.rst. A failed
+# run leaves no table behind.
+kit-comparison: $(PYTHON)
+	rm -f build/kit_comparison.rst
+	$(PYTHON) -m relevo.kitcompare --ours lib/relevo_$(TYPICAL).lib --kit $(KIT_LIBERTY) \
+		> build/kit_comparison.rst.tmp && mv build/kit_comparison.rst.tmp build/kit_comparison.rst
+
+# Committed LEF, Liberty, Verilog, array schematics and the kit comparison are copied from a fresh build.
+# signoff's rebuilt check compares the two.
 update-views: views models
 	cp build/lef/*.lef lef/
 	mkdir -p lib && cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/cells/*.spice cells/
+	$(MAKE) --no-print-directory kit-comparison
+	cp build/kit_comparison.rst doc/runs/
 
 pytest: $(PYTHON)
 	$(call timed,pytest,$(PYTHON) -m pytest -q tests)
@@ -92,7 +103,7 @@ signoff: views models block
 lsca-robust: $(PYTHON) views
 	$(call timed,lsca-robust,$(PYTHON) benches/lsca_robust.py)
 
-test: views models pytest domain-check block-sim block signoff lsca-robust
+test: views models kit-comparison pytest domain-check block-sim block signoff lsca-robust
 
 clean:
 	rm -rf build

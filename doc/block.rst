@@ -4,12 +4,33 @@ Routed block
 ``relevo_block`` holds every row cell of the library, placed and routed by OpenROAD, and signoff's routed check
 judges it in every ``signoff run``: each cell must be used as it is now drawn, and the block's GDS must pass the
 kit's DRC and LVS. In Release 1 it shifts a VDDL clock and six VDDL configuration inputs to 3.3 V through both
-level shifters and drives each shifted signal out through HVINV_X1. The floorplan places on purpose the pairs
-of design review DR1, so that the kit's DRC sees them in every run. In Release 3 the block becomes the 16-bit
-register bank.
+level shifters and drives each shifted signal out through HVINV_X1. HVBUF_X2 drives a buffered copy of the
+shifted clock, HVINV_X4 drives the inverted HV input as a strong output, and HVTIEHI and HVTIELO hold a
+hard-wired ID on four HV outputs. The floorplan places on purpose the pairs of design review DR1, so that the
+kit's DRC sees them in every run. In Release 3 the block becomes the 16-bit register bank.
+
+.. table:: Cells of relevo_block
+
+   ==========================  =====  ============================================================
+   Cell                        Count  Use
+   ==========================  =====  ============================================================
+   LSCA_X1                     8      clk_l and cfg_l bits to VDD, in the DR1 pairs
+   LSXC_X1                     12     cfg_l bits to VDD, in the DR1 pairs
+   HVINV_X1                    22     the inverted outputs and the two inverters from mode_h
+   HVINV_X4                    1      ``drive_mode``, mode_hn from mode_h
+   HVBUF_X2                    1      ``buf_clk``, clk_hb from the shifted clock
+   HVTIEHI                     2      id_h[0] and id_h[2]
+   HVTIELO                     2      id_h[1] and id_h[3]
+   HVTAP                       22     18 in the tap columns and 4 facing shifters
+   HVFILL4, HVFILL2, HVFILL1          every free site after routing
+   ==========================  =====  ============================================================
+
+The ID bits come from tie cells, because the domain check refuses a constant on a pin or a port, and a tie
+output is a VDD driver like any other. The four outputs always read 0101 (id_h[3] to id_h[0]).
 
 ``make block`` runs the flow and writes ``build/block/relevo_block.odb``, ``.def``, ``.gds`` and the routed
-netlists ``relevo_block.v`` and ``relevo_block_supplies.v``. It also runs the domain check and the logic testbench on the routed netlist.
+netlists ``relevo_block.v`` and ``relevo_block_supplies.v``. It also runs the domain check and the logic
+testbench on the routed netlist. ``make block-run`` runs the same steps on the views already in ``build/``.
 ``make block-sim`` and ``make domain-check`` run the same two on the structural Verilog ``flow/block.v``
 before placement.
 
@@ -25,18 +46,23 @@ Every port declares its supply with a ``supply`` attribute in ``flow/block.v``.
    ===========  =========  ======  =================================================================
    clk_l        input      VDDL    clock of the VDDL domain, shifted by LSCA_X1 ``ca_tap_lo``
    cfg_l[5:0]   input      VDDL    configuration bits, each to two LSXC_X1 and to one or two LSCA_X1
-   mode_h       input      VDD     an HV input through two HVINV_X1
+   mode_h       input      VDD     an HV input through two HVINV_X1 and through HVINV_X4
    clk_hn       output     VDD     inverted clk_l
    ca_hn[6:0]   output     VDD     inverted cfg_l[5:0] and cfg_l[0] through LSCA_X1
    xc_hn[11:0]  output     VDD     inverted cfg_l[5:0], twice, through LSXC_X1
    mode_q       output     VDD     mode_h
+   clk_hb       output     VDD     clk_l through LSCA_X1 and HVBUF_X2
+   mode_hn      output     VDD     inverted mode_h from HVINV_X4
+   id_h[3:0]    output     VDD     0101 from HVTIELO and HVTIEHI
    VDD          inout      3.3 V   Metal4 strap
    VDDL         inout      VDDL    Metal4 straps, top edge
    VSS          inout      0 V     Metal2 straps
    ===========  =========  ======  =================================================================
 
 ``flow/block_tb.v`` drives all 256 patterns of the eight inputs through the Verilog models of the cells and
-compares every output.
+compares every output, the ID bits included. 10 ps after each input change every output must still hold its
+old value, so the testbench fails if a cell model has no specify delay. mode_hn comes straight from HVINV_X4,
+so this covers that model, but HVBUF_X2 lies behind LSCA_X1, whose own delay hides a missing one.
 
 Floorplan
 ---------
@@ -72,8 +98,8 @@ places the taps and the cells below as fixed before placement.
    ============  ==========  ============  ==========  ==============================================
 
 ``xc_edge_bottom`` (row 0, site 20) and ``xc_edge_top`` (row 5, site 120) take their VDDL from the stripes on
-the outer VSS edges. The placer puts the 22 HVINV_X1 in the free sites, and HVFILL1 fills every gap after
-routing.
+the outer VSS edges. The placer puts the 28 HV logic and tie cells in the free sites, and the fill cells take
+every gap after routing.
 
 Supply grid
 -----------
@@ -115,11 +141,15 @@ insert (design review DR3).
 - ``place_pins`` puts signal pins on Metal2 at the top and bottom edges and on Metal3 at the sides. It keeps
   0.96 um clear on each side of a VSS stripe, because a pin on the next Metal2 track would stand 0.19 um from
   the stripe (M2.b 0.21 um).
-- ``global_placement -density 0.6`` and ``detailed_placement`` place the HVINV_X1, and ``check_placement`` runs
-  after placement and again after fill.
+- ``global_placement -density 0.6`` and ``detailed_placement`` place the HV logic and tie cells, and
+  ``check_placement`` runs after placement and again after fill.
 - ``global_route`` and ``detailed_route`` route on Metal2 to Metal5, with at most 64 iterations. The flow stops
   if detailed routing leaves a violation.
-- ``filler_placement HVFILL1`` fills every free site.
+- ``filler_placement`` fills every free site with HVFILL4, HVFILL2 and HVFILL1. OpenROAD fills each gap with
+  as many of the widest cell as fit, then with the next, so a gap holds at most one HVFILL2 and one HVFILL1.
+  The routed check of signoff requires every row cell in the block, so at least one gap must leave 2 or 3
+  sites over after its HVFILL4 cells. The placement at density 0.6 leaves enough such gaps, and the floorplan
+  and density were not changed for the fill.
 - ``write_verilog`` writes the routed netlist twice, once with the supply pins for the domain check and once
   without them for the testbench.
 
@@ -144,34 +174,37 @@ The routed netlist carries the supply pins, and each must be tied to the net of 
    ==============================  ===========================================================  =============
    Fault                           Change to ``flow/block.v``                                   Design review
    ==============================  ===========================================================  =============
-   hvbuf_on_vddl_clock             two HVINV_X1 between clk_l and the clock shifter, in place   DR3
-                                   of HVBUF_X2 until it exists
-   hv_output_on_shifter_input      an HVINV_X1 output on LSCA_X1.A, in place of HVTIEHI until   R2-1
-                                   it exists
+   hvbuf_on_vddl_clock             an HVBUF_X2 between clk_l and the clock shifter              DR3
+   hvtiehi_on_shifter_input        an HVTIEHI on LSCA_X1.A of ``ca_mix_hi``                     R2-1
+   hv_output_on_shifter_input      an HVINV_X1 output on LSCA_X1.A of ``ca_pair0_lo``           R2-1
    vddl_port_on_hv_input           cfg_l[5] straight to an HVINV_X1 input                       R3-2
    port_supply_deleted             the supply attribute of clk_l deleted                        R3-2
    ==============================  ===========================================================  =============
 
 Each is a ``[[fault]]`` entry of ``signoff/relevo.toml`` whose command is ``make domain-check``, so signoff's
 faults check applies each patch to a copy and requires the check to fail there with the message it names.
-The second fault is the only one that shows that no exemption is left.
+hvtiehi_on_shifter_input and hv_output_on_shifter_input change nothing but a shifter input, so they fail only
+because no exemption is left. hvbuf_on_vddl_clock fails twice, on the VDD input that loads clk_l and on the VDD
+output that drives the shifter input.
 
 Results
 -------
 
-From the ``make test`` run of 2026-12-22 on this machine (8 cores):
+From ``make block-run`` on this machine (8 cores, OpenROAD on one thread), with the views in ``build/``:
 
-- The flow (``stage block``) took 5 s, against the plan's budget of 5 min. Two runs gave identical DEF,
-  netlists and GDS.
-- The block holds 446 instances: 20 level shifters (8 LSCA_X1, 12 LSXC_X1), 22 HVINV_X1, 22 HVTAP (18 in the
-  columns and 4 facing shifters) and 382 HVFILL1. Global routing reports 1612 um of wire and uses 8.8 % of the
-  Metal3 tracks. Detailed routing left no violation, and ``check_power_grid`` found every shape and supply pin
-  of VDD, VSS and VDDL connected.
-- signoff routed passed: every cell is used as now drawn, the kit's KLayout DRC found no violation and LVS
-  matched 380 devices, which is 8 × 30 + 12 × 8 + 22 × 2 from the schematics of LSCA_X1, LSXC_X1 and HVINV_X1.
-- The domain check passed on ``flow/block.v`` and on the routed netlist with its supply pins (50 nets,
-  63 loads), and the testbench passed all 256 patterns on the structural and the routed netlist.
-- The faults check caught all six planted faults of the block.
+- The run took 5 s. Two runs gave identical DEF, netlists and GDS.
+- The block holds 182 instances: 20 level shifters (8 LSCA_X1, 12 LSXC_X1), 22 HVINV_X1, 1 HVINV_X4,
+  1 HVBUF_X2, 2 HVTIEHI, 2 HVTIELO, 22 HVTAP and 112 fill cells (74 HVFILL4, 20 HVFILL2, 18 HVFILL1).
+- Global routing reports 1800 um of wire on 56 nets and uses 16.0 % of the Metal2 and 10.0 % of the Metal3
+  tracks. Detailed routing left no violation, and ``check_power_grid`` found every shape and supply pin of VDD,
+  VSS and VDDL connected.
+- The domain check passed on the routed netlist with its supply pins (56 nets, 71 loads), and the testbench
+  passed all 256 patterns on the routed netlist. ``make domain-check`` gives the same count on ``flow/block.v``.
+
+In the ``signoff run signoff/relevo.toml`` on these views, routed passed: every row cell is used as now drawn,
+the kit's KLayout DRC found no violation and LVS matched 394 devices, which is 8 × 30 + 12 × 8 + 22 × 2 from
+LSCA_X1, LSXC_X1 and HVINV_X1 and 14 from the new cells (two each in HVINV_X4 and the tie cells, four in
+HVBUF_X2). The faults check caught all seven planted faults of the block.
 
 Not checked on the block: timing and power (the flow reads no Liberty), antennas and metal density, which signoff's
 routed check leaves out.

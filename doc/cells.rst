@@ -13,8 +13,14 @@ the devices, and signoff's lvs checks the wiring. The areas below are signoff's 
    Cell      Function                        Sites  Area (um2)
    ========  ==============================  =====  ===========
    HVINV_X1  Y = !A                          3      7.86
+   HVINV_X4  Y = !A                          9      23.59
+   HVBUF_X2  X = A                           7      18.35
+   HVTIEHI   L_HI = 1                        3      7.86
+   HVTIELO   L_LO = 0                        3      7.86
    HVTAP     n-well and substrate ties       2      5.24
    HVFILL1   fill                            1      2.62
+   HVFILL2   fill                            2      5.24
+   HVFILL4   fill                            4      10.48
    LSXC_X1   X = A, A from the VDDL domain   10     26.21
    LSCA_X1   X = A, A from the VDDL domain,  33     86.49
              current amplified
@@ -28,6 +34,48 @@ pMOS fills the pMOS band of the template, because an sg13_hv_pmos carries well u
 sg13_hv_nmos of the same width. The input A is a Metal1 pin over the Metal2 track at x = 0.48 um and the
 Metal1 track at y = 2.52 um. Y covers the Metal2 track at x = 0.96 um.
 
+HVINV_X4 and HVBUF_X2
+---------------------
+
+The stronger HV cells repeat the devices of HVINV_X1 in fingers, so a drive of Xn is n times its current at
+equal load. HVINV_X4 has four nMOS fingers of 1.0 um and four pMOS fingers of 1.43 um on one poly line each,
+with sources at both ends and in the middle, in nine sites. HVBUF_X2 is an HVINV_X1 stage driving AN, on the
+left, and an output stage of two such fingers, on the right, in seven sites. AN crosses the gap between the
+bands in Metal1 to a contact on the first output gate, above the pins. Both cells wire in Metal1 alone.
+
+The typical Liberty bears the drive out. Between loads of 50 fF and 200 fF at an input transition of 0.08 ns
+the delay grows by 5.60 ns/pF (rise) and 3.19 ns/pF (fall) in HVINV_X1, by 1.41 and 0.80 in HVINV_X4 and by
+2.81 and 1.61 in HVBUF_X2, ratios of 3.97 and 3.99 for four fingers and 1.99 and 1.98 for two.
+
+.. table:: Metal1 pins of the new HV cells and the track crossings they hold
+
+   ========  ====  ===============  ==========
+   Cell      Pin   x (um)           y (um)
+   ========  ====  ===============  ==========
+   HVINV_X4  A     0.48             2.52
+   HVINV_X4  Y     1.44 to 2.40     2.94
+   HVBUF_X2  A     0.96             2.52
+   HVBUF_X2  X     1.92             2.52
+   HVTIEHI   L_HI  0.96             2.94
+   HVTIELO   L_LO  0.96             2.52
+   ========  ====  ===============  ==========
+
+HVTIEHI and HVTIELO
+-------------------
+
+A tie cell gives a constant to an HV input without tying that gate to a rail. In HVTIEHI a diode-connected
+sg13_hv_nmos of 0.5 um holds the gate of a 1.0 um sg13_hv_pmos near VSS, and the pMOS drives L_HI to VDD.
+HVTIELO is the mirror, a 0.5 um pMOS diode holding the gate of a 1.0 um nMOS near VDD. The output is always a
+drain, so the input it feeds never sees a rail through a gate. Neither cell copies the kit's sg13g2_tiehi or
+sg13g2_tielo, which use four sg13_lv devices each.
+
+No device of a tie cell has a voltage across it once the cell has settled, so the DC leakage is at the
+resolution of ngspice's operating point, a few 1e-17 W either side of zero. The characteriser reads a DC
+power down to -1 fW as zero and refuses a more negative one. After power-up the diode node settles in
+subthreshold: in ``tests/test_models.py`` the supply power of a tie cell is still about 0.2 pW 1 ms after
+VDD rises and 0.02 pW after 10 ms at the typical corner, falling towards the Liberty's figure. The models
+hold no n-well junction, so the leakage of the well itself to the substrate is not in these figures.
+
 HVTAP
 -----
 
@@ -35,10 +83,11 @@ HVTAP ties the n-well to VDD and the substrate to VSS under the rails, two conta
 so that the ties of taps in facing rows coincide or clear each other. It is two sites wide, so that the pSD
 of its substrate tie meets the least pSD area. The block places it at each row end and at most every 36 um.
 
-HVFILL1
--------
+HVFILL1, HVFILL2 and HVFILL4
+----------------------------
 
-HVFILL1 carries the rails, wells, implants, ThickGateOx and DigiBnd of the row and nothing else.
+The fill cells carry the rails, wells, implants, ThickGateOx and DigiBnd of the row and nothing else, in one,
+two and four sites. The block's filler placement takes the widest that fits each gap.
 
 LSXC_X1
 -------
@@ -165,8 +214,9 @@ characteriser is ``relevo/characterise.py`` and the writer ``relevo/liberty.py``
   output starts within 2 % of one rail and ends within 2 % of the other, 20 ns (25 ns for LSCA_X1) after the
   input ramp.
 - The tables are 7 by 7, input transition by output load. The transition index of a VDDL input is the
-  kit's (0.0186 ns to 2.51 ns). HV inputs take 0.01 ns to 4.0 ns, which covers every transition that an HV
-  output gives from 1 fF up to its ``max_capacitance`` of 0.2 pF (``tests/test_models.py``).
+  kit's (0.0186 ns to 2.51 ns). HV inputs take 0.005 ns to 4.0 ns, which covers every transition that an
+  HV output gives from 1 fF up to its ``max_capacitance`` of 0.2 pF (``tests/test_models.py``). The
+  fastest is HVINV_X4 at 1 fF, 6.1 ps at the typical corner.
 - Internal energy is the energy drawn from VDD and VDDL over the edge's window, less the DC leakage of the
   state it leads to and C·VDD² of the load on a rising output. The supply current of LSCA_X1 decays slowly
   after an edge (about 0.5 uW at the window's end, 6 % of the edge's energy after it), so to each window the
@@ -186,7 +236,9 @@ characteriser is ``relevo/characterise.py`` and the writer ``relevo/liberty.py``
   LSCA_X1 also holds ``lsca_converts_low`` at 0.45 V. The output range is 3.0 V to 3.3 V. No fast corner is
   built, so nothing above the typical supplies is claimed.
 - ``power_down_function`` is ``!VDD + !VDDL + VSS`` on LSXC_X1.X and ``!VDD + VSS`` on LSCA_X1.X, which
-  keeps its level with VDDL off (``lsca_holds_without_vddl``). HVTAP and HVFILL1 have area and pg_pins only.
+  keeps its level with VDDL off (``lsca_holds_without_vddl``). HVTAP and the fill cells have area and
+  pg_pins only. A tie cell has its output's function (``"1"`` or ``"0"``), related supplies and DC
+  leakage, from one operating point a corner, and no arc.
 
 The Verilog models take their ``specify`` delays from the typical Liberty at a transition of 0.174 ns
 (VDDL inputs) or 0.08 ns (HV inputs) and a load of 12 fF, and say so in their first line. ``make block-sim``
@@ -198,9 +250,10 @@ that no input related to VDD gates an sg13_lv device, and that pg_pins, voltage 
 ``input_signal_level`` agree.
 
 In the run of ``make models`` that wrote ``lib/``, on the 8-core build machine, the characterisation took
-six ngspice runs of 100 transients and two DC points each. LSCA_X1 took 93 s and 83 s at the two corners,
-LSXC_X1 18 s and 17 s and HVINV_X1 5 s, so the stage ended in 87 s. The characteriser prints the time that
-these runs would take on 2 and 8 cores, here 108 s and 86 s.
+ten ngspice runs of 100 transients and two DC points each and four runs of one DC point for the tie cells.
+At the typical and the slow corner LSCA_X1 took 93 s and 86 s, HVINV_X4 22 s and 25 s, HVBUF_X2 18 s and
+19 s, LSXC_X1 18 s each and HVINV_X1 8 s each, so the stage ended in 98 s. The characteriser prints the time
+that these runs would take on 2 and 8 cores, here 159 s and 93 s.
 
 The tables below are read from the Liberty files that this run wrote, at a transition of 0.174 ns (VDDL
 inputs) or 0.08 ns (HV inputs) and a load of 12 fF. Energy is the internal energy of a rising and a falling
@@ -208,33 +261,56 @@ output together. Leakage is the mean of the two input states.
 
 .. table:: HVINV_X1, A to Y
 
-   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
-   Corner                 Area   Rise     Fall     Rise      Fall      Energy (fJ)  A (fF)     Leakage
-                          (um2)  (ns)     (ns)     slew (ns) slew (ns)                          (pW)
-   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
-   typ_1p20V_3p30V_25C    7.86   0.114    0.072    0.111     0.063     32.2         5.05       0.47
-   slow_1p08V_3p00V_125C  7.86   0.163    0.098    0.175     0.087     25.7         4.84       52.7
-   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   Corner                 Area   Rise     Fall     Rise       Fall       Energy (fJ)  A (fF)     Leakage
+                          (um2)  (ns)     (ns)     slew (ns)  slew (ns)                          (pW)
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   typ_1p20V_3p30V_25C    7.86   0.114    0.072    0.111      0.063      32.2         5.05       0.47
+   slow_1p08V_3p00V_125C  7.86   0.163    0.098    0.175      0.087      25.7         4.84       52.7
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+
+.. table:: HVINV_X4, A to Y
+
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   Corner                 Area   Rise     Fall     Rise       Fall       Energy (fJ)  A (fF)     Leakage
+                          (um2)  (ns)     (ns)     slew (ns)  slew (ns)                          (pW)
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   typ_1p20V_3p30V_25C    23.59  0.060    0.034    0.042      0.031      104.2        19.52      1.84
+   slow_1p08V_3p00V_125C  23.59  0.077    0.050    0.058      0.037      72.0         18.67      209
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+
+.. table:: HVBUF_X2, A to X
+
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   Corner                 Area   Rise     Fall     Rise       Fall       Energy (fJ)  A (fF)     Leakage
+                          (um2)  (ns)     (ns)     slew (ns)  slew (ns)                          (pW)
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   typ_1p20V_3p30V_25C    18.35  0.130    0.149    0.062      0.048      189.7        5.28       1.39
+   slow_1p08V_3p00V_125C  18.35  0.186    0.214    0.097      0.071      150.2        5.07       157
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+
+HVTIEHI and HVTIELO have a leakage of 0 pW in both Liberty files, except HVTIELO at the slow corner with
+5e-5 pW.
 
 .. table:: LSXC_X1, A to X
 
-   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
-   Corner                 Area   Rise     Fall     Rise      Fall      Energy (fJ)  A (fF)     Leakage
-                          (um2)  (ns)     (ns)     slew (ns) slew (ns)                          (pW)
-   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
-   typ_1p20V_3p30V_25C    26.21  0.482    0.610    0.132     0.108     285.1        5.91       13.9
-   slow_1p08V_3p00V_125C  26.21  1.068    1.199    0.229     0.168     284.7        5.65       187
-   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   Corner                 Area   Rise     Fall     Rise       Fall       Energy (fJ)  A (fF)     Leakage
+                          (um2)  (ns)     (ns)     slew (ns)  slew (ns)                          (pW)
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   typ_1p20V_3p30V_25C    26.21  0.482    0.610    0.132      0.108      285.1        5.91       13.9
+   slow_1p08V_3p00V_125C  26.21  1.068    1.199    0.229      0.168      284.7        5.65       187
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
 
 .. table:: LSCA_X1, A to X
 
-   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
-   Corner                 Area   Rise     Fall     Rise      Fall      Energy (fJ)  A (fF)     Leakage
-                          (um2)  (ns)     (ns)     slew (ns) slew (ns)                          (pW)
-   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
-   typ_1p20V_3p30V_25C    86.49  1.387    3.060    0.136     0.386     2055         3.91       80.6
-   slow_1p08V_3p00V_125C  86.49  2.341    5.258    0.215     0.594     1749         3.81       1250
-   =====================  =====  =======  =======  ========  ========  ===========  =========  =======
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   Corner                 Area   Rise     Fall     Rise       Fall       Energy (fJ)  A (fF)     Leakage
+                          (um2)  (ns)     (ns)     slew (ns)  slew (ns)                          (pW)
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
+   typ_1p20V_3p30V_25C    86.49  1.387    3.060    0.136      0.386      2055         3.91       80.6
+   slow_1p08V_3p00V_125C  86.49  2.341    5.258    0.215      0.594      1749         3.81       1250
+   =====================  =====  =======  =======  =========  =========  ===========  =========  =======
 
 signoff's arcs check compares the sum of the rise and fall energies at one point with its own simulation:
 in the run of ``signoff run --only arcs`` on these files, LSCA_X1 gave 2090 fJ against signoff's 1892 fJ at
@@ -242,11 +318,50 @@ the typical corner and 1776 fJ against 1566 fJ at the slow corner, within its fa
 holds the tail of each edge out to 10 ms, about 0.06 pJ an edge at the typical corner and 0.07 pJ at the
 slow corner. We did not find out which window signoff's figure takes. The other cells agree within 0.2 %.
 
-Two figures were compared with a second calculation. ``tests/test_models.py`` simulates one table point
-of HVINV_X1, LSXC_X1 and LSCA_X1 again in a deck of its own with ngspice's own measures, the input held
-50 us at each level, and requires the delays within 2 % and the rise and fall energies within 5 % of the
-typical Liberty. The rise and fall energies matter there, since signoff compares only their sum. In the
+Three figures were compared with a second calculation. ``tests/test_models.py`` simulates one table point
+of every logic cell again in a deck of its own with ngspice's own measures, the input held 50 us at each
+level, and requires the delays within 2 % and the rise and fall energies within 5 % of the typical Liberty.
+For the tie cells, which signoff does not simulate, it powers VDD up and requires the output at its rail and
+the supply power within 0.1 pW of the Liberty's leakage after 10 ms, at both corners. The rise and fall energies matter there, since signoff compares only their sum. In the
 run that wrote ``lib/``, LSCA_X1's energies at 0.33 ns and 0.2 pF came out 2.1 % and 0.4 % from the
 table. The input capacitance of HVINV_X1 agrees with a hand estimate. The kit's models give the thick oxide
 7.43 nm in the nMOS and 6.95 nm in the pMOS, or 4.65 fF/um2 and 4.97 fF/um2, so gates of 1.0 um and
 1.43 um by 0.45 um hold 2.09 fF and 3.20 fF, 5.3 fF in all against 5.05 fF in the typical Liberty.
+
+Beside the kit's cells
+----------------------
+
+``python -m relevo.kitcompare`` sets each cell of our row beside the nearest cell of the kit's
+sg13g2_stdcell library. HVINV_X1 and HVINV_X4 stand beside sg13g2_inv_1 and sg13g2_inv_4, HVBUF_X2 beside
+sg13g2_buf_2, HVTIEHI and HVTIELO beside sg13g2_tiehi and sg13g2_tielo, and HVFILL1, HVFILL2 and HVFILL4
+beside sg13g2_fill_1, sg13g2_fill_2 and sg13g2_fill_4. Our figures are read from our typical Liberty and
+the kit's from its own typical Liberty, ``sg13g2_stdcell_typ_1p20V_25C``.
+
+- Delay is cell_rise and cell_fall, and energy is rise_power and fall_power of the output's internal power.
+  Rise and fall name the output's edge. Each is taken at one input transition and one load, given in the
+  table's title.
+- Values between grid points are interpolated bilinearly in each table's own index_1 (input transition)
+  and index_2 (load), as STA tools read Liberty. A point outside a table's index is never extrapolated. It
+  stops the script, as a missing cell, table or attribute does.
+- Energy is per transition, in pJ. Neither Liberty gives a unit for internal power, which STA tools take
+  as capacitive_load_unit times voltage_unit squared (1 pF and 1 V in both files). Neither header says
+  whether the load's C·VDD² is included. Our characterisation takes it off (see Liberty and Verilog models
+  above), and the kit's tables leave it out too. The rise_power and fall_power of sg13g2_inv_1 stay below
+  11 fJ over the whole table, while C·VDD² of its largest load of 0.3 pF is 432 fJ.
+- Leakage is cell_leakage_power in pW, which both libraries give as the mean over the input states.
+- Tie and fill cells have no timing, so their delay and energy read "none".
+
+The supplies differ. Our cells are sg13_hv devices on VDD 3.3 V and the kit's are sg13_lv devices on
+1.2 V, and each library is read at its own nominal supply. Area and leakage are the main comparison.
+Energy per transition scales about with the square of the supply, and the note below the table gives the
+factor between the two. Each delay is measured on its own cell's swing, so a delay at our 3.3 V swing is
+not a like-for-like speed figure against a 1.2 V cell. In our Liberty the fall energy of HVINV_X1 and
+HVINV_X4 is below zero at fast input edges, so the sum of rise and fall energy is the figure to set beside
+the kit's.
+
+In the table below, written from the Liberty of the run above, the thick-oxide row pays 1.1 to 2.2 times the
+kit's area for the same function, most for the strong cells, whose 0.45 um gates and wider fingers set the
+pitch. In return its leakage at 25 C is 130 to 140 times lower in the logic cells, and the tie cells hold no
+leaking path at all against the 58 pW of the kit's.
+
+.. include:: runs/kit_comparison.rst

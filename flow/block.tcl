@@ -57,8 +57,9 @@ draw_vddl
 write_def $out/1_floorplan.def
 
 # PLACEMENT
-# No Liberty exists yet, so nothing is timing driven and nothing is buffered or resized. Once it exists,
-# repair_design and clock-tree synthesis must stay off every VDDL net (design review DR3).
+# The flow reads no Liberty, although the cells have one, so nothing is timing driven and nothing is buffered
+# or resized. Once it reads one, repair_design and clock-tree synthesis must stay off every VDDL net (design
+# review DR3).
 # A pin on the Metal2 track beside a VSS strap would come 0.19 um from it (M2.b 0.21 um)
 set clear {}
 foreach column {0 2} {
@@ -81,7 +82,7 @@ puts "detailed routing left $violations violations"
 if {$violations > 0} {
   error "detailed routing left $violations violations"
 }
-filler_placement HVFILL1
+filler_placement {HVFILL4 HVFILL2 HVFILL1}
 check_placement -verbose
 foreach net {VDD VSS VDDL} {
   check_power_grid -net $net

@@ -6,7 +6,10 @@ module relevo_block (
   (* supply = "VDD" *) output clk_hn,
   (* supply = "VDD" *) output [6:0] ca_hn,
   (* supply = "VDD" *) output [11:0] xc_hn,
-  (* supply = "VDD" *) output mode_q
+  (* supply = "VDD" *) output mode_q,
+  (* supply = "VDD" *) output clk_hb,
+  (* supply = "VDD" *) output mode_hn,
+  (* supply = "VDD" *) output [3:0] id_h
 );
 
   wire clk_h;
@@ -73,5 +76,15 @@ module relevo_block (
   // HV path from an HV input
   HVINV_X1 inv_mode0 (.A(mode_h), .Y(mode_n));
   HVINV_X1 inv_mode1 (.A(mode_n), .Y(mode_q));
+
+  // Buffered shifted clock and strong inverted mode
+  HVBUF_X2 buf_clk (.A(clk_h), .X(clk_hb));
+  HVINV_X4 drive_mode (.A(mode_h), .Y(mode_hn));
+
+  // Hard-wired ID 4'b0101
+  HVTIEHI tie_id0 (.L_HI(id_h[0]));
+  HVTIELO tie_id1 (.L_LO(id_h[1]));
+  HVTIEHI tie_id2 (.L_HI(id_h[2]));
+  HVTIELO tie_id3 (.L_LO(id_h[3]));
 
 endmodule

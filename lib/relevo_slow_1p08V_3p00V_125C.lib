@@ -32,13 +32,13 @@ library (relevo_slow_1p08V_3p00V_125C) {
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+    index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   power_lut_template (power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+    index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   cell (HVINV_X1) {
@@ -80,10 +80,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0432115, 0.0820308, 0.144935, 0.259524, 0.478756, 0.916608, 1.79198", \
+            "0.0429411, 0.0815978, 0.143946, 0.258218, 0.47728, 0.91504, 1.79037", \
             "0.0469423, 0.0856235, 0.149471, 0.264817, 0.48454, 0.922707, 1.79824", \
             "0.0636807, 0.100206, 0.163362, 0.279091, 0.499329, 0.93794, 1.81376", \
             "0.0912323, 0.140049, 0.204044, 0.317898, 0.5374, 0.975876, 1.85179", \
@@ -93,10 +93,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.026029, 0.0455324, 0.077846, 0.137091, 0.250667, 0.477631, 0.931457", \
+            "0.0247928, 0.0443562, 0.0765102, 0.135675, 0.249209, 0.476149, 0.929962", \
             "0.0310519, 0.0506531, 0.0832857, 0.142755, 0.256437, 0.483471, 0.937324", \
             "0.0400495, 0.065085, 0.0976206, 0.157185, 0.271006, 0.498024, 0.9519", \
             "0.0452956, 0.0837575, 0.130202, 0.19344, 0.30684, 0.533586, 0.98721", \
@@ -106,10 +106,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0364022, 0.0864552, 0.17432, 0.337586, 0.651645, 1.27977, 2.53603", \
+            "0.0362785, 0.0863776, 0.174276, 0.337574, 0.651632, 1.27976, 2.53603", \
             "0.0364423, 0.0872971, 0.174743, 0.337845, 0.651724, 1.27983, 2.53605", \
             "0.0430603, 0.0874929, 0.174876, 0.338027, 0.651857, 1.27984, 2.53609", \
             "0.0641613, 0.107361, 0.182123, 0.338018, 0.651883, 1.27987, 2.53609", \
@@ -119,10 +119,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0176151, 0.0421145, 0.0850221, 0.164999, 0.318849, 0.626608, 1.24216", \
+            "0.0174816, 0.0419291, 0.0849534, 0.164945, 0.318819, 0.626594, 1.24215", \
             "0.0175941, 0.0422098, 0.0858548, 0.165318, 0.319103, 0.626756, 1.2422", \
             "0.0291512, 0.0479703, 0.0865592, 0.165967, 0.319376, 0.626858, 1.24229", \
             "0.0500288, 0.0770101, 0.110285, 0.174989, 0.319421, 0.626883, 1.24228", \
@@ -135,12 +135,12 @@ library (relevo_slow_1p08V_3p00V_125C) {
       internal_power () {
         related_pin : "A";
         rise_power (power_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0322644, 0.0342557, 0.0350918, 0.0354975, 0.0357067, 0.0358145, 0.0358701", \
+            "0.0331256, 0.0349817, 0.0354878, 0.0357117, 0.0358205, 0.0358756, 0.0359037", \
             "0.0307026, 0.032559, 0.0339054, 0.0347904, 0.0353093, 0.035601, 0.0357546", \
-            "0.0312873, 0.0317844, 0.0327257, 0.0338019, 0.0346314, 0.0351808, 0.0355", \
+            "0.0312873, 0.0317844, 0.0327257, 0.0338019, 0.0346314, 0.0351808, 0.0355001", \
             "0.0361713, 0.0348801, 0.0341613, 0.0341562, 0.0345034, 0.0349595, 0.0353172", \
             "0.0558483, 0.0524534, 0.0488644, 0.0450655, 0.0416921, 0.0391346, 0.0375698", \
             "0.108693, 0.102595, 0.0953904, 0.0867104, 0.0764004, 0.0651191, 0.0548658", \
@@ -148,19 +148,299 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         fall_power (power_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "-0.00772565, -0.0066065, -0.00614221, -0.00592283, -0.00581366, -0.0057544, -0.00572536", \
+            "-0.00738564, -0.00622354, -0.00594204, -0.00581938, -0.00576184, -0.0057289, -0.00571331", \
             "-0.00874121, -0.00747135, -0.00669358, -0.00624349, -0.00598453, -0.00584319, -0.00576936", \
-            "-0.00829215, -0.00768708, -0.00701957, -0.00649841, -0.00614792, -0.00593685, -0.00581975", \
-            "-0.00379899, -0.00472756, -0.00518984, -0.00537912, -0.00546852, -0.0055379, -0.00559508", \
-            "0.0159565, 0.0125196, 0.00898943, 0.0055346, 0.00241581, -0.000239381, -0.00229103", \
+            "-0.00829215, -0.00768708, -0.00701957, -0.00649841, -0.00614792, -0.00593685, -0.00581974", \
+            "-0.00379898, -0.00472755, -0.00518984, -0.00537912, -0.00546851, -0.0055379, -0.00559507", \
+            "0.0159565, 0.0125196, 0.00898943, 0.00553461, 0.00241581, -0.000239379, -0.00229103", \
             "0.0690939, 0.0633242, 0.0560786, 0.0470411, 0.0366803, 0.0259544, 0.0162009", \
             "0.199303, 0.191407, 0.180562, 0.165162, 0.144115, 0.117605, 0.0887442" \
           );
         }
       }
+    }
+  }
+  cell (HVINV_X4) {
+    area : 23.5872;
+    cell_leakage_power : 209.142;
+    leakage_power () {
+      when : "A";
+      value : 314.21;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 104.075;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0186686;
+      rise_capacitance : 0.0186704;
+      fall_capacitance : 0.0186668;
+      max_transition : 4;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0263081, 0.0390782, 0.0573371, 0.0872498, 0.142741, 0.252591, 0.471641", \
+            "0.0334706, 0.0435738, 0.0608159, 0.0916608, 0.148311, 0.259166, 0.478924", \
+            "0.0469176, 0.0597541, 0.07667, 0.106031, 0.16234, 0.273504, 0.493751", \
+            "0.0692379, 0.0862021, 0.110294, 0.146751, 0.203073, 0.312498, 0.53188", \
+            "0.129247, 0.155005, 0.190415, 0.243104, 0.324425, 0.45501, 0.671881", \
+            "0.254358, 0.293245, 0.346622, 0.424053, 0.539989, 0.721291, 1.01022", \
+            "0.523077, 0.579679, 0.65801, 0.771803, 0.940853, 1.19947, 1.59619" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0163139, 0.0227925, 0.0319085, 0.0471453, 0.0757679, 0.132636, 0.246159", \
+            "0.0238745, 0.0292255, 0.0379431, 0.0535037, 0.0826378, 0.139771, 0.253419", \
+            "0.0274244, 0.0370512, 0.0499124, 0.0680485, 0.0969512, 0.154171, 0.267956", \
+            "0.0265512, 0.040922, 0.060435, 0.0886092, 0.1294, 0.190477, 0.30384", \
+            "0.00576878, 0.0288994, 0.0606855, 0.106537, 0.173963, 0.274592, 0.423087", \
+            "-0.0704577, -0.0348323, 0.0139514, 0.0843936, 0.188239, 0.344609, 0.576213", \
+            "-0.283049, -0.231461, -0.159829, -0.0553461, 0.0996569, 0.334237, 0.683739" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0194721, 0.0319929, 0.053959, 0.0947649, 0.173269, 0.330297, 0.644362", \
+            "0.0193591, 0.0320399, 0.0544836, 0.0953385, 0.173655, 0.330556, 0.644479", \
+            "0.0313975, 0.0399464, 0.0579791, 0.0956314, 0.173906, 0.330746, 0.644508", \
+            "0.0445024, 0.0594421, 0.0817833, 0.114207, 0.181459, 0.330752, 0.644593", \
+            "0.0814699, 0.102703, 0.132738, 0.178598, 0.253154, 0.380776, 0.65854", \
+            "0.153978, 0.185766, 0.228802, 0.291585, 0.387836, 0.549254, 0.821098", \
+            "0.295344, 0.341254, 0.406348, 0.500655, 0.639345, 0.851715, 1.19393" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.00916964, 0.0152656, 0.0260218, 0.0459988, 0.084439, 0.161366, 0.315246", \
+            "0.0108449, 0.0158099, 0.0260995, 0.0462516, 0.0854711, 0.161971, 0.315482", \
+            "0.020663, 0.0272777, 0.0365287, 0.0513603, 0.0860777, 0.162423, 0.315801", \
+            "0.0369461, 0.0474986, 0.0613912, 0.0805993, 0.110003, 0.172306, 0.315944", \
+            "0.0787268, 0.0972338, 0.121361, 0.153061, 0.198573, 0.26836, 0.382244", \
+            "0.160143, 0.191093, 0.231038, 0.284223, 0.357468, 0.462994, 0.620546", \
+            "0.32282, 0.371576, 0.435953, 0.523584, 0.644623, 0.814395, 1.05305" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.108182, 0.116857, 0.123163, 0.126107, 0.127622, 0.128458, 0.128893", \
+            "0.105525, 0.108276, 0.112336, 0.11706, 0.121477, 0.124834, 0.126896", \
+            "0.111677, 0.111423, 0.11182, 0.113781, 0.116932, 0.120957, 0.124252", \
+            "0.133833, 0.131544, 0.128726, 0.125181, 0.122845, 0.122687, 0.123909", \
+            "0.216688, 0.211172, 0.203884, 0.194279, 0.18184, 0.166966, 0.153124", \
+            "0.431954, 0.423485, 0.411228, 0.393272, 0.368073, 0.334365, 0.2926", \
+            "0.955011, 0.943615, 0.926626, 0.900442, 0.860323, 0.800464, 0.718952" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "-0.0459155, -0.0384048, -0.0341182, -0.032495, -0.0316548, -0.0312056, -0.0309685", \
+            "-0.0457998, -0.0432913, -0.0402178, -0.0371088, -0.0345758, -0.0328578, -0.0318379", \
+            "-0.0412585, -0.0408929, -0.0398296, -0.0379897, -0.0357678, -0.0338203, -0.0324516", \
+            "-0.0198321, -0.0220734, -0.0244916, -0.0267275, -0.0282965, -0.0291394, -0.0295999", \
+            "0.0632923, 0.058069, 0.0508048, 0.0409549, 0.0286749, 0.0150922, 0.00226702", \
+            "0.279127, 0.27145, 0.26005, 0.242755, 0.217276, 0.1821, 0.140004", \
+            "0.80296, 0.793068, 0.777892, 0.753759, 0.715447, 0.65576, 0.570738" \
+          );
+        }
+      }
+    }
+  }
+  cell (HVBUF_X2) {
+    area : 18.3456;
+    cell_leakage_power : 157.274;
+    leakage_power () {
+      when : "A";
+      value : 131.23;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 183.319;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00506987;
+      rise_capacitance : 0.00506953;
+      fall_capacitance : 0.00507022;
+      max_transition : 4;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.107668, 0.130703, 0.165248, 0.225076, 0.336665, 0.556952, 0.995439", \
+            "0.114068, 0.13714, 0.171677, 0.231524, 0.343146, 0.563409, 1.00186", \
+            "0.128436, 0.151415, 0.185738, 0.245398, 0.357112, 0.57746, 1.01604", \
+            "0.160876, 0.183938, 0.217715, 0.276579, 0.387861, 0.608345, 1.04716", \
+            "0.208062, 0.234083, 0.269898, 0.328848, 0.439295, 0.659336, 1.09789", \
+            "0.230969, 0.2613, 0.302064, 0.364705, 0.475727, 0.695649, 1.13396", \
+            "0.161026, 0.197449, 0.24542, 0.316889, 0.434319, 0.659283, 1.10572" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.147604, 0.168548, 0.195747, 0.235276, 0.298972, 0.415623, 0.643313", \
+            "0.151721, 0.1726, 0.199942, 0.239483, 0.303295, 0.419968, 0.647631", \
+            "0.16582, 0.186589, 0.213806, 0.253313, 0.317126, 0.433838, 0.66151", \
+            "0.207635, 0.228132, 0.255056, 0.294472, 0.358255, 0.474988, 0.702675", \
+            "0.319403, 0.342528, 0.372085, 0.414496, 0.480447, 0.598231, 0.825712", \
+            "0.522024, 0.54932, 0.583641, 0.632139, 0.703851, 0.824795, 1.05331", \
+            "0.901584, 0.934718, 0.977205, 1.03591, 1.1213, 1.25584, 1.49475" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0319428, 0.0552377, 0.0965338, 0.176245, 0.332532, 0.64651, 1.27466", \
+            "0.0321125, 0.0555119, 0.0967272, 0.176613, 0.332779, 0.646614, 1.27473", \
+            "0.0321186, 0.0555414, 0.0968385, 0.176845, 0.332859, 0.646755, 1.27478", \
+            "0.0346062, 0.0575687, 0.0978632, 0.17687, 0.333008, 0.646702, 1.27474", \
+            "0.0438343, 0.0680638, 0.106558, 0.181819, 0.335136, 0.64763, 1.27476", \
+            "0.0594551, 0.0857505, 0.125395, 0.196948, 0.344499, 0.653047, 1.27798", \
+            "0.0857355, 0.114851, 0.157555, 0.22929, 0.371591, 0.677192, 1.30073" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0334103, 0.0488873, 0.0708201, 0.107689, 0.178301, 0.325435, 0.629425", \
+            "0.0336646, 0.0493812, 0.0714966, 0.108497, 0.178768, 0.32577, 0.629524", \
+            "0.0337193, 0.0495341, 0.0714494, 0.10849, 0.178895, 0.326024, 0.629588", \
+            "0.0340774, 0.0497913, 0.0721464, 0.108948, 0.179452, 0.326102, 0.629599", \
+            "0.0456902, 0.0624453, 0.0846086, 0.11958, 0.18688, 0.329621, 0.630419", \
+            "0.0641877, 0.0837541, 0.107405, 0.143134, 0.205778, 0.340903, 0.636422", \
+            "0.0950128, 0.118865, 0.147783, 0.187786, 0.251487, 0.380339, 0.664255" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0488345, 0.0494889, 0.051148, 0.0533743, 0.0553747, 0.0567673, 0.0575802", \
+            "0.04771, 0.0482818, 0.0497618, 0.0520839, 0.0541847, 0.0556081, 0.0564254", \
+            "0.0473495, 0.0478188, 0.0490904, 0.051072, 0.0533115, 0.0549126, 0.0558678", \
+            "0.0518586, 0.0514287, 0.0516585, 0.0527216, 0.0545821, 0.0562933, 0.0575303", \
+            "0.0749488, 0.0729281, 0.0714357, 0.0705968, 0.0706308, 0.0715378, 0.072644", \
+            "0.1392, 0.134493, 0.13086, 0.127429, 0.124814, 0.123141, 0.122602", \
+            "0.294212, 0.285918, 0.278873, 0.27221, 0.265606, 0.259351, 0.254668" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.106633, 0.105113, 0.104642, 0.104838, 0.105154, 0.105363, 0.105452", \
+            "0.104368, 0.102832, 0.102397, 0.102593, 0.102887, 0.103112, 0.103215", \
+            "0.103299, 0.10166, 0.101118, 0.101278, 0.101577, 0.101843, 0.101985", \
+            "0.106487, 0.104474, 0.103477, 0.103311, 0.103528, 0.103844, 0.104069", \
+            "0.131047, 0.127402, 0.124498, 0.122539, 0.121434, 0.120944, 0.120762", \
+            "0.195093, 0.189657, 0.184185, 0.179409, 0.175605, 0.172874, 0.171167", \
+            "0.348938, 0.341711, 0.33315, 0.323931, 0.315386, 0.30812, 0.302684" \
+          );
+        }
+      }
+    }
+  }
+  cell (HVTIEHI) {
+    area : 7.8624;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (L_HI) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+    }
+  }
+  cell (HVTIELO) {
+    area : 7.8624;
+    cell_leakage_power : 5.0453e-05;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (L_LO) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "0";
     }
   }
   cell (HVTAP) {
@@ -179,6 +459,36 @@ library (relevo_slow_1p08V_3p00V_125C) {
   }
   cell (HVFILL1) {
     area : 2.6208;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (HVFILL2) {
+    area : 5.2416;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (HVFILL4) {
+    area : 10.4832;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;

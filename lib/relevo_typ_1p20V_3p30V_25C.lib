@@ -32,13 +32,13 @@ library (relevo_typ_1p20V_3p30V_25C) {
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+    index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   power_lut_template (power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+    index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   cell (HVINV_X1) {
@@ -80,10 +80,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0278579, 0.0531425, 0.0938349, 0.167401, 0.307735, 0.587722, 1.14733", \
+            "0.0275222, 0.0526608, 0.0928974, 0.16615, 0.30629, 0.586171, 1.14572", \
             "0.0333467, 0.0575398, 0.098659, 0.172721, 0.3135, 0.593804, 1.15359", \
             "0.0490164, 0.0748158, 0.114441, 0.187963, 0.328759, 0.609277, 1.16927", \
             "0.0773643, 0.112277, 0.158682, 0.230422, 0.369241, 0.648621, 1.20808", \
@@ -93,10 +93,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0185962, 0.0325588, 0.0553826, 0.0970635, 0.176863, 0.336263, 0.65496", \
+            "0.017751, 0.0316289, 0.054327, 0.0959288, 0.175681, 0.335056, 0.653741", \
             "0.0230313, 0.0369024, 0.059917, 0.101755, 0.181642, 0.341059, 0.659784", \
             "0.025614, 0.0467351, 0.0723714, 0.114079, 0.193827, 0.353196, 0.67185", \
             "0.0220851, 0.0529017, 0.0913804, 0.144022, 0.224595, 0.383267, 0.701417", \
@@ -106,10 +106,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0227883, 0.0545353, 0.110156, 0.213615, 0.412635, 0.810723, 1.60691", \
+            "0.0226965, 0.0543986, 0.110088, 0.213577, 0.41262, 0.810714, 1.60691", \
             "0.0226865, 0.0550219, 0.110807, 0.213982, 0.412829, 0.810824, 1.60695", \
             "0.0334707, 0.0584844, 0.111057, 0.214223, 0.412997, 0.810843, 1.60701", \
             "0.0485234, 0.0808088, 0.125621, 0.218175, 0.41291, 0.81091, 1.60697", \
@@ -119,10 +119,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0117021, 0.0286777, 0.0581189, 0.112949, 0.21852, 0.42971, 0.852149", \
+            "0.0117001, 0.0284843, 0.0579955, 0.112883, 0.218479, 0.429696, 0.852141", \
             "0.0139049, 0.0287063, 0.0586285, 0.113654, 0.218938, 0.429939, 0.852231", \
             "0.0248109, 0.0401379, 0.0629941, 0.114455, 0.219179, 0.430068, 0.852348", \
             "0.0437849, 0.0657528, 0.0928119, 0.134907, 0.224934, 0.430122, 0.852292", \
@@ -135,23 +135,23 @@ library (relevo_typ_1p20V_3p30V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (power_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0387781, 0.0415647, 0.0430901, 0.0439227, 0.044378, 0.0446204, 0.0447451", \
+            "0.0402436, 0.0429042, 0.0438996, 0.0443804, 0.0446266, 0.0447527, 0.0448176", \
             "0.0376351, 0.0393392, 0.041086, 0.042577, 0.0435772, 0.0441758, 0.0445057", \
             "0.0412826, 0.0405698, 0.0408645, 0.0416466, 0.0427012, 0.0435519, 0.0441089", \
             "0.0533924, 0.0506713, 0.0477766, 0.0458921, 0.0448089, 0.0444185, 0.0444049", \
-            "0.0980511, 0.0922329, 0.0856851, 0.0778423, 0.0692757, 0.0609851, 0.0544418", \
+            "0.0980511, 0.0922328, 0.0856851, 0.0778423, 0.0692757, 0.0609851, 0.0544418", \
             "0.213906, 0.204821, 0.193142, 0.178043, 0.15901, 0.135401, 0.109866", \
             "0.495276, 0.483115, 0.466394, 0.442293, 0.408428, 0.363091, 0.305883" \
           );
         }
         fall_power (power_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "-0.0111716, -0.0094688, -0.00868985, -0.00829319, -0.00808883, -0.0079824, -0.00792672", \
+            "-0.0103517, -0.00885595, -0.00833862, -0.00810799, -0.00799638, -0.00793586, -0.00790402", \
             "-0.0117432, -0.0103943, -0.0093837, -0.00873617, -0.00834162, -0.00811595, -0.00799548", \
             "-0.00863828, -0.00889448, -0.00870554, -0.0084159, -0.00818801, -0.00804088, -0.00795745", \
             "0.00307069, 0.000357919, -0.00187069, -0.00364115, -0.00501272, -0.00606352, -0.00680766", \
@@ -161,6 +161,286 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
       }
+    }
+  }
+  cell (HVINV_X4) {
+    area : 23.5872;
+    cell_leakage_power : 1.84459;
+    leakage_power () {
+      when : "A";
+      value : 2.14529;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 1.5439;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0195208;
+      rise_capacitance : 0.0195219;
+      fall_capacitance : 0.0195196;
+      max_transition : 4;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0177859, 0.0255321, 0.0371155, 0.0565813, 0.0923435, 0.162755, 0.302885", \
+            "0.0256458, 0.0315779, 0.0421292, 0.0615534, 0.098144, 0.169372, 0.310135", \
+            "0.0375847, 0.046625, 0.0596021, 0.0786379, 0.11398, 0.184662, 0.325411", \
+            "0.0617976, 0.0741955, 0.0914512, 0.117353, 0.158245, 0.227216, 0.365959", \
+            "0.129649, 0.149215, 0.17591, 0.214409, 0.272791, 0.366532, 0.516449", \
+            "0.279324, 0.308996, 0.349459, 0.408143, 0.494874, 0.627466, 0.833769", \
+            "0.613918, 0.657067, 0.716845, 0.803729, 0.932334, 1.1272, 1.42073" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0122296, 0.0165992, 0.0229206, 0.0337658, 0.0539513, 0.0939307, 0.173674", \
+            "0.0165432, 0.021603, 0.0282267, 0.0390834, 0.0595578, 0.0997838, 0.179622", \
+            "0.0156971, 0.0234759, 0.0341707, 0.0495394, 0.0720207, 0.112046, 0.191826", \
+            "0.00774008, 0.0190766, 0.0346531, 0.0571261, 0.0908594, 0.141831, 0.222653", \
+            "-0.0319224, -0.0139506, 0.0105342, 0.0466291, 0.100197, 0.181612, 0.303788", \
+            "-0.148728, -0.121842, -0.0846178, -0.0301952, 0.0509, 0.17443, 0.360168", \
+            "-0.448614, -0.410635, -0.357208, -0.278119, -0.159357, 0.0225262, 0.297101" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.012304, 0.020258, 0.0341415, 0.0599895, 0.109731, 0.209251, 0.408296", \
+            "0.014154, 0.0206359, 0.0342776, 0.0607911, 0.110223, 0.209634, 0.408472", \
+            "0.022715, 0.0310473, 0.0416025, 0.0637266, 0.110491, 0.209793, 0.408691", \
+            "0.0354265, 0.0458388, 0.0612522, 0.085831, 0.125778, 0.214109, 0.408623", \
+            "0.0691777, 0.0849384, 0.107071, 0.139159, 0.190914, 0.278915, 0.443899", \
+            "0.136073, 0.159788, 0.19381, 0.240859, 0.310889, 0.422021, 0.612428", \
+            "0.280296, 0.308748, 0.35589, 0.427655, 0.533235, 0.691713, 0.933157" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.00611871, 0.010307, 0.0177285, 0.0314355, 0.057788, 0.110578, 0.216179", \
+            "0.00989813, 0.0130812, 0.0189265, 0.0315139, 0.0582323, 0.11138, 0.216509", \
+            "0.0176655, 0.0233926, 0.0310163, 0.042266, 0.0630341, 0.111986, 0.216702", \
+            "0.0330727, 0.0417615, 0.0529463, 0.0689762, 0.0928241, 0.132828, 0.22317", \
+            "0.0728616, 0.0883364, 0.108053, 0.134562, 0.171836, 0.227597, 0.315958", \
+            "0.152067, 0.177727, 0.211267, 0.255767, 0.316906, 0.403887, 0.530185", \
+            "0.319172, 0.357965, 0.410456, 0.482883, 0.583584, 0.725605, 0.92371" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.135134, 0.143694, 0.150915, 0.155924, 0.158993, 0.160801, 0.161781", \
+            "0.132737, 0.134196, 0.137178, 0.142529, 0.148088, 0.15371, 0.157674", \
+            "0.151368, 0.149622, 0.147545, 0.146238, 0.147441, 0.150252, 0.154351", \
+            "0.203378, 0.198733, 0.192979, 0.18517, 0.175202, 0.167759, 0.163014", \
+            "0.387028, 0.378437, 0.366555, 0.350112, 0.326934, 0.296514, 0.261657", \
+            "0.854732, 0.842788, 0.825089, 0.797728, 0.756782, 0.698284, 0.621441", \
+            "1.98446, 1.96919, 1.94586, 1.90885, 1.84989, 1.75668, 1.62019" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "-0.0577428, -0.0504693, -0.0461031, -0.0433639, -0.0417862, -0.0409275, -0.0404799", \
+            "-0.0575543, -0.0555574, -0.0526409, -0.0491305, -0.0458448, -0.0433843, -0.0418284", \
+            "-0.0408794, -0.0423128, -0.0433796, -0.0436148, -0.0429944, -0.0419507, -0.041124", \
+            "0.0103667, 0.00554075, -0.000580467, -0.00790803, -0.0155148, -0.0224877, -0.0281751", \
+            "0.194028, 0.18552, 0.17315, 0.155169, 0.130426, 0.0994841, 0.0662077", \
+            "0.662049, 0.650465, 0.632894, 0.605387, 0.562836, 0.499407, 0.415163", \
+            "1.79228, 1.77795, 1.7556, 1.71934, 1.66018, 1.56409, 1.41789" \
+          );
+        }
+      }
+    }
+  }
+  cell (HVBUF_X2) {
+    area : 18.3456;
+    cell_leakage_power : 1.38767;
+    leakage_power () {
+      when : "A";
+      value : 1.30907;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 1.46627;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00528077;
+      rise_capacitance : 0.00528089;
+      fall_capacitance : 0.00528064;
+      max_transition : 4;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0762463, 0.0909003, 0.112828, 0.151053, 0.222537, 0.363554, 0.643996", \
+            "0.0815773, 0.096222, 0.118148, 0.156316, 0.227894, 0.368903, 0.649332", \
+            "0.0942238, 0.108732, 0.130378, 0.168225, 0.239688, 0.380775, 0.661313", \
+            "0.114881, 0.130061, 0.151813, 0.189256, 0.259981, 0.400848, 0.681429", \
+            "0.131224, 0.148607, 0.172154, 0.209975, 0.279968, 0.420046, 0.700286", \
+            "0.0963407, 0.117123, 0.144514, 0.185851, 0.257428, 0.398836, 0.680202", \
+            "-0.0868331, -0.0613151, -0.0284566, 0.0197584, 0.0974652, 0.24283, 0.533025" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0951539, 0.10914, 0.127493, 0.154444, 0.198252, 0.279443, 0.439038", \
+            "0.100063, 0.113905, 0.132252, 0.15923, 0.203148, 0.28437, 0.44396", \
+            "0.116576, 0.13035, 0.148585, 0.175494, 0.21941, 0.300656, 0.460286", \
+            "0.159646, 0.173772, 0.192041, 0.218988, 0.262847, 0.344005, 0.503529", \
+            "0.267341, 0.283587, 0.304342, 0.334224, 0.38039, 0.462595, 0.622136", \
+            "0.477378, 0.497011, 0.521897, 0.556869, 0.60975, 0.696452, 0.857427", \
+            "0.894837, 0.918705, 0.94957, 0.992925, 1.0567, 1.15714, 1.3305" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0209575, 0.0356376, 0.0615647, 0.111889, 0.210884, 0.409875, 0.807984", \
+            "0.0209341, 0.0356677, 0.0617415, 0.112167, 0.211271, 0.410022, 0.808061", \
+            "0.020977, 0.0357931, 0.0618678, 0.112341, 0.211553, 0.41026, 0.808134", \
+            "0.024308, 0.0389343, 0.0640509, 0.113442, 0.211655, 0.410278, 0.80819", \
+            "0.0321251, 0.0477571, 0.0719852, 0.118521, 0.214253, 0.411769, 0.808843", \
+            "0.0458566, 0.0627219, 0.0885984, 0.1333, 0.225747, 0.420955, 0.815274", \
+            "0.0690827, 0.0879518, 0.11545, 0.161793, 0.251454, 0.444761, 0.844938" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0221942, 0.0324405, 0.0471763, 0.0720803, 0.120253, 0.221498, 0.430633", \
+            "0.0221933, 0.032626, 0.0475323, 0.0724751, 0.120719, 0.221957, 0.430772", \
+            "0.0222316, 0.0327288, 0.0476206, 0.0726183, 0.120807, 0.221954, 0.431039", \
+            "0.0252539, 0.0354506, 0.0498926, 0.0739611, 0.121576, 0.22246, 0.431013", \
+            "0.0349735, 0.0466749, 0.0617678, 0.0852781, 0.129962, 0.226402, 0.432383", \
+            "0.0520017, 0.0664978, 0.0837431, 0.108706, 0.151564, 0.241514, 0.439336", \
+            "0.079906, 0.097894, 0.119788, 0.149052, 0.195628, 0.283086, 0.475856" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.0609385, 0.0610525, 0.0625066, 0.0650934, 0.0678161, 0.0699033, 0.0711854", \
+            "0.059472, 0.0594736, 0.0607095, 0.0630385, 0.0660431, 0.0682642, 0.0696107", \
+            "0.061221, 0.0609175, 0.0615399, 0.0632623, 0.065891, 0.0683914, 0.0700468", \
+            "0.0749556, 0.0732265, 0.0721152, 0.071977, 0.0732684, 0.075325, 0.0770882", \
+            "0.12916, 0.12472, 0.121129, 0.118055, 0.115996, 0.115337, 0.115971", \
+            "0.27027, 0.261359, 0.254367, 0.247089, 0.240429, 0.234812, 0.231046", \
+            "0.602602, 0.589547, 0.576007, 0.563566, 0.550615, 0.537071, 0.524693" \
+          );
+        }
+        fall_power (power_7x7) {
+          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
+          values ( \
+            "0.135239, 0.132789, 0.131714, 0.131576, 0.131658, 0.131692, 0.131655", \
+            "0.131731, 0.129172, 0.128071, 0.127917, 0.127966, 0.128036, 0.128039", \
+            "0.132256, 0.129512, 0.12817, 0.127874, 0.127951, 0.12813, 0.128229", \
+            "0.145813, 0.142037, 0.139435, 0.137976, 0.137285, 0.137089, 0.137027", \
+            "0.201508, 0.195419, 0.189761, 0.185179, 0.181728, 0.179471, 0.178209", \
+            "0.342503, 0.334062, 0.324466, 0.31479, 0.306209, 0.29912, 0.294049", \
+            "0.673451, 0.662964, 0.649417, 0.632864, 0.615624, 0.599596, 0.586265" \
+          );
+        }
+      }
+    }
+  }
+  cell (HVTIEHI) {
+    area : 7.8624;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (L_HI) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+    }
+  }
+  cell (HVTIELO) {
+    area : 7.8624;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (L_LO) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "0";
     }
   }
   cell (HVTAP) {
@@ -179,6 +459,36 @@ library (relevo_typ_1p20V_3p30V_25C) {
   }
   cell (HVFILL1) {
     area : 2.6208;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (HVFILL2) {
+    area : 5.2416;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (HVFILL4) {
+    area : 10.4832;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;

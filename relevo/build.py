@@ -9,8 +9,14 @@ from .schematic import read
 
 CELLS = {
     "HVINV_X1": lambda: hv.hvinv("cells/HVINV_X1.spice"),
+    "HVINV_X4": lambda: hv.hvinv("cells/HVINV_X4.spice", "HVINV_X4", 9),
+    "HVBUF_X2": lambda: hv.hvbuf("cells/HVBUF_X2.spice"),
+    "HVTIEHI": lambda: hv.hvtie("cells/HVTIEHI.spice", high=True),
+    "HVTIELO": lambda: hv.hvtie("cells/HVTIELO.spice", high=False),
     "HVTAP": lambda: hv.hvtap(),
     "HVFILL1": lambda: hv.hvfill(1),
+    "HVFILL2": lambda: hv.hvfill(2),
+    "HVFILL4": lambda: hv.hvfill(4),
     "LSXC_X1": lambda: shifters.lsxc(SCHEMATIC.get("LSXC_X1", "cells/LSXC_X1.spice")),
     "LSCA_X1": lambda: lsca.lsca(SCHEMATIC.get("LSCA_X1", "cells/LSCA_X1.spice")),
 }

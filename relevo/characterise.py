@@ -19,14 +19,16 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 TRANSITION_NS = {
     "VDDL": (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074),   # the kit's own, for 1.2 V logic
-    "VDD": (0.01, 0.03, 0.08, 0.2, 0.6, 1.6, 4.0),
+    "VDD": (0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4.0),
 }
 LOAD_PF = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)
-SETTLE_NS = {"HVINV_X1": 20.0, "LSXC_X1": 20.0, "LSCA_X1": 25.0}   # after each input ramp
+SETTLE_NS = {"HVINV_X1": 20.0, "HVINV_X4": 20.0, "HVBUF_X2": 20.0,   # after each input ramp
+             "LSXC_X1": 20.0, "LSCA_X1": 25.0}
 TAIL_NS = 1e7                                                      # 10 ms, the run that gives each edge's tail
 EDGE_NS = 1.0                                                       # start of the input edge
 CAPACITANCE_POINT = (3, 3)                                          # transition and load index
 SETTLED = 0.02                                                      # of the output swing, at a window's end
+LEAKAGE_FLOOR_W = 1e-15                                             # a DC power down to minus this reads as 0
 STEP_PS = 20.0                                                      # largest time step, at most t / 2
 TAIL_GUARD = 0.01                                                   # of the tail run, left out at its end
 END_TOLERANCE = 1e-13                                               # s, a run's end against its last window
@@ -99,6 +101,17 @@ def arc(cell):
     else:
         raise CharacterisationError(f"{cell}: function {pins.function!r} is not a buffer or an inverter")
     return given, output, sense, pins.pins[given].power
+
+
+def constant(cell):
+    """(output, level) of a tie cell, whose one output is a constant, or None for any other cell."""
+    pins = CELLS[cell]
+    levels = {"1'b1": True, "1'b0": False}
+    if pins.function.replace(" ", "") not in levels:
+        return None
+    if pins.inputs or len(pins.outputs) != 1:
+        raise CharacterisationError(f"{cell}: a constant function needs one output and no input")
+    return pins.outputs[0], levels[pins.function.replace(" ", "")]
 
 
 def ramp_ns(transition):
@@ -193,6 +206,41 @@ def deck(cell, corner, netlist, points, ports=None):
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tie_deck(cell, corner, netlist, ports=None):
+    """An ngspice deck of the DC state of a tie cell: its output and the power from every supply."""
+    output, _ = constant(cell)
+    pins = CELLS[cell]
+    expected = [output, *pins.supplies]
+    ports = list(ports or expected)
+    if sorted(port.upper() for port in ports) != sorted(expected):
+        raise CharacterisationError(f"{cell}: the netlist's ports {' '.join(ports)} are not {' '.join(expected)}")
+    power = f"-{corner['vdd']:g}*i(vvdd)"
+    lines = [
+        f"* characterisation of {cell} at {corner['name']}",
+        *model_lines(corner),
+        f".temp {corner['temp']:g}",
+        f".param vdd={corner['vdd']:g} vddl={corner['vddl']:g}",
+        f".include {netlist}",
+        "Vvss VSS 0 0",
+        "Vvdd VDD 0 {vdd}",
+    ]
+    if "VDDL" in pins.supplies:
+        lines.append("Vvddl VDDL 0 {vddl}")
+        power += f" - {corner['vddl']:g}*i(vvddl)"
+    lines += [
+        f"Xdut {' '.join(port.upper() for port in ports)} {cell}",
+        ".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17",
+        ".control",
+        "option numdgt=15",
+        "op",
+        f"let output = v({output.lower()})",
+        f"let power = {power}",
+        "echo \"leakage tie $&output $&power\"",
+        "quit", ".endc", ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -369,9 +417,10 @@ def leakage(log, states, vdd, high_output):
         rail = vdd if high_output[words[1]] else 0.0
         if abs(output - rail) > SETTLED * vdd:
             raise CharacterisationError(f"with the input {words[1]}, the output sits at {output:.4g} V, not {rail:g} V")
-        if power < 0:
+        # A tie cell holds no device with voltage across it, and its DC power rounds to either side of zero
+        if power < -LEAKAGE_FLOOR_W:
             raise CharacterisationError(f"negative leakage power {power:.3g} W with the input {words[1]}")
-        found[words[1]] = power
+        found[words[1]] = max(power, 0.0)
     if missing := [state for state in states if state not in found]:
         raise CharacterisationError(f"the log gives no leakage with the input {' or '.join(missing)}")
     return found
@@ -390,6 +439,8 @@ def estimate(seconds, cores):
 # RUNS
 def plan(cell):
     """(file, input rising, transition ns, load pF, settle ns) of every point of a cell, and the two tail runs."""
+    if constant(cell):
+        return []
     _, _, _, supply = arc(cell)
     settle = SETTLE_NS.get(cell)
     if settle is None:
@@ -419,7 +470,11 @@ def simulate(cell, corner, out=OUT):
         stale.unlink()
     (folder / ".spiceinit").write_text(spiceinit())
     ports = netlist_ports(netlist, cell)
-    (folder / "run.sp").write_text(deck(cell, corner, netlist.resolve(), plan(cell), ports))
+    if constant(cell):
+        text = tie_deck(cell, corner, netlist.resolve(), ports)
+    else:
+        text = deck(cell, corner, netlist.resolve(), plan(cell), ports)
+    (folder / "run.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     began = time.monotonic()
     try:
@@ -441,7 +496,9 @@ def characterise(cell, corner, folder, seconds=0.0):
     """The figures of a cell at a corner from the waveforms and log in folder, in Liberty's units (ns, pF, pJ, pW).
 
     The energy of an edge is taken over the point's window, less the leakage of the state it leads to, plus the
-    tail of that edge beyond the window as the long run gives it."""
+    tail of that edge beyond the window as the long run gives it. A tie cell has its DC leakage alone."""
+    if constant(cell):
+        return characterise_tie(cell, corner, folder, seconds)
     given, output, sense, supply = arc(cell)
     pins = CELLS[cell]
     columns = [f"v({given.lower()})", f"v({output.lower()})", "i(vvdd)", "i(vvddl)", "i(vin)"]
@@ -509,6 +566,25 @@ def characterise(cell, corner, folder, seconds=0.0):
     }
 
 
+def characterise_tie(cell, corner, folder, seconds=0.0):
+    _, high = constant(cell)
+    where = f"{cell} at {corner['name']}"
+    try:
+        log = (folder / "run.log").read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacterisationError(f"{where}: cannot read the run's log: {error}") from None
+    try:
+        rest = leakage(log, ("tie",), corner["vdd"], {"tie": high})
+    except CharacterisationError as error:
+        raise CharacterisationError(f"{where}: {error}") from None
+    return {
+        "cell": cell,
+        "corner": {key: corner[key] for key in ("name", "process", "vdd", "vddl", "temp")},
+        "arcs": [], "capacitance": {}, "leakage": [{"power_pw": rest["tie"] * 1e12}],
+        "runs": 1, "points": 0, "seconds": round(seconds, 1),
+    }
+
+
 def job(cell, corner, out):
     folder, seconds = simulate(cell, corner, out)
     figures = characterise(cell, corner, folder, seconds)
@@ -533,7 +609,7 @@ def main(argv=None):
                 raise CharacterisationError(f"unknown cell {cell}")
         logic = [cell for cell in args.cells if CELLS[cell].pins]
         for cell in logic:
-            arc(cell)
+            constant(cell) or arc(cell)
     except KeyError as error:
         print(f"unknown corner {error}", file=sys.stderr)
         return 2

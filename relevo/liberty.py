@@ -21,6 +21,7 @@ LEVEL_SHIFTERS = {
 }
 RANGES = ("input_voltage_range", "output_voltage_range")
 
+CONSTANTS = {"1'b1": "1", "1'b0": "0"}   # tie cells' Verilog functions in Liberty
 NOMINAL = (2, 2)           # index_1 (transition) and index_2 (load) of the nominal point
 SCHEMATICS = Path("cells")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -167,6 +168,13 @@ def load(char_dir, corner, name):
     for state in states:
         if not isinstance(state, dict):
             fail("leakage must be a list of objects")
+        if not table_pins.inputs:
+            if "when" in state:
+                fail("leakage of a cell without inputs takes no condition")
+            if not finite(state.get("power_pw")) or state["power_pw"] < 0:
+                fail("leakage needs power_pw of zero or more")
+            leakage.append((None, float(state["power_pw"])))
+            continue
         when = condition(state.get("when"), table_pins.pins, f"leakage state {state.get('when')!r}", fail)
         if not finite(state.get("power_pw")) or state["power_pw"] < 0:
             fail(f"leakage state {when} needs power_pw of zero or more")
@@ -268,7 +276,8 @@ def write_cell(lines, name, size, found, data):
     mean = sum(power for _, power in data["leakage"]) / len(data["leakage"])
     lines.append(f"    cell_leakage_power : {number(mean)};")
     for when, power in data["leakage"]:
-        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(power)};", "    }"]
+        if when is not None:
+            lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(power)};", "    }"]
     write_pg_pins(lines, found, main_rail=bool(shifter))
 
     # INPUTS
@@ -288,13 +297,14 @@ def write_cell(lines, name, size, found, data):
     # OUTPUTS
     for pin in table_pins.outputs:
         related = table_pins.pins[pin]
-        limit = min(arcs[(given, pin)]["load"][-1] for given in table_pins.inputs)
         lines += [f"    pin ({pin}) {{", "      direction : output;", f"      related_power_pin : {related.power};",
                   f"      related_ground_pin : {related.ground};"]
         if shifter:
             lines.append(f'      power_down_function : "{shifter["power_down_function"]}";')
-        lines += [f'      function : "{table_pins.function.replace("~", "!")}";',
-                  f"      max_capacitance : {number(limit)};"]
+        lines.append(f'      function : "{CONSTANTS.get(table_pins.function, table_pins.function.replace("~", "!"))}";')
+        if table_pins.inputs:
+            limit = min(arcs[(given, pin)]["load"][-1] for given in table_pins.inputs)
+            lines.append(f"      max_capacitance : {number(limit)};")
         for given in table_pins.inputs:
             arc = arcs[(given, pin)]
             lines += ["      timing () {", f'        related_pin : "{given}";',

@@ -7,6 +7,7 @@ from . import liberty, schematic
 RELATED = ("related_power_pin", "related_ground_pin")
 HIGH_SUPPLY = "VDD"      # 3.3 V, never on a thin-oxide gate
 PG_TYPES = {"VDD": "primary_power", "VDDL": "primary_power", "VSS": "primary_ground"}
+TIE_DRIVERS = {"1": (True,), "0": (False,)}   # pMOS alone on a constant 1, nMOS alone on a 0
 
 
 def kind(device):
@@ -78,10 +79,17 @@ def check_pin(cell_name, pin, attributes, pg_pins, ports, devices):
         if device.bulk != wanted:
             faults.append(f"{label}: {kind(device)} {device.name} {role} has its bulk on {device.bulk}, "
                           f"but {key} is {wanted}")
+    # A tie output is driven from one rail alone, by the type that its constant names
+    wanted = (True, False)
+    if direction == "output" and attributes.get("function") in TIE_DRIVERS:
+        wanted = TIE_DRIVERS[attributes["function"]]
     for p_type, name in ((True, "pMOS"), (False, "nMOS")):
-        if not any(device.p_type == p_type for device in seen):
+        if p_type in wanted and not any(device.p_type == p_type for device in seen):
             others = " ".join(f"{kind(device)} {device.name}" for device in seen) or "nothing"
             faults.append(f"{label}: {pin} {missing} {name}, so its supply is undecided (seen: {others})")
+        if p_type not in wanted:
+            faults += [f"{label}: tie output of constant {attributes['function']}, but {kind(device)} {device.name} "
+                       f"has drain or source on it" for device in seen if device.p_type == p_type]
 
     # THIN OXIDE
     if direction == "input" and power == HIGH_SUPPLY:

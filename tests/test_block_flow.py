@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from relevo import build
+from relevo import build, domain
 from relevo import template as T
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -115,6 +115,35 @@ def test_shifters_on_the_outer_vss_edges():
     values, _, placed = floorplan()
     assert placed["xc_edge_bottom"][1:] == (0, "N")
     assert placed["xc_edge_top"][1:] == (int(values["rows"]) - 1, "FS") and int(values["rows"]) % 2 == 0
+
+
+# BLOCK NETLIST
+
+def test_block_holds_every_row_cell():
+    cells = re.search(r"^CELLS := (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    block = domain.read(ROOT / "flow" / "block.v", "relevo_block")
+    flow = (ROOT / "flow" / "block.tcl").read_text()
+    fillers = re.search(r"^filler_placement \{([^}]*)\}$", flow, re.M).group(1).split()
+    assert {instance.cell for instance in block.instances} | set(fillers) == set(cells)
+    assert [sites_of(cell) for cell in fillers] == [4, 2, 1]
+
+
+def test_testbench_compares_every_output():
+    block = domain.read(ROOT / "flow" / "block.v", "relevo_block")
+    outputs = {name for name, port in block.ports.items() if port.direction == "output"}
+    bench = (ROOT / "flow" / "block_tb.v").read_text()
+    compared = re.search(r"wire \[\d+:0\] outputs = \{([^}]*)\};", bench).group(1)
+    assert sorted(name.strip() for name in compared.split(",")) == sorted(outputs)
+
+
+# Each patch must apply to the flow as it is, without offset or fuzz
+@pytest.mark.parametrize("patch", sorted(path.name for path in (ROOT / "tests" / "faults").glob("*.patch")
+                                         if "+++ b/flow/" in path.read_text()))
+def test_flow_fault_applies_exactly(patch):
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout
 
 
 # GDS MERGE

@@ -1,6 +1,7 @@
 import pytest
 
 from relevo import characterise as C
+from relevo.cells.pins import HV, HV_OUT, CellPins
 from relevo.characterise import CharacterisationError
 
 NS = 1e-9
@@ -206,9 +207,64 @@ def test_ramp_spans_the_rails():
 
 def test_arcs_of_the_cells():
     assert C.arc("HVINV_X1") == ("A", "Y", "negative_unate", "VDD")
+    assert C.arc("HVINV_X4") == ("A", "Y", "negative_unate", "VDD")
+    assert C.arc("HVBUF_X2") == ("A", "X", "positive_unate", "VDD")
     assert C.arc("LSCA_X1") == ("A", "X", "positive_unate", "VDDL")
-    with pytest.raises(CharacterisationError):
-        C.arc("HVTAP")
+    for cell in ("HVTAP", "HVTIEHI"):
+        with pytest.raises(CharacterisationError):
+            C.arc(cell)
+
+
+# TIE CELLS
+def test_tie_cells_are_constants():
+    assert C.constant("HVTIEHI") == ("L_HI", True)
+    assert C.constant("HVTIELO") == ("L_LO", False)
+    assert C.constant("HVINV_X1") is None and C.constant("HVTAP") is None
+    assert C.plan("HVTIEHI") == []
+
+
+def test_constant_with_an_input_fails(monkeypatch):
+    monkeypatch.setitem(C.CELLS, "HVTIEHI", CellPins({"A": HV, "L_HI": HV_OUT}, "1'b1"))
+    with pytest.raises(CharacterisationError, match="no input"):
+        C.constant("HVTIEHI")
+
+
+def test_tie_deck_is_one_operating_point():
+    corner = C.corners()["typ_1p20V_3p30V_25C"]
+    text = C.tie_deck("HVTIELO", corner, "x.spice", ["L_LO", "VDD", "VSS"])
+    assert "Xdut L_LO VDD VSS HVTIELO" in text and "tran" not in text and text.count("\nop\n") == 1
+    assert "let power = -3.3*i(vvdd)" in text and 'echo "leakage tie $&output $&power"' in text
+    with pytest.raises(CharacterisationError, match="are not"):
+        C.tie_deck("HVTIELO", corner, "x.spice", ["L_HI", "VDD", "VSS"])
+
+
+@pytest.mark.parametrize("cell, log, power", [
+    ("HVTIEHI", "leakage tie 3.3 2.5e-13\n", 0.25),
+    ("HVTIELO", "leakage tie 0 -0.9e-15\n", 0.0),
+])
+def test_tie_leakage(tmp_path, cell, log, power):
+    (tmp_path / "run.log").write_text(log)
+    figures = C.characterise(cell, C.corners()["typ_1p20V_3p30V_25C"], tmp_path)
+    assert figures["arcs"] == [] and figures["capacitance"] == {}
+    assert figures["leakage"] == [{"power_pw": pytest.approx(power)}]
+
+
+@pytest.mark.parametrize("cell, log, message", [
+    ("HVTIEHI", "leakage tie 0 1e-13\n", "sits at 0 V, not 3.3 V"),
+    ("HVTIELO", "leakage tie 3.3 1e-13\n", "sits at 3.3 V, not 0 V"),
+    ("HVTIELO", "leakage tie 0 -1.1e-15\n", "negative"),
+    ("HVTIELO", "noise\n", "no leakage with the input tie"),
+    ("HVTIELO", "leakage tie 0\n", "cannot read"),
+])
+def test_bad_tie_leakage_fails(tmp_path, cell, log, message):
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(CharacterisationError, match=message):
+        C.characterise(cell, C.corners()["typ_1p20V_3p30V_25C"], tmp_path)
+
+
+def test_tie_without_a_log_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="cannot read the run's log"):
+        C.characterise("HVTIEHI", C.corners()["typ_1p20V_3p30V_25C"], tmp_path)
 
 
 def test_deck_swings_a_shifter_input_to_vddl():
@@ -245,7 +301,7 @@ def test_ports_are_read_from_the_subcircuit(tmp_path):
 def test_the_smallest_transitions_keep_the_time_step_under_half_of_them():
     corner = C.corners()["typ_1p20V_3p30V_25C"]
     text = C.deck("HVINV_X1", corner, "x.spice", C.plan("HVINV_X1")[:1])
-    assert "tran 0.5p 21.0166666667n 0 5p" in text
+    assert "tran 0.25p 21.0083333333n 0 2.5p" in text
 
 
 # LEAKAGE
@@ -269,6 +325,13 @@ def test_leakage_of_each_state():
 def test_bad_leakage_fails(log, message):
     with pytest.raises(CharacterisationError, match=message):
         C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False})
+
+
+def test_rounding_about_zero_reads_as_no_leakage():
+    log = "leakage low 3.3 -0.9e-15\nleakage high 0 1e-12\n"
+    assert C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False}) == {"low": 0.0, "high": 1e-12}
+    with pytest.raises(CharacterisationError, match="negative"):
+        C.leakage(log.replace("-0.9e-15", "-1.1e-15"), ("low", "high"), 3.3, {"low": True, "high": False})
 
 
 def test_output_just_inside_its_rail_passes():

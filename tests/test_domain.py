@@ -30,7 +30,7 @@ def run(tmp_path, capsys):
 
 def test_block_passes(capsys):
     assert domain.main([str(ROOT / "flow" / "block.v"), "--views", str(VIEWS)]) == 0
-    assert capsys.readouterr().out == "domain check: PASS (50 nets, 63 loads)\n"
+    assert capsys.readouterr().out == "domain check: PASS (56 nets, 71 loads)\n"
 
 
 @pytest.mark.parametrize("body, code, line", [
@@ -40,6 +40,12 @@ def test_block_passes(capsys):
     ("LSCA_X1 s (.A(high), .X(out));", 1, "net high: load s.A is on VDDL, driver port high on VDD"),
     ("HVINV_X1 i (.A(high), .Y(n)); LSCA_X1 s (.A(n), .X(out));", 1,
      "net n: load s.A is on VDDL, driver i.Y on VDD"),
+    ("HVBUF_X2 b (.A(low), .X(n)); LSCA_X1 s (.A(n), .X(out));", 1,
+     "net low: load b.A is on VDD, driver port low on VDDL"),
+    ("HVBUF_X2 b (.A(low), .X(n)); LSCA_X1 s (.A(n), .X(out));", 1, "net n: load s.A is on VDDL, driver b.X on VDD"),
+    ("HVINV_X4 i (.A(high), .Y(out));", 0, "domain check: PASS (3 nets, 2 loads)"),
+    ("HVTIEHI t (.L_HI(n)); LSCA_X1 s (.A(n), .X(out));", 1, "net n: load s.A is on VDDL, driver t.L_HI on VDD"),
+    ("HVTIELO t (.L_LO(out));", 0, "domain check: PASS (3 nets, 1 load)"),
     ("assign out = low;", 1, "net low = out: load port out is on VDD, driver port low on VDDL"),
     ("assign n = low; HVINV_X1 i (.A(n), .Y(out));", 1, "net low = n: load i.A is on VDD, driver port low on VDDL"),
     ("assign out = high;", 0, "domain check: PASS (2 nets, 1 load)"),
@@ -53,7 +59,8 @@ def test_block_passes(capsys):
     # pins and constants
     ("HVINV_X1 i (.A(1'b1), .Y(out));", 1, "instance i: constant 1'b1 on pin A"),
     ("assign n = 1'b0; HVINV_X1 i (.A(n), .Y(out));", 1, "net n: constant 1'b0 assigned (line 2)"),
-    ("HVBUF_X2 b (.A(high), .X(out));", 1, "instance b: unknown cell HVBUF_X2"),
+    ("NOCELL_X1 b (.A(high), .X(out));", 1, "instance b: unknown cell NOCELL_X1"),
+    ("HVTIEHI t (.A(high), .L_HI(out));", 1, "instance t: cell HVTIEHI has no pin A"),
     ("HVINV_X1 i (.A(high), .Y(out), .VDDL(VDDL));", 1, "instance i: cell HVINV_X1 has no pin VDDL"),
     ("HVINV_X1 i (.A(), .Y(out));", 1, "instance i: input A of HVINV_X1 is not connected"),
     ("HVINV_X1 i (.Y(out));", 1, "instance i: input A of HVINV_X1 is not connected"),

@@ -12,8 +12,11 @@ from relevo.liberty import LEVEL_SHIFTERS, LibertyError, main, read, write
 
 CORNER = "typ_1p20V_3p30V_25C"
 CONDITIONS = {"name": CORNER, "process": "tt", "vdd": 3.3, "vddl": 1.2, "temp": 25}
-LIBRARY = ["HVINV_X1", "HVTAP", "HVFILL1", "LSXC_X1", "LSCA_X1"]
-SIGNAL_CELLS = ["HVINV_X1", "LSXC_X1", "LSCA_X1"]
+LIBRARY = ["HVINV_X1", "HVINV_X4", "HVBUF_X2", "HVTIEHI", "HVTIELO", "HVTAP", "HVFILL1", "HVFILL2", "HVFILL4",
+           "LSXC_X1", "LSCA_X1"]
+LOGIC_CELLS = ["HVINV_X1", "HVINV_X4", "HVBUF_X2", "LSXC_X1", "LSCA_X1"]
+TIE_CELLS = ["HVTIEHI", "HVTIELO"]
+SIGNAL_CELLS = LOGIC_CELLS + TIE_CELLS
 TRANSITION = [0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0]
 LOAD = [0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1]
 KINDS = liberty.DELAY_TABLES + liberty.POWER_TABLES
@@ -35,9 +38,11 @@ def characterisation(name, seed):
         arc.update({kind: grid(0.1 * seed + 0.05 * count + 0.01 * number) for number, kind in enumerate(KINDS)})
         arcs.append(arc)
     states = [{"when": "A", "power_pw": 100.0 + seed}, {"when": "!A", "power_pw": 50.5 + seed}]
+    if not pins.inputs:
+        states = [{"power_pw": 3.5 + seed}]
     return {"cell": name, "corner": dict(CONDITIONS), "arcs": arcs,
             "capacitance": {pin: {"rise": round(0.0021 + 0.0001 * seed, 6), "fall": 0.002} for pin in pins.inputs},
-            "leakage": states if len(pins.inputs) == 1 else [], "runs": 1, "points": 49, "seconds": 1.0}
+            "leakage": states, "runs": 1, "points": 49, "seconds": 1.0}
 
 
 def characterise(folder, cells=SIGNAL_CELLS):
@@ -149,17 +154,17 @@ def test_level_shifter_without_ranges_fails(char_dir, monkeypatch):
 
 
 def test_cells_without_signal_pins(library):
-    for name in ("HVTAP", "HVFILL1"):
+    for name in ("HVTAP", "HVFILL1", "HVFILL2", "HVFILL4"):
         cell = library["cells"][name]
         assert cell["pins"] == {} and cell["leakage"] == []
         assert cell["attributes"]["dont_touch"] == cell["attributes"]["dont_use"] == "true"
         assert cell["attributes"]["cell_leakage_power"] == 0
-        assert ("is_filler_cell" in cell["attributes"]) == (name == "HVFILL1")
+        assert ("is_filler_cell" in cell["attributes"]) == (name != "HVTAP")
     assert library["cells"]["HVTAP"]["attributes"]["area"] == 5.2416
 
 
 def test_round_trip(library):
-    for seed, name in enumerate(SIGNAL_CELLS):
+    for seed, name in enumerate(LOGIC_CELLS):
         data, cell = characterisation(name, seed), library["cells"][name]
         (arc,), (out,) = data["arcs"], CELLS[name].outputs
         (timing,), (power,) = cell["pins"][out]["timing"], cell["pins"][out]["internal_power"]
@@ -172,10 +177,22 @@ def test_round_trip(library):
         assert (given["rise_capacitance"], given["fall_capacitance"]) == (data["capacitance"]["A"]["rise"], 0.002)
         assert given["capacitance"] == pytest.approx((data["capacitance"]["A"]["rise"] + 0.002) / 2, rel=1e-6)
         assert given["max_transition"] == 2.0 and cell["pins"][out]["attributes"]["max_capacitance"] == 0.1
-        assert cell["pins"][out]["attributes"]["function"] == ("!A" if name == "HVINV_X1" else "A")
+        assert cell["pins"][out]["attributes"]["function"] == ("!A" if name.startswith("HVINV") else "A")
         assert cell["leakage"] == [{"when": "A", "value": 100.0 + seed}, {"when": "!A", "value": 50.5 + seed}]
         assert cell["attributes"]["cell_leakage_power"] == 75.25 + seed
     assert library["cells"]["HVINV_X1"]["attributes"]["area"] == 7.8624
+
+
+def test_tie_cells(library):
+    for name, pin, level in (("HVTIEHI", "L_HI", "1"), ("HVTIELO", "L_LO", "0")):
+        cell, seed = library["cells"][name], SIGNAL_CELLS.index(name)
+        assert cell["leakage"] == [] and cell["attributes"]["cell_leakage_power"] == 3.5 + seed
+        assert "dont_use" not in cell["attributes"]
+        assert list(cell["pins"]) == [pin]
+        found = cell["pins"][pin]
+        assert found["timing"] == found["internal_power"] == []
+        assert found["attributes"] == {"direction": "output", "related_power_pin": "VDD", "related_ground_pin": "VSS",
+                                       "function": level}
 
 
 def test_cli_writes_library(char_dir, tmp_path):
@@ -228,6 +245,24 @@ BAD_JSON = {
     "negative leakage": (setting("leakage", 0, "power_pw", value=-0.001), "zero or more"),
     "vdd missing": (dropping("corner", "vdd"), "corner vdd"),
 }
+
+
+BAD_TIE = {
+    "condition": (setting("leakage", 0, "when", value="L_HI"), "takes no condition"),
+    "two states": (lambda data: data["leakage"].append({"power_pw": 1.0}), "must list 1 states"),
+    "negative leakage": (setting("leakage", 0, "power_pw", value=-0.001), "zero or more"),
+    "no leakage": (dropping("leakage", 0, "power_pw"), "zero or more"),
+    "an arc": (lambda data: data["arcs"].append({"related_pin": "A", "pin": "L_HI"}), "joins no input"),
+    "a capacitance": (setting("capacitance", value={"A": {"rise": 1, "fall": 1}}), "exactly the inputs"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_TIE)
+def test_bad_tie_characterisation_fails(char_dir, case):
+    change, message = BAD_TIE[case]
+    edit(char_dir, "HVTIEHI", change)
+    with pytest.raises(LibertyError, match=message):
+        write(CORNER, LIBRARY, char_dir, "lef")
 
 
 @pytest.mark.parametrize("case", BAD_JSON)
@@ -430,7 +465,9 @@ def test_sta_and_yosys_read_without_warning(char_dir, tmp_path):
     assert found == []
     assert f"cells {len(LIBRARY)}" in sta.splitlines()
     assert [line for line in sta.splitlines() if line.startswith("dont_use")] == [
-        "dont_use HVFILL1 1", "dont_use HVINV_X1 0", "dont_use HVTAP 1", "dont_use LSCA_X1 1", "dont_use LSXC_X1 1"]
+        "dont_use HVBUF_X2 0", "dont_use HVFILL1 1", "dont_use HVFILL2 1", "dont_use HVFILL4 1", "dont_use HVINV_X1 0",
+        "dont_use HVINV_X4 0", "dont_use HVTAP 1", "dont_use HVTIEHI 0", "dont_use HVTIELO 0", "dont_use LSCA_X1 1",
+        "dont_use LSXC_X1 1"]
     assert f"Imported {len(LIBRARY)} cell types from liberty file." in yosys
 
 

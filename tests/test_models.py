@@ -22,7 +22,10 @@ def arc(library, cell):
 
 
 # VERILOG DELAYS
-@pytest.mark.parametrize("cell", ["HVINV_X1", "LSXC_X1", "LSCA_X1"])
+LOGIC = ["HVINV_X1", "HVINV_X4", "HVBUF_X2", "LSXC_X1", "LSCA_X1"]
+
+
+@pytest.mark.parametrize("cell", LOGIC)
 def test_specify_delay_is_the_nominal_table_entry(cell):
     timing, _, _ = arc(liberty.read(LIBERTY[TYPICAL]), cell)
     i, j = liberty.NOMINAL
@@ -40,7 +43,7 @@ def test_outputs_stay_within_the_inputs_transition_index(corner):
     # Every 3.3 V output, up to its max_capacitance, drives an HV input inside that input's transition index.
     library = liberty.read(LIBERTY[corner])
     hv_limit = characterise.TRANSITION_NS["VDD"][-1]
-    for cell in ("HVINV_X1", "LSXC_X1", "LSCA_X1"):
+    for cell in LOGIC:
         timing, _, pins = arc(library, cell)
         (output,) = CELLS[cell].outputs
         assert pins[output]["attributes"]["max_capacitance"] == characterise.LOAD_PF[-1]
@@ -51,7 +54,7 @@ def test_outputs_stay_within_the_inputs_transition_index(corner):
 
 
 # SECOND SIMULATION
-# One table point of three cells is simulated again by a deck of its own with ngspice's own measures, so that a
+# One table point of each logic cell is simulated again by a deck of its own with ngspice's own measures, so that a
 # swapped edge, sense or supply in the characteriser's arithmetic shows. The rise and fall energies are not
 # simulated separately by signoff, which compares only their sum. The input rises from the DC state and falls
 # after a hold of 50 us, so the slow tail of LSCA_X1's supply current is taken nearly in full, as the
@@ -83,11 +86,23 @@ quit
 .endc
 .end
 """
+def figures_of(deck, folder):
+    """The numbers of the "figures" line that a deck echoes, from a run in folder."""
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(characterise.spiceinit())
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+    found = re.search(r"^figures (.*)$", done.stdout, re.MULTILINE)
+    assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
+    return [float(word) for word in found[1].split()]
+
+
 HOLD_NS = 50000
 STEP_NS = 10
 
 
-@pytest.mark.parametrize("cell, point", [("HVINV_X1", (0, 0)), ("LSXC_X1", (6, 0)), ("LSCA_X1", (3, 6))])
+@pytest.mark.parametrize("cell, point", [("HVINV_X1", (0, 0)), ("HVINV_X4", (5, 6)), ("HVBUF_X2", (2, 4)),
+                                         ("LSXC_X1", (6, 0)), ("LSCA_X1", (3, 6))])
 def test_second_simulation_agrees_with_the_typical_liberty(cell, point, tmp_path):
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert netlist.is_file() and BUILT.is_file(), "make models writes the netlists and the Liberty"
@@ -109,13 +124,8 @@ def test_second_simulation_agrees_with_the_typical_liberty(cell, point, tmp_path
         half_in=swing / 2, half=corner["vdd"] / 2, up_edge="rise" if sense == "positive_unate" else "fall",
         down_edge="fall" if sense == "positive_unate" else "rise", middle=1 + ramp + hold, stop=1 + period,
         run=2 + period)
-    (tmp_path / "second.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(characterise.spiceinit())
-    done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1"))
-    found = re.search(r"^figures (.*)$", done.stdout, re.MULTILINE)
-    assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
-    up_delay, down_delay, e_start, e_middle, e_end, p_middle, p_end = (float(word) for word in found[1].split())
+    found = figures_of(deck, tmp_path)
+    up_delay, down_delay, e_start, e_middle, e_end, p_middle, p_end = found
 
     # The input rises in the first half period and falls in the second.
     window = (ramp + hold) * 1e-9
@@ -130,3 +140,45 @@ def test_second_simulation_agrees_with_the_typical_liberty(cell, point, tmp_path
     assert fall_delay * 1e9 == pytest.approx(timing["cell_fall"]["values"][i][j], rel=0.02, abs=0.002)
     assert rise_energy == pytest.approx(power["rise_power"]["values"][i][j], rel=0.05, abs=0.002)
     assert fall_energy == pytest.approx(power["fall_power"]["values"][i][j], rel=0.05, abs=0.002)
+
+
+# TIE CELLS
+# signoff simulates no tie cell, having no arc. After a power-up of VDD over 1 us the output must stand at its rail,
+# and the supply power must fall towards the Liberty's DC leakage. The diode node of the cell settles in
+# subthreshold, so the power is still about 0.2 pW after 1 ms and 0.02 pW after 10 ms at the typical corner.
+TIE_REST_W = 1e-13
+TIE = """* power-up of {cell}
+{models}
+.temp {temp}
+.include {netlist}
+Vvss VSS 0 0
+Vvdd VDD 0 PWL(0 0 1u {vdd})
+Xdut {output} VDD VSS {cell}
+Cload {output} 0 10f
+.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
+.control
+tran 1n 10.001m 0 10u
+let power = -{vdd}*i(vvdd)
+meas tran level find v({output_low}) at=10.001m
+meas tran early avg power from=0.9m to=1m
+meas tran rest avg power from=9m to=10m
+echo "figures $&level $&early $&rest"
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", ["HVTIEHI", "HVTIELO"])
+def test_tie_cells_power_up_to_their_rail(cell, corner, tmp_path):
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert netlist.is_file(), "make models writes the netlists"
+    conditions = characterise.corners(ROOT / characterise.LIMITS)[corner]
+    output, high = characterise.constant(cell)
+    deck = TIE.format(cell=cell, models="\n".join(characterise.model_lines(conditions)), temp=conditions["temp"],
+                      netlist=netlist, vdd=conditions["vdd"], output=output, output_low=output.lower())
+    level, early, rest = figures_of(deck, tmp_path)
+    assert level == pytest.approx(conditions["vdd"] if high else 0.0, abs=characterise.SETTLED * conditions["vdd"])
+    leakage = liberty.read(LIBERTY[corner])["cells"][cell]["attributes"]["cell_leakage_power"] * 1e-12
+    assert early > rest and rest == pytest.approx(leakage, abs=TIE_REST_W)

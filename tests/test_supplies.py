@@ -24,11 +24,12 @@ def check(case, capsys):
 def test_library_passes():
     result = subprocess.run([sys.executable, "-m", "relevo.supplies", TYPICAL], cwd=ROOT, capture_output=True,
                             text=True)
-    assert (result.returncode, result.stdout) == (0, "SUPPLIES PASS (6 pins in 5 cells)\n")
+    assert (result.returncode, result.stdout) == (0, "SUPPLIES PASS (12 pins in 11 cells)\n")
 
 
 def test_small_cells_pass(capsys):
     assert check("good", capsys) == (0, ["SUPPLIES PASS (4 pins in 3 cells)"])
+    assert check("tie_good", capsys) == (0, ["SUPPLIES PASS (2 pins in 2 cells)"])
 
 
 @pytest.mark.parametrize("case, faults", [
@@ -49,6 +50,9 @@ def test_small_cells_pass(capsys):
     ("thin_gate", ["INV.A: related to VDD, but gates the thin-oxide nMOS XN0 (sg13_lv_nmos)"]),
     ("input_nmos_only", ["INV.A: A gates no pMOS, so its supply is undecided (seen: nMOS XN0)"]),
     ("output_nmos_only", ["INV.Y: Y is drain or source of no pMOS, so its supply is undecided (seen: nMOS XN0)"]),
+    ("tie_pull_down", ["TIEHI.L_HI: tie output of constant 1, but nMOS XN1 has drain or source on it"]),
+    ("tie_swapped", ["TIELO.L_LO: L_LO is drain or source of no pMOS, so its supply is undecided (seen: nMOS XN0)",
+                     "TIELO.L_LO: tie output of constant 1, but nMOS XN0 has drain or source on it"]),
 
     # pins and supplies
     ("missing_pin", ["INV.Y: port of the schematic, but neither pin nor pg_pin of the Liberty cell"]),

@@ -13,36 +13,172 @@ def device(devices, model):
     return found[0]
 
 
+def fingers(devices, name):
+    """The one sg13_hv_nmos and one sg13_hv_pmos of a stage, of equal finger count and L, fitting their bands."""
+    nmos, pmos = device(devices, "sg13_hv_nmos"), device(devices, "sg13_hv_pmos")
+    if nmos.ng != pmos.ng or nmos.l != T.HV_L or pmos.l != T.HV_L:
+        raise ValueError(f"{name}: {nmos.name} and {pmos.name} must have equal fingers of L = {T.HV_L}")
+    if nmos.finger > round(T.NMOS_TOP - T.NMOS_BOTTOM, 3) or pmos.finger > round(T.PMOS_TOP - T.PMOS_BOTTOM, 3):
+        raise ValueError(f"{name}: a finger is wider than its band")
+    return nmos, pmos
+
+
+def source_drain(supply, output, count):
+    """Diffusion nets of count gates side by side, sources on both ends."""
+    return [supply if k % 2 == 0 else output for k in range(count + 1)]
+
+
+def stacks(cell, low_items, high_items):
+    x0 = T.ACTIVE_SIDE_MARGIN
+    low = Stack(cell, low_items, x0, T.NMOS_BOTTOM, T.HV_L)
+    high = Stack(cell, high_items, x0, T.PMOS_TOP, T.HV_L, up=False)
+    assert low.x == high.x
+    return low, high
+
+
+def gate_poly(cell, low, high, n):
+    """Poly of gate n across the gap between the bands."""
+    x = low.x[n]
+    cell.box(L.GATPOLY, x - T.HV_L / 2, low.span[n][1], x + T.HV_L / 2, high.span[n][0])
+
+
+def rails(cell, low, high):
+    for n in low.diffusions("VSS"):
+        cell.wire(L.METAL1, [(low.x[n], 0), (low.x[n], low.metal[n][3])], 0.16)
+    for n in high.diffusions("VDD"):
+        cell.wire(L.METAL1, [(high.x[n], high.metal[n][1]), (high.x[n], H)], 0.16)
+
+
+def strap(cell, low, high, n):
+    """Metal1 from the nMOS contacts of diffusion n to its pMOS contacts."""
+    x = low.x[n]
+    return (x - 0.08, low.metal[n][1], x + 0.08, high.metal[n][3])
+
+
+def interleave(nets, gate, widths):
+    items = []
+    for k, net in enumerate(nets):
+        items.append(("d", net))
+        if k < len(nets) - 1:
+            items.append(("g", gate, widths))
+    return items
+
+
 def hvinv(schematic, name="HVINV_X1", sites=3):
     ports, devices = read(schematic, name)
-    nmos, pmos = device(devices, "sg13_hv_nmos"), device(devices, "sg13_hv_pmos")
-    for one in (nmos, pmos):
-        if one.ng != 1 or one.l != T.HV_L:
-            raise ValueError(f"{name}: {one.name} must be one finger of L = {T.HV_L}")
-    if nmos.w > round(T.NMOS_TOP - T.NMOS_BOTTOM, 3) or pmos.w > round(T.PMOS_TOP - T.PMOS_BOTTOM, 3):
-        raise ValueError(f"{name}: a device is wider than its band")
+    nmos, pmos = fingers(devices, name)
+    count = nmos.ng
     cell = Cell(name, sites)
     cell.frame()
-    x0 = T.ACTIVE_SIDE_MARGIN
 
     # DEVICES
-    low = Stack(cell, [("d", "VSS"), ("g", "A", nmos.w), ("d", "Y")], x0, T.NMOS_BOTTOM, T.HV_L)
-    high = Stack(cell, [("d", "VDD"), ("g", "A", pmos.w), ("d", "Y")], x0, T.PMOS_TOP, T.HV_L, up=False)
-    gate_x, source_x, drain_x = low.x[1], low.x[0], low.x[2]
-    cell.box(L.GATPOLY, gate_x - T.HV_L / 2, low.span[1][1], gate_x + T.HV_L / 2, high.span[1][0])
+    low, high = stacks(cell, interleave(source_drain("VSS", "Y", count), "A", nmos.finger),
+                       interleave(source_drain("VDD", "Y", count), "A", pmos.finger))
+    gates = low.gates("A")
+    for n in gates:
+        gate_poly(cell, low, high, n)
+    if count > 1:
+        cell.box(L.GATPOLY, low.x[gates[0]] - T.HV_L / 2, 2.33, low.x[gates[-1]] + T.HV_L / 2, 2.63)
 
     # SUPPLIES
-    cell.wire(L.METAL1, [(source_x, 0), (source_x, low.metal[0][3])], 0.16)
-    cell.wire(L.METAL1, [(source_x, high.metal[0][1]), (source_x, H)], 0.16)
+    rails(cell, low, high)
 
     # OUTPUT
-    strap = (drain_x - 0.08, low.metal[2][1], drain_x + 0.08, high.metal[2][3])
-    cell.pin("Y", L.METAL1, *strap)
-    cell.pin("Y", L.METAL1, 0.80, 2.83, drain_x + 0.08, 3.24)
+    drains = low.diffusions("Y")
+    for n in drains:
+        cell.pin("Y", L.METAL1, *strap(cell, low, high, n))
+    last = low.x[drains[-1]] + 0.08
+    if count == 1:
+        cell.pin("Y", L.METAL1, 0.80, 2.83, last, 3.24)
+    else:
+        cell.pin("Y", L.METAL1, low.x[drains[0]] - 0.08, 2.83, last, 3.05)
 
     # INPUT
-    cell.gate_contact(gate_x, 2.48)
+    cell.gate_contact(low.x[gates[0]], 2.48)
     cell.pin("A", L.METAL1, 0.33, 2.31, 0.84, 2.65)
+    return cell.finish()
+
+
+def hvbuf(schematic, name="HVBUF_X2", sites=7):
+    """An inverter stage on the left drives the output fingers on the right. AN crosses over the gap to a
+    contact on the first output gate, above the pins of A and X."""
+    ports, devices = read(schematic, name)
+    n_in, p_in = fingers([one for one in devices if one.gate == "A"], name)
+    n_out, p_out = fingers([one for one in devices if one.gate == "AN"], name)
+    if n_in.ng != 1 or n_in.drain != "AN" or n_out.drain != "X":
+        raise ValueError(f"{name}: expected one input finger driving AN and output fingers on X")
+    count = n_out.ng
+    cell = Cell(name, sites)
+    cell.frame()
+
+    # DEVICES
+    def row(supply, first, rest):
+        return [("d", "AN"), ("g", "A", first)] + interleave(source_drain(supply, "X", count), "AN", rest)
+
+    low, high = stacks(cell, row("VSS", n_in.finger, n_out.finger), row("VDD", p_in.finger, p_out.finger))
+    for n in range(1, len(low.items), 2):
+        gate_poly(cell, low, high, n)
+    outputs = low.gates("AN")
+    cell.box(L.GATPOLY, low.x[outputs[0]] - T.HV_L / 2, 2.85, low.x[outputs[-1]] + T.HV_L / 2, 3.15)
+
+    # SUPPLIES
+    rails(cell, low, high)
+
+    # AN
+    cell.box(L.METAL1, *strap(cell, low, high, 0))
+    cell.gate_contact(low.x[outputs[0]], 3.0)
+    cell.wire(L.METAL1, [(low.x[0], 3.0), (low.x[outputs[0]], 3.0)], 0.16)
+
+    # OUTPUT
+    drains = low.diffusions("X")
+    for n in drains:
+        cell.pin("X", L.METAL1, *strap(cell, low, high, n))
+    track = snap(round(low.x[drains[0]] / T.M2_PITCH) * T.M2_PITCH)
+    cell.pin("X", L.METAL1, min(track - 0.12, low.x[drains[0]] - 0.08), 2.31,
+             max(track + 0.12, low.x[drains[-1]] + 0.08), 2.65)
+
+    # INPUT
+    gate = low.x[1]
+    cell.gate_contact(gate, 2.48)
+    cell.pin("A", L.METAL1, snap(low.x[0] + 0.26), 2.31, 1.06, 2.65)
+    return cell.finish()
+
+
+def hvtie(schematic, high, name=None):
+    """A tie cell. A diode-connected device holds the output device's gate at its own rail: HVTIEHI's nMOS
+    diode keeps the pMOS on, HVTIELO's pMOS diode keeps the nMOS on."""
+    name = name or ("HVTIEHI" if high else "HVTIELO")
+    output = "L_HI" if high else "L_LO"
+    ports, devices = read(schematic, name)
+    nmos, pmos = fingers(devices, name)
+    diode, driver = (nmos, pmos) if high else (pmos, nmos)
+    inner = diode.drain
+    if diode.gate != inner or driver.gate != inner or driver.drain != output or nmos.ng != 1:
+        raise ValueError(f"{name}: expected a diode on {inner} gating the one {output} finger")
+    cell = Cell(name, 3)
+    cell.frame()
+
+    # DEVICES
+    low_out, high_out = (inner, output) if high else (output, inner)
+    low, high_stack = stacks(cell, [("d", "VSS"), ("g", inner, nmos.finger), ("d", low_out)],
+                             [("d", "VDD"), ("g", inner, pmos.finger), ("d", high_out)])
+    gate_poly(cell, low, high_stack, 1)
+    rails(cell, low, high_stack)
+    gate_x, drain_x = low.x[1], low.x[2]
+
+    # DIODE TO THE GATE, OUTPUT PIN ON THE OTHER SIDE OF THE GAP
+    if high:
+        cell.box(L.METAL1, drain_x - 0.08, low.metal[2][1], drain_x + 0.08, 2.18)
+        cell.gate_contact(gate_x, 2.10)
+        cell.wire(L.METAL1, [(gate_x, 2.10), (drain_x, 2.10)], 0.16)
+        cell.pin(output, L.METAL1, drain_x - 0.08, 2.83, drain_x + 0.08, high_stack.metal[2][3])
+        cell.pin(output, L.METAL1, 0.80, 2.83, drain_x + 0.08, 3.24)
+    else:
+        cell.box(L.METAL1, drain_x - 0.08, 2.92, drain_x + 0.08, high_stack.metal[2][3])
+        cell.gate_contact(gate_x, 3.0)
+        cell.wire(L.METAL1, [(gate_x, 3.0), (drain_x, 3.0)], 0.16)
+        cell.pin(output, L.METAL1, drain_x - 0.08, low.metal[2][1], drain_x + 0.08, 2.65)
+        cell.pin(output, L.METAL1, 0.80, 2.31, drain_x + 0.08, 2.65)
     return cell.finish()
 
 

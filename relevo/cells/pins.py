@@ -17,7 +17,7 @@ class Pin:
 @dataclass(frozen=True)
 class CellPins:
     pins: dict
-    function: str = ""     # Verilog expression of the one output
+    function: str = ""     # Verilog expression of the one output, a constant for a tie cell
     supplies: tuple = ("VDD", "VSS")
 
     @property
@@ -35,8 +35,14 @@ LOW = Pin("input", "VDDL")
 
 CELLS = {
     "HVINV_X1": CellPins({"A": HV, "Y": HV_OUT}, "~A"),
+    "HVINV_X4": CellPins({"A": HV, "Y": HV_OUT}, "~A"),
+    "HVBUF_X2": CellPins({"A": HV, "X": HV_OUT}, "A"),
+    "HVTIEHI": CellPins({"L_HI": HV_OUT}, "1'b1"),
+    "HVTIELO": CellPins({"L_LO": HV_OUT}, "1'b0"),
     "HVTAP": CellPins({}),
     "HVFILL1": CellPins({}),
+    "HVFILL2": CellPins({}),
+    "HVFILL4": CellPins({}),
     "LSXC_X1": CellPins({"A": LOW, "X": HV_OUT}, "A", SUPPLIES),
     "LSCA_X1": CellPins({"A": LOW, "X": HV_OUT}, "A", SUPPLIES),
 }

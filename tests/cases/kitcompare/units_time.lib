@@ -1,0 +1,7 @@
+library (relevo_case) {
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  nom_voltage : 3.3;
+}

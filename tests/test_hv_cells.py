@@ -1,0 +1,81 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from relevo import build
+from relevo import layers as L
+from relevo.cells import hv
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def devices_of(layout, cell):
+    """Gate count and gate area in um2 of each band, from poly over active."""
+    active = db.Region(cell.begin_shapes_rec(layout.layer(*L.ACTIV)))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*L.GATPOLY)))
+    gates = (active & poly).merged()
+    bands = {"nmos": [], "pmos": []}
+    for polygon in gates.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        bands["pmos" if box.bottom > 3.0 else "nmos"].append(round(box.height(), 3))
+    return {band: sorted(widths) for band, widths in bands.items()}
+
+
+@pytest.mark.parametrize("name, sites, nmos, pmos", [
+    ("HVINV_X1", 3, [1.0], [1.43]),
+    ("HVINV_X4", 9, [1.0] * 4, [1.43] * 4),
+    ("HVBUF_X2", 7, [1.0] * 3, [1.43] * 3),
+    ("HVTIEHI", 3, [0.5], [1.0]),
+    ("HVTIELO", 3, [1.0], [0.5]),
+    ("HVFILL2", 2, [], []),
+    ("HVFILL4", 4, [], []),
+])
+def test_cells_draw_their_schematic_devices(monkeypatch, name, sites, nmos, pmos):
+    monkeypatch.chdir(ROOT)
+    cell = build.CELLS[name]()
+    assert cell.width == pytest.approx(sites * 0.48)
+    assert devices_of(cell.layout, cell.top) == {"nmos": nmos, "pmos": pmos}
+
+
+def schematic(tmp_path, name, *lines):
+    path = tmp_path / f"{name}.spice"
+    ports = {"HVTIEHI": "L_HI", "HVTIELO": "L_LO"}.get(name, "A Y")
+    path.write_text(f".subckt {name} {ports} VDD VSS\n" + "\n".join(lines) + f"\n.ends {name}\n")
+    return path
+
+
+def test_inverter_needs_equal_fingers(tmp_path):
+    path = schematic(tmp_path, "HVINV_X4", "XN0 Y A VSS VSS sg13_hv_nmos w=4u l=0.45u ng=4",
+                     "XP0 Y A VDD VDD sg13_hv_pmos w=5.72u l=0.45u ng=2")
+    with pytest.raises(ValueError, match="equal fingers"):
+        hv.hvinv(path, "HVINV_X4", 9)
+
+
+def test_finger_wider_than_its_band_fails(tmp_path):
+    path = schematic(tmp_path, "HVINV_X4", "XN0 Y A VSS VSS sg13_hv_nmos w=4u l=0.45u ng=4",
+                     "XP0 Y A VDD VDD sg13_hv_pmos w=5.8u l=0.45u ng=4")
+    with pytest.raises(ValueError, match="wider than its band"):
+        hv.hvinv(path, "HVINV_X4", 9)
+
+
+@pytest.mark.parametrize("name, high, lines", [
+    ("HVTIEHI", True, ["XN0 LO VSS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1",
+                       "XP0 L_HI LO VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1"]),
+    ("HVTIELO", False, ["XP0 HI HI VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1",
+                        "XN0 HI L_LO VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1"]),
+])
+def test_tie_needs_a_diode_on_the_driver_gate(tmp_path, name, high, lines):
+    with pytest.raises(ValueError, match="expected a diode"):
+        hv.hvtie(schematic(tmp_path, name, *lines), high)
+
+
+def test_buffer_needs_one_input_finger(tmp_path):
+    path = tmp_path / "HVBUF_X2.spice"
+    path.write_text(".subckt HVBUF_X2 A X VDD VSS\n"
+                    "XN0 AN A VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=2\n"
+                    "XP0 AN A VDD VDD sg13_hv_pmos w=2.86u l=0.45u ng=2\n"
+                    "XN1 X AN VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=2\n"
+                    "XP1 X AN VDD VDD sg13_hv_pmos w=2.86u l=0.45u ng=2\n.ends HVBUF_X2\n")
+    with pytest.raises(ValueError, match="one input finger"):
+        hv.hvbuf(path)

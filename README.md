@@ -10,8 +10,12 @@ extracted cells.
 | Cell | Function | Size (sites x 5.46 um) |
 |---|---|---|
 | HVINV_X1 | Y = !A | 3 |
+| HVINV_X4 | Y = !A, four times the drive of HVINV_X1 | 9 |
+| HVBUF_X2 | X = A, twice the drive of HVINV_X1 | 7 |
+| HVTIEHI | L_HI = 1 | 3 |
+| HVTIELO | L_LO = 0 | 3 |
 | HVTAP | n-well and substrate ties under the rails | 2 |
-| HVFILL1 | fill | 1 |
+| HVFILL1, HVFILL2, HVFILL4 | fill | 1, 2, 4 |
 | LSXC_X1 | X = A, A from the VDDL domain, conventional cross-coupled | 10 |
 | LSCA_X1 | X = A, A from the VDDL domain, current amplified, down to 0.32 V at the typical corner | 33 |
 
