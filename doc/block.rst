@@ -4,9 +4,10 @@ Routed block
 ``relevo_block`` holds every row cell of the library, placed and routed by OpenROAD, and signoff's routed check
 judges it in every ``signoff run``: each cell must be used as it is now drawn, and the block's GDS must pass the
 kit's DRC and LVS. In Release 1 it shifts a VDDL clock and six VDDL configuration inputs to 3.3 V through both
-level shifters and drives each shifted signal out through HVINV_X1. HVBUF_X2 drives a buffered copy of the
-shifted clock, HVINV_X4 drives the inverted HV input as a strong output, and HVTIEHI and HVTIELO hold a
-hard-wired ID on four HV outputs. The floorplan places on purpose the pairs of design review DR1, so that the
+level shifters and drives each shifted signal out through HVINV_X1. One HVBUF_X2 drives a buffered copy of
+the shifted clock and another a buffered copy of the HV input, HVINV_X4 drives the inverted HV input as a
+strong output, and HVTIEHI and HVTIELO hold a hard-wired ID on four HV outputs, one bit through an HV
+inverter. The floorplan places on purpose the pairs of design review DR1, so that the
 kit's DRC sees them in every run. In Release 3 the block becomes the 16-bit register bank.
 
 .. table:: Cells of relevo_block
@@ -16,11 +17,13 @@ kit's DRC sees them in every run. In Release 3 the block becomes the 16-bit regi
    ==========================  =====  ============================================================
    LSCA_X1                     8      clk_l and cfg_l bits to VDD, in the DR1 pairs
    LSXC_X1                     12     cfg_l bits to VDD, in the DR1 pairs
-   HVINV_X1                    22     the inverted outputs and the two inverters from mode_h
+   HVINV_X1                    23     the inverted outputs, the two inverters from mode_h and id_h[1]
    HVINV_X4                    1      ``drive_mode``, mode_hn from mode_h
-   HVBUF_X2                    1      ``buf_clk``, clk_hb from the shifted clock
-   HVTIEHI                     2      id_h[0] and id_h[2]
-   HVTIELO                     2      id_h[1] and id_h[3]
+   HVBUF_X2                    2      ``buf_clk``, clk_hb from the shifted clock, and ``buf_mode``,
+                                      mode_hb from mode_h
+   HVTIEHI                     3      id_h[0], id_h[2] and the input of ``inv_id1``, which drives
+                                      id_h[1]
+   HVTIELO                     1      id_h[3]
    HVTAP                       22     18 in the tap columns and 4 facing shifters
    HVFILL4, HVFILL2, HVFILL1          every free site after routing
    ==========================  =====  ============================================================
@@ -46,14 +49,15 @@ Every port declares its supply with a ``supply`` attribute in ``flow/block.v``.
    ===========  =========  ======  =================================================================
    clk_l        input      VDDL    clock of the VDDL domain, shifted by LSCA_X1 ``ca_tap_lo``
    cfg_l[5:0]   input      VDDL    configuration bits, each to two LSXC_X1 and to one or two LSCA_X1
-   mode_h       input      VDD     an HV input through two HVINV_X1 and through HVINV_X4
+   mode_h       input      VDD     an HV input through two HVINV_X1, HVINV_X4 and HVBUF_X2
    clk_hn       output     VDD     inverted clk_l
    ca_hn[6:0]   output     VDD     inverted cfg_l[5:0] and cfg_l[0] through LSCA_X1
    xc_hn[11:0]  output     VDD     inverted cfg_l[5:0], twice, through LSXC_X1
    mode_q       output     VDD     mode_h
    clk_hb       output     VDD     clk_l through LSCA_X1 and HVBUF_X2
    mode_hn      output     VDD     inverted mode_h from HVINV_X4
-   id_h[3:0]    output     VDD     0101 from HVTIELO and HVTIEHI
+   mode_hb      output     VDD     mode_h from HVBUF_X2
+   id_h[3:0]    output     VDD     0101 from HVTIELO and HVTIEHI, id_h[1] through HVINV_X1
    VDD          inout      3.3 V   Metal4 strap
    VDDL         inout      VDDL    Metal4 straps, top edge
    VSS          inout      0 V     Metal2 straps
@@ -61,8 +65,8 @@ Every port declares its supply with a ``supply`` attribute in ``flow/block.v``.
 
 ``flow/block_tb.v`` drives all 256 patterns of the eight inputs through the Verilog models of the cells and
 compares every output, the ID bits included. 10 ps after each input change every output must still hold its
-old value, so the testbench fails if a cell model has no specify delay. mode_hn comes straight from HVINV_X4,
-so this covers that model, but HVBUF_X2 lies behind LSCA_X1, whose own delay hides a missing one.
+old value, so the testbench fails if a cell model has no specify delay. mode_hn and mode_hb come straight
+from HVINV_X4 and HVBUF_X2, so this covers both models, and id_h[1] shows a tie cell driving an HV gate.
 
 Floorplan
 ---------
@@ -98,7 +102,7 @@ places the taps and the cells below as fixed before placement.
    ============  ==========  ============  ==========  ==============================================
 
 ``xc_edge_bottom`` (row 0, site 20) and ``xc_edge_top`` (row 5, site 120) take their VDDL from the stripes on
-the outer VSS edges. The placer puts the 28 HV logic and tie cells in the free sites, and the fill cells take
+the outer VSS edges. The placer puts the 30 HV logic and tie cells in the free sites, and the fill cells take
 every gap after routing.
 
 Supply grid
@@ -193,17 +197,16 @@ Results
 From ``make block-run`` on this machine (8 cores, OpenROAD on one thread), with the views in ``build/``:
 
 - The run took 5 s. Two runs gave identical DEF, netlists and GDS.
-- The block holds 182 instances: 20 level shifters (8 LSCA_X1, 12 LSXC_X1), 22 HVINV_X1, 1 HVINV_X4,
-  1 HVBUF_X2, 2 HVTIEHI, 2 HVTIELO, 22 HVTAP and 112 fill cells (74 HVFILL4, 20 HVFILL2, 18 HVFILL1).
-- Global routing reports 1800 um of wire on 56 nets and uses 16.0 % of the Metal2 and 10.0 % of the Metal3
-  tracks. Detailed routing left no violation, and ``check_power_grid`` found every shape and supply pin of VDD,
+- The block holds 183 instances: 20 level shifters (8 LSCA_X1, 12 LSXC_X1), 23 HVINV_X1, 1 HVINV_X4,
+  2 HVBUF_X2, 3 HVTIEHI, 1 HVTIELO, 22 HVTAP and 111 fill cells (71 HVFILL4, 20 HVFILL2, 20 HVFILL1).
+- Global routing reports 1936 um of wire and uses 14.7 % of the Metal2 and 11.4 % of the Metal3 tracks. Detailed routing left no violation, and ``check_power_grid`` found every shape and supply pin of VDD,
   VSS and VDDL connected.
-- The domain check passed on the routed netlist with its supply pins (56 nets, 71 loads), and the testbench
+- The domain check passed on the routed netlist with its supply pins (58 nets, 74 loads), and the testbench
   passed all 256 patterns on the routed netlist. ``make domain-check`` gives the same count on ``flow/block.v``.
 
 In the ``signoff run signoff/relevo.toml`` on these views, routed passed: every row cell is used as now drawn,
-the kit's KLayout DRC found no violation and LVS matched 394 devices, which is 8 × 30 + 12 × 8 + 22 × 2 from
-LSCA_X1, LSXC_X1 and HVINV_X1 and 14 from the new cells (two each in HVINV_X4 and the tie cells, four in
+the kit's KLayout DRC found no violation and LVS matched 400 devices, which is 8 × 30 + 12 × 8 + 23 × 2 from
+LSCA_X1, LSXC_X1 and HVINV_X1 and 18 from the new cells (two in HVINV_X4 and in each tie cell, four in each
 HVBUF_X2). The faults check caught all seven planted faults of the block.
 
 Not checked on the block: timing and power (the flow reads no Liberty), antennas and metal density, which signoff's

@@ -38,7 +38,8 @@ HVINV_X4 and HVBUF_X2
 ---------------------
 
 The stronger HV cells repeat the devices of HVINV_X1 in fingers, so a drive of Xn is n times its current at
-equal load. HVINV_X4 has four nMOS fingers of 1.0 um and four pMOS fingers of 1.43 um on one poly line each,
+equal load. The generator takes any finger count (``tests/test_hv_cells.py`` builds one, two and four), and
+refuses an nMOS finger over 1.69 um, which would reach the poly bar that joins the gates. HVINV_X4 has four nMOS fingers of 1.0 um and four pMOS fingers of 1.43 um on one poly line each,
 with sources at both ends and in the middle, in nine sites. HVBUF_X2 is an HVINV_X1 stage driving AN, on the
 left, and an output stage of two such fingers, on the right, in seven sites. AN crosses the gap between the
 bands in Metal1 to a contact on the first output gate, above the pins. Both cells wire in Metal1 alone.
@@ -54,8 +55,8 @@ the delay grows by 5.60 ns/pF (rise) and 3.19 ns/pF (fall) in HVINV_X1, by 1.41 
    ========  ====  ===============  ==========
    HVINV_X4  A     0.48             2.52
    HVINV_X4  Y     1.44 to 2.40     2.94
-   HVBUF_X2  A     0.96             2.52
-   HVBUF_X2  X     1.92             2.52
+   HVBUF_X2  A     0.96 and 1.44    2.52
+   HVBUF_X2  X     1.92 and 2.40    2.52
    HVTIEHI   L_HI  0.96             2.94
    HVTIELO   L_LO  0.96             2.52
    ========  ====  ===============  ==========
@@ -69,12 +70,14 @@ HVTIELO is the mirror, a 0.5 um pMOS diode holding the gate of a 1.0 um nMOS nea
 drain, so the input it feeds never sees a rail through a gate. Neither cell copies the kit's sg13g2_tiehi or
 sg13g2_tielo, which use four sg13_lv devices each.
 
-No device of a tie cell has a voltage across it once the cell has settled, so the DC leakage is at the
-resolution of ngspice's operating point, a few 1e-17 W either side of zero. The characteriser reads a DC
-power down to -1 fW as zero and refuses a more negative one. After power-up the diode node settles in
-subthreshold: in ``tests/test_models.py`` the supply power of a tie cell is still about 0.2 pW 1 ms after
-VDD rises and 0.02 pW after 10 ms at the typical corner, falling towards the Liberty's figure. The models
-hold no n-well junction, so the leakage of the well itself to the substrate is not in these figures.
+Once a tie cell has settled, no device has a drain-source voltage, and the thick gate oxide of the output
+device carries VDD with no current that the models show. The DC leakage is then at the resolution of
+ngspice's operating point, a few 1e-17 W either side of zero. For tie cells alone the characteriser reads a
+DC power within 1 fW of zero as zero and refuses a more negative one. After power-up the diode node settles
+in subthreshold. In ``tests/test_models.py`` the supply power of a tie cell is still about 0.2 pW 1 ms after
+VDD rises and 0.02 pW after 10 ms at the typical corner, falling towards the Liberty's figure, after ramps of
+1 ns, 1 us and 1 ms at both corners and at the slow corner at -40 C. The models hold no n-well junction, so
+the leakage of the well itself to the substrate is not in these figures.
 
 HVTAP
 -----
@@ -214,9 +217,10 @@ characteriser is ``relevo/characterise.py`` and the writer ``relevo/liberty.py``
   output starts within 2 % of one rail and ends within 2 % of the other, 20 ns (25 ns for LSCA_X1) after the
   input ramp.
 - The tables are 7 by 7, input transition by output load. The transition index of a VDDL input is the
-  kit's (0.0186 ns to 2.51 ns). HV inputs take 0.005 ns to 4.0 ns, which covers every transition that an
+  kit's (0.0186 ns to 2.51 ns). HV inputs take 0.003 ns to 4.0 ns, which covers every transition that an
   HV output gives from 1 fF up to its ``max_capacitance`` of 0.2 pF (``tests/test_models.py``). The
-  fastest is HVINV_X4 at 1 fF, 6.1 ps at the typical corner.
+  fastest is HVINV_X4 at 1 fF, 6.1 ps at the typical corner, and about 4.5 ps at 3.6 V and -40 C with the
+  fast models in a review run, which leaves room for the fast corner of Release 2.
 - Internal energy is the energy drawn from VDD and VDDL over the edge's window, less the DC leakage of the
   state it leads to and C·VDD² of the load on a rising output. The supply current of LSCA_X1 decays slowly
   after an edge (about 0.5 uW at the window's end, 6 % of the edge's energy after it), so to each window the
@@ -251,9 +255,9 @@ that no input related to VDD gates an sg13_lv device, and that pg_pins, voltage 
 
 In the run of ``make models`` that wrote ``lib/``, on the 8-core build machine, the characterisation took
 ten ngspice runs of 100 transients and two DC points each and four runs of one DC point for the tie cells.
-At the typical and the slow corner LSCA_X1 took 93 s and 86 s, HVINV_X4 22 s and 25 s, HVBUF_X2 18 s and
-19 s, LSXC_X1 18 s each and HVINV_X1 8 s each, so the stage ended in 98 s. The characteriser prints the time
-that these runs would take on 2 and 8 cores, here 159 s and 93 s.
+At the typical and the slow corner LSCA_X1 took 84 s and 80 s, HVINV_X4 25 s each, HVBUF_X2 20 s each,
+LSXC_X1 16 s each and HVINV_X1 9 s each, so the stage ended in 93 s. The characteriser prints the time that
+these runs would take on 2 and 8 cores, here 154 s and 84 s.
 
 The tables below are read from the Liberty files that this run wrote, at a transition of 0.174 ns (VDDL
 inputs) or 0.08 ns (HV inputs) and a load of 12 fF. Energy is the internal energy of a rising and a falling
@@ -285,12 +289,11 @@ output together. Leakage is the mean of the two input states.
    Corner                 Area   Rise     Fall     Rise       Fall       Energy (fJ)  A (fF)     Leakage
                           (um2)  (ns)     (ns)     slew (ns)  slew (ns)                          (pW)
    =====================  =====  =======  =======  =========  =========  ===========  =========  =======
-   typ_1p20V_3p30V_25C    18.35  0.130    0.149    0.062      0.048      189.7        5.28       1.39
-   slow_1p08V_3p00V_125C  18.35  0.186    0.214    0.097      0.071      150.2        5.07       157
+   typ_1p20V_3p30V_25C    18.35  0.132    0.150    0.062      0.048      193.7        5.51       1.39
+   slow_1p08V_3p00V_125C  18.35  0.188    0.217    0.098      0.072      153.7        5.30       157
    =====================  =====  =======  =======  =========  =========  ===========  =========  =======
 
-HVTIEHI and HVTIELO have a leakage of 0 pW in both Liberty files, except HVTIELO at the slow corner with
-5e-5 pW.
+HVTIEHI and HVTIELO have a leakage of 0 pW in both Liberty files.
 
 .. table:: LSXC_X1, A to X
 
@@ -318,13 +321,16 @@ the typical corner and 1776 fJ against 1566 fJ at the slow corner, within its fa
 holds the tail of each edge out to 10 ms, about 0.06 pJ an edge at the typical corner and 0.07 pJ at the
 slow corner. We did not find out which window signoff's figure takes. The other cells agree within 0.2 %.
 
-Three figures were compared with a second calculation. ``tests/test_models.py`` simulates one table point
-of every logic cell again in a deck of its own with ngspice's own measures, the input held 50 us at each
-level, and requires the delays within 2 % and the rise and fall energies within 5 % of the typical Liberty.
-For the tie cells, which signoff does not simulate, it powers VDD up and requires the output at its rail and
-the supply power within 0.1 pW of the Liberty's leakage after 10 ms, at both corners. The rise and fall energies matter there, since signoff compares only their sum. In the
-run that wrote ``lib/``, LSCA_X1's energies at 0.33 ns and 0.2 pF came out 2.1 % and 0.4 % from the
-table. The input capacitance of HVINV_X1 agrees with a hand estimate. The kit's models give the thick oxide
+Four kinds of figure were compared with a second calculation: the delays, the rise and fall energies, the
+leakage of the tie cells and the input capacitance. ``tests/test_models.py`` simulates one table point of
+every logic cell again in decks of its own with ngspice's own measures, each edge from the DC state and
+followed for 50 us, and requires the delays within 2 % and the rise and fall energies within 5 % (or 2 fJ)
+of the typical Liberty. The rise and fall energies matter there, since signoff compares only their sum. On
+the Liberty that ``lib/`` holds, LSCA_X1's energies at 0.33 ns and 0.2 pF came out 2.1 % and 1.7 % below
+the table, and the other cells' within 1.2 % or 0.8 fJ. For the tie
+cells, which signoff does not simulate, the same file powers VDD up and requires the output at its rail
+and the supply power within 0.1 pW of the Liberty's leakage after 10 ms. The input capacitance of HVINV_X1
+agrees with a hand estimate. The kit's models give the thick oxide
 7.43 nm in the nMOS and 6.95 nm in the pMOS, or 4.65 fF/um2 and 4.97 fF/um2, so gates of 1.0 um and
 1.43 um by 0.45 um hold 2.09 fF and 3.20 fF, 5.3 fF in all against 5.05 fF in the typical Liberty.
 
@@ -361,7 +367,7 @@ the kit's.
 
 In the table below, written from the Liberty of the run above, the thick-oxide row pays 1.1 to 2.2 times the
 kit's area for the same function, most for the strong cells, whose 0.45 um gates and wider fingers set the
-pitch. In return its leakage at 25 C is 130 to 140 times lower in the logic cells, and the tie cells hold no
-leaking path at all against the 58 pW of the kit's.
+pitch. In return its leakage at 25 C is 130 to 140 times lower in the logic cells, and the leakage of the tie
+cells is below the resolution of the operating point, against the 58 pW of the kit's.
 
 .. include:: runs/kit_comparison.rst

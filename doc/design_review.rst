@@ -5,7 +5,8 @@ The plan of the library was reviewed once before any design work (design review 
 review of the plan and the specification raised three more cases (R2-1 to R2-3). Nothing in the second
 review was simulated. A review of the plan's changed parts (R3-1 to R3-5) followed, with short OpenROAD
 trials for R3-3 and R3-4. The circuit of LSCA_X1, which departs from the plan, had a review of its own (R4-0 to
-R4-5), and so did its layout (R5-1 to R5-9) and the routed block (R6-1 to R6-7, at the end). The table gives, for each finding, the failing case, its severity, what the project
+R4-5), and so did its layout (R5-1 to R5-9), the routed block (R6-1 to R6-7), the characteriser (R7-1 to R7-10)
+and the rest of the Release 1 row cells (R8-1 to R8-11), each in a section of its own at the end. The table gives, for each finding, the failing case, its severity, what the project
 did about it and the test or run that covers it. Where the part is not built yet, the table names the issue
 or release that will cover it, and ``signoff/pending`` holds the row.
 
@@ -488,7 +489,7 @@ apart. The fixes below were run again in ``make models`` and ``signoff run``.
      - low
      - The HV transition index began at 0.05 ns, above HVINV_X1's fall transitions at small loads (19 ps to
        43 ps).
-     - The HV index runs from 0.01 ns to 4.0 ns.
+     - The HV index ran from 0.01 ns to 4.0 ns, and runs from 0.003 ns since R8-2.
      - ``tests/test_models.py`` requires every output transition inside the HV index at both corners.
    * - R7-8
      - low
@@ -506,3 +507,88 @@ apart. The fixes below were run again in ``make models`` and ``signoff run``.
      - Nothing estimated the stage's time on the runner's core count (DR11).
      - The characteriser prints, from each run's seconds, the time on 2 and 8 cores.
      - ``tests/test_characterise.py`` and the CI log.
+
+Review of the Release 1 row cells
+---------------------------------
+
+One reviewer who had not worked on HVINV_X4, HVBUF_X2, HVTIEHI, HVTIELO, HVFILL2 and HVFILL4 was given the plan,
+its reviews, the commit that added them and ``doc/cells.rst`` and ``doc/block.rst``. The reviewer built the
+cells, compared HVINV_X1 with its earlier build layer by layer, powered the tie cells up from their extracted
+netlists with ramps of 1 ns, 1 us and 1 ms at five corner and temperature pairs, ran the domain faults on
+patched copies, read a transposed Liberty through the kit comparison and probed the generator with sizes that
+the library does not build. The fixes below were run again in ``make update-views``, ``make block-run`` and
+``signoff run``.
+
+.. list-table:: Findings of the row-cell review
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R8-1
+     - medium
+     - The kit comparison read index_1 as transition and index_2 as load without reading the template's
+       variables, so a table of load by transition was read transposed with no error.
+     - Each table's template must give an input transition as variable_1 and the output load as variable_2.
+     - ``tests/test_kitcompare.py`` with the variables swapped and missing.
+   * - R8-2
+     - low
+     - The HV transition index began at 0.005 ns, 1.1 ps under HVINV_X4's fastest output, which falls in
+       4.45 ps at 3.6 V and -40 C with the fast models.
+     - The HV index starts at 0.003 ns.
+     - ``tests/test_models.py`` requires every output transition inside the index at both corners.
+   * - R8-3
+     - low
+     - The rule that read a small negative DC power as zero applied to every state of every cell, and positive
+       noise of a tie cell (5e-5 pW) was written as a figure.
+     - Tie cells alone read a DC power within 1 fW of zero as zero. Logic cells refuse any negative power.
+     - ``tests/test_characterise.py``, with 0.9 fW of either sign, 1.1 fW and -1.1 fW.
+   * - R8-4
+     - low
+     - The tie generator drew a pMOS whose gate sat on VSS, and a diode over 1.31 um put its gate contact
+       over active.
+     - A diode node that is a port or a rail is refused, and so is a diode finger that reaches the contact.
+     - ``tests/test_hv_cells.py``, with fingers just inside and just past the limit.
+   * - R8-5
+     - low
+     - HVBUF_X2's A pin held its one Metal2 track by 5 nm, and X held one track.
+     - A runs from beside the AN strap to X, and X to the last source column, so each holds two tracks.
+     - ``tests/test_hv_cells.py`` and signoff lef.
+   * - R8-6
+     - low
+     - A two-finger inverter had no Y pin at a track crossing, and an nMOS finger over 1.69 um reached the poly
+       bar.
+     - The Y bar reaches the track beside the first drain, and a finger that reaches the bar is refused.
+     - ``tests/test_hv_cells.py`` builds two fingers and refuses 1.70 um.
+   * - R8-7
+     - low
+     - The supply check's tie rule was tested with a constant 1 only.
+     - A case of HVTIELO with a pMOS on L_LO.
+     - ``tests/cases/supplies/tie_pull_up``.
+   * - R8-8
+     - low
+     - Two sentences said that no device of a tie cell has a voltage across it and that the tie cells hold no
+       leaking path at all.
+     - Reworded to no drain-source voltage and to a leakage below the resolution of the operating point.
+     - ``doc/cells.rst``.
+   * - R8-9
+     - low
+     - The tie sentence split the paragraph on the second simulation.
+     - The paragraph names the four kinds of figure compared and keeps the tie test apart.
+     - ``doc/cells.rst``.
+   * - R8-10
+     - low
+     - In the block no tie drove an HV gate, and HVBUF_X2 sat behind LSCA_X1, whose delay hid a missing
+       specify delay in its model. HVFILL2 and HVFILL1 are present only because the placer leaves such gaps.
+     - HVTIEHI ``tie_id1`` drives HVINV_X1 ``inv_id1``, and a second HVBUF_X2 drives ``mode_hb`` from mode_h.
+       The fill is left to the placer. signoff routed fails if a fill cell goes missing, so the loss cannot
+       pass unseen.
+     - ``flow/block_tb.v``, in ``make block-sim`` and ``make block``, and signoff routed.
+   * - R8-11
+     - low
+     - The tie power-up test ran one ramp of 1 us at two corners.
+     - Ramps of 1 ns, 1 us and 1 ms, at both corners and at the slow corner at -40 C.
+     - ``tests/test_models.py``.

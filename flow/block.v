@@ -9,6 +9,7 @@ module relevo_block (
   (* supply = "VDD" *) output mode_q,
   (* supply = "VDD" *) output clk_hb,
   (* supply = "VDD" *) output mode_hn,
+  (* supply = "VDD" *) output mode_hb,
   (* supply = "VDD" *) output [3:0] id_h
 );
 
@@ -77,13 +78,16 @@ module relevo_block (
   HVINV_X1 inv_mode0 (.A(mode_h), .Y(mode_n));
   HVINV_X1 inv_mode1 (.A(mode_n), .Y(mode_q));
 
-  // Buffered shifted clock and strong inverted mode
+  // Buffered shifted clock, strong inverted mode and buffered mode
   HVBUF_X2 buf_clk (.A(clk_h), .X(clk_hb));
   HVINV_X4 drive_mode (.A(mode_h), .Y(mode_hn));
+  HVBUF_X2 buf_mode (.A(mode_h), .X(mode_hb));
 
-  // Hard-wired ID 4'b0101
+  // Hard-wired ID 4'b0101, bit 1 through an HV gate
+  wire id_tied;
   HVTIEHI tie_id0 (.L_HI(id_h[0]));
-  HVTIELO tie_id1 (.L_LO(id_h[1]));
+  HVTIEHI tie_id1 (.L_HI(id_tied));
+  HVINV_X1 inv_id1 (.A(id_tied), .Y(id_h[1]));
   HVTIEHI tie_id2 (.L_HI(id_h[2]));
   HVTIELO tie_id3 (.L_LO(id_h[3]));
 

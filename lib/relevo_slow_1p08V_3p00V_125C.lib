@@ -32,13 +32,13 @@ library (relevo_slow_1p08V_3p00V_125C) {
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+    index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   power_lut_template (power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+    index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   cell (HVINV_X1) {
@@ -80,10 +80,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0429411, 0.0815978, 0.143946, 0.258218, 0.47728, 0.91504, 1.79037", \
+            "0.0428335, 0.081499, 0.143551, 0.25768, 0.476668, 0.914389, 1.7897", \
             "0.0469423, 0.0856235, 0.149471, 0.264817, 0.48454, 0.922707, 1.79824", \
             "0.0636807, 0.100206, 0.163362, 0.279091, 0.499329, 0.93794, 1.81376", \
             "0.0912323, 0.140049, 0.204044, 0.317898, 0.5374, 0.975876, 1.85179", \
@@ -93,10 +93,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0247928, 0.0443562, 0.0765102, 0.135675, 0.249209, 0.476149, 0.929962", \
+            "0.0242537, 0.0439267, 0.0759934, 0.135116, 0.24863, 0.47556, 0.929369", \
             "0.0310519, 0.0506531, 0.0832857, 0.142755, 0.256437, 0.483471, 0.937324", \
             "0.0400495, 0.065085, 0.0976206, 0.157185, 0.271006, 0.498024, 0.9519", \
             "0.0452956, 0.0837575, 0.130202, 0.19344, 0.30684, 0.533586, 0.98721", \
@@ -106,10 +106,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0362785, 0.0863776, 0.174276, 0.337574, 0.651632, 1.27976, 2.53603", \
+            "0.0362364, 0.0863643, 0.174269, 0.33757, 0.65163, 1.27976, 2.53603", \
             "0.0364423, 0.0872971, 0.174743, 0.337845, 0.651724, 1.27983, 2.53605", \
             "0.0430603, 0.0874929, 0.174876, 0.338027, 0.651857, 1.27984, 2.53609", \
             "0.0641613, 0.107361, 0.182123, 0.338018, 0.651883, 1.27987, 2.53609", \
@@ -119,10 +119,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0174816, 0.0419291, 0.0849534, 0.164945, 0.318819, 0.626594, 1.24215", \
+            "0.0174051, 0.0418824, 0.0849299, 0.164933, 0.318815, 0.626591, 1.24215", \
             "0.0175941, 0.0422098, 0.0858548, 0.165318, 0.319103, 0.626756, 1.2422", \
             "0.0291512, 0.0479703, 0.0865592, 0.165967, 0.319376, 0.626858, 1.24229", \
             "0.0500288, 0.0770101, 0.110285, 0.174989, 0.319421, 0.626883, 1.24228", \
@@ -135,10 +135,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
       internal_power () {
         related_pin : "A";
         rise_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0331256, 0.0349817, 0.0354878, 0.0357117, 0.0358205, 0.0358756, 0.0359037", \
+            "0.0334874, 0.0353226, 0.035658, 0.035802, 0.0358686, 0.0359017, 0.0359184", \
             "0.0307026, 0.032559, 0.0339054, 0.0347904, 0.0353093, 0.035601, 0.0357546", \
             "0.0312873, 0.0317844, 0.0327257, 0.0338019, 0.0346314, 0.0351808, 0.0355001", \
             "0.0361713, 0.0348801, 0.0341613, 0.0341562, 0.0345034, 0.0349595, 0.0353172", \
@@ -148,14 +148,14 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         fall_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "-0.00738564, -0.00622354, -0.00594204, -0.00581938, -0.00576184, -0.0057289, -0.00571331", \
-            "-0.00874121, -0.00747135, -0.00669358, -0.00624349, -0.00598453, -0.00584319, -0.00576936", \
-            "-0.00829215, -0.00768708, -0.00701957, -0.00649841, -0.00614792, -0.00593685, -0.00581974", \
-            "-0.00379898, -0.00472755, -0.00518984, -0.00537912, -0.00546851, -0.0055379, -0.00559507", \
-            "0.0159565, 0.0125196, 0.00898943, 0.00553461, 0.00241581, -0.000239379, -0.00229103", \
+            "-0.00728076, -0.00603906, -0.00585357, -0.00577673, -0.00574255, -0.00571969, -0.00570911", \
+            "-0.00874121, -0.00747135, -0.00669358, -0.00624349, -0.00598453, -0.00584319, -0.00576937", \
+            "-0.00829216, -0.00768708, -0.00701957, -0.00649842, -0.00614793, -0.00593685, -0.00581975", \
+            "-0.00379899, -0.00472756, -0.00518984, -0.00537912, -0.00546852, -0.00553791, -0.00559508", \
+            "0.0159565, 0.0125196, 0.00898943, 0.0055346, 0.0024158, -0.000239383, -0.00229103", \
             "0.0690939, 0.0633242, 0.0560786, 0.0470411, 0.0366803, 0.0259544, 0.0162009", \
             "0.199303, 0.191407, 0.180562, 0.165162, 0.144115, 0.117605, 0.0887442" \
           );
@@ -202,10 +202,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0263081, 0.0390782, 0.0573371, 0.0872498, 0.142741, 0.252591, 0.471641", \
+            "0.0258248, 0.0388663, 0.0574157, 0.087077, 0.142334, 0.252046, 0.471022", \
             "0.0334706, 0.0435738, 0.0608159, 0.0916608, 0.148311, 0.259166, 0.478924", \
             "0.0469176, 0.0597541, 0.07667, 0.106031, 0.16234, 0.273504, 0.493751", \
             "0.0692379, 0.0862021, 0.110294, 0.146751, 0.203073, 0.312498, 0.53188", \
@@ -215,10 +215,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0163139, 0.0227925, 0.0319085, 0.0471453, 0.0757679, 0.132636, 0.246159", \
+            "0.0155326, 0.0222018, 0.031522, 0.0466917, 0.0752503, 0.132079, 0.245581", \
             "0.0238745, 0.0292255, 0.0379431, 0.0535037, 0.0826378, 0.139771, 0.253419", \
             "0.0274244, 0.0370512, 0.0499124, 0.0680485, 0.0969512, 0.154171, 0.267956", \
             "0.0265512, 0.040922, 0.060435, 0.0886092, 0.1294, 0.190477, 0.30384", \
@@ -228,10 +228,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0194721, 0.0319929, 0.053959, 0.0947649, 0.173269, 0.330297, 0.644362", \
+            "0.0194462, 0.0319717, 0.0539276, 0.0947487, 0.173261, 0.330292, 0.644359", \
             "0.0193591, 0.0320399, 0.0544836, 0.0953385, 0.173655, 0.330556, 0.644479", \
             "0.0313975, 0.0399464, 0.0579791, 0.0956314, 0.173906, 0.330746, 0.644508", \
             "0.0445024, 0.0594421, 0.0817833, 0.114207, 0.181459, 0.330752, 0.644593", \
@@ -241,10 +241,10 @@ library (relevo_slow_1p08V_3p00V_125C) {
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.00916964, 0.0152656, 0.0260218, 0.0459988, 0.084439, 0.161366, 0.315246", \
+            "0.00915137, 0.0152478, 0.0259635, 0.0459545, 0.0844156, 0.161355, 0.315241", \
             "0.0108449, 0.0158099, 0.0260995, 0.0462516, 0.0854711, 0.161971, 0.315482", \
             "0.020663, 0.0272777, 0.0365287, 0.0513603, 0.0860777, 0.162423, 0.315801", \
             "0.0369461, 0.0474986, 0.0613912, 0.0805993, 0.110003, 0.172306, 0.315944", \
@@ -257,28 +257,28 @@ library (relevo_slow_1p08V_3p00V_125C) {
       internal_power () {
         related_pin : "A";
         rise_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.108182, 0.116857, 0.123163, 0.126107, 0.127622, 0.128458, 0.128893", \
+            "0.108843, 0.118071, 0.124987, 0.127315, 0.128287, 0.128813, 0.129073", \
             "0.105525, 0.108276, 0.112336, 0.11706, 0.121477, 0.124834, 0.126896", \
             "0.111677, 0.111423, 0.11182, 0.113781, 0.116932, 0.120957, 0.124252", \
             "0.133833, 0.131544, 0.128726, 0.125181, 0.122845, 0.122687, 0.123909", \
-            "0.216688, 0.211172, 0.203884, 0.194279, 0.18184, 0.166966, 0.153124", \
+            "0.216688, 0.211172, 0.203885, 0.194279, 0.18184, 0.166966, 0.153124", \
             "0.431954, 0.423485, 0.411228, 0.393272, 0.368073, 0.334365, 0.2926", \
             "0.955011, 0.943615, 0.926626, 0.900442, 0.860323, 0.800464, 0.718952" \
           );
         }
         fall_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "-0.0459155, -0.0384048, -0.0341182, -0.032495, -0.0316548, -0.0312056, -0.0309685", \
-            "-0.0457998, -0.0432913, -0.0402178, -0.0371088, -0.0345758, -0.0328578, -0.0318379", \
-            "-0.0412585, -0.0408929, -0.0398296, -0.0379897, -0.0357678, -0.0338203, -0.0324516", \
-            "-0.0198321, -0.0220734, -0.0244916, -0.0267275, -0.0282965, -0.0291394, -0.0295999", \
-            "0.0632923, 0.058069, 0.0508048, 0.0409549, 0.0286749, 0.0150922, 0.00226702", \
-            "0.279127, 0.27145, 0.26005, 0.242755, 0.217276, 0.1821, 0.140004", \
+            "-0.0464751, -0.0382787, -0.033131, -0.0318544, -0.0313207, -0.0310382, -0.0308939", \
+            "-0.0457999, -0.0432914, -0.0402178, -0.0371089, -0.0345759, -0.0328578, -0.0318379", \
+            "-0.0412586, -0.0408929, -0.0398296, -0.0379898, -0.0357679, -0.0338204, -0.0324517", \
+            "-0.0198322, -0.0220735, -0.0244917, -0.0267276, -0.0282965, -0.0291395, -0.0296", \
+            "0.0632923, 0.0580689, 0.0508048, 0.0409548, 0.0286749, 0.0150921, 0.00226694", \
+            "0.279127, 0.27145, 0.26005, 0.242755, 0.217276, 0.182099, 0.140004", \
             "0.80296, 0.793068, 0.777892, 0.753759, 0.715447, 0.65576, 0.570738" \
           );
         }
@@ -308,9 +308,9 @@ library (relevo_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00506987;
-      rise_capacitance : 0.00506953;
-      fall_capacitance : 0.00507022;
+      capacitance : 0.00530114;
+      rise_capacitance : 0.00530084;
+      fall_capacitance : 0.00530143;
       max_transition : 4;
     }
     pin (X) {
@@ -324,84 +324,84 @@ library (relevo_slow_1p08V_3p00V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.107668, 0.130703, 0.165248, 0.225076, 0.336665, 0.556952, 0.995439", \
-            "0.114068, 0.13714, 0.171677, 0.231524, 0.343146, 0.563409, 1.00186", \
-            "0.128436, 0.151415, 0.185738, 0.245398, 0.357112, 0.57746, 1.01604", \
-            "0.160876, 0.183938, 0.217715, 0.276579, 0.387861, 0.608345, 1.04716", \
-            "0.208062, 0.234083, 0.269898, 0.328848, 0.439295, 0.659336, 1.09789", \
-            "0.230969, 0.2613, 0.302064, 0.364705, 0.475727, 0.695649, 1.13396", \
-            "0.161026, 0.197449, 0.24542, 0.316889, 0.434319, 0.659283, 1.10572" \
+            "0.109717, 0.132704, 0.167256, 0.227069, 0.338587, 0.558788, 0.997207", \
+            "0.116511, 0.139518, 0.17406, 0.233908, 0.345456, 0.565614, 1.00402", \
+            "0.130755, 0.153688, 0.188028, 0.247708, 0.359351, 0.579658, 1.01814", \
+            "0.163305, 0.186272, 0.220053, 0.278925, 0.39016, 0.610609, 1.04939", \
+            "0.211152, 0.23703, 0.272806, 0.331775, 0.442221, 0.662214, 1.10079", \
+            "0.235063, 0.265249, 0.305891, 0.368537, 0.47958, 0.699385, 1.13767", \
+            "0.166649, 0.202739, 0.250623, 0.322106, 0.439523, 0.664353, 1.11068" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.147604, 0.168548, 0.195747, 0.235276, 0.298972, 0.415623, 0.643313", \
-            "0.151721, 0.1726, 0.199942, 0.239483, 0.303295, 0.419968, 0.647631", \
-            "0.16582, 0.186589, 0.213806, 0.253313, 0.317126, 0.433838, 0.66151", \
-            "0.207635, 0.228132, 0.255056, 0.294472, 0.358255, 0.474988, 0.702675", \
-            "0.319403, 0.342528, 0.372085, 0.414496, 0.480447, 0.598231, 0.825712", \
-            "0.522024, 0.54932, 0.583641, 0.632139, 0.703851, 0.824795, 1.05331", \
-            "0.901584, 0.934718, 0.977205, 1.03591, 1.1213, 1.25584, 1.49475" \
+            "0.151113, 0.171954, 0.199141, 0.238722, 0.302497, 0.419201, 0.646889", \
+            "0.155012, 0.175813, 0.203175, 0.242798, 0.306691, 0.42343, 0.651099", \
+            "0.168882, 0.189554, 0.216738, 0.256365, 0.320281, 0.437038, 0.664721", \
+            "0.210573, 0.230971, 0.257917, 0.297424, 0.361283, 0.478082, 0.705769", \
+            "0.322782, 0.345685, 0.375288, 0.417783, 0.483852, 0.601731, 0.829213", \
+            "0.526169, 0.553236, 0.587549, 0.635933, 0.707861, 0.828915, 1.05751", \
+            "0.907017, 0.940215, 0.98226, 1.04089, 1.12641, 1.2611, 1.49998" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0319428, 0.0552377, 0.0965338, 0.176245, 0.332532, 0.64651, 1.27466", \
-            "0.0321125, 0.0555119, 0.0967272, 0.176613, 0.332779, 0.646614, 1.27473", \
-            "0.0321186, 0.0555414, 0.0968385, 0.176845, 0.332859, 0.646755, 1.27478", \
-            "0.0346062, 0.0575687, 0.0978632, 0.17687, 0.333008, 0.646702, 1.27474", \
-            "0.0438343, 0.0680638, 0.106558, 0.181819, 0.335136, 0.64763, 1.27476", \
-            "0.0594551, 0.0857505, 0.125395, 0.196948, 0.344499, 0.653047, 1.27798", \
-            "0.0857355, 0.114851, 0.157555, 0.22929, 0.371591, 0.677192, 1.30073" \
+            "0.0326976, 0.0560516, 0.0973489, 0.177041, 0.333303, 0.647274, 1.27542", \
+            "0.0329766, 0.0562836, 0.0975862, 0.177455, 0.333563, 0.647403, 1.27547", \
+            "0.0329641, 0.0563739, 0.0977512, 0.17773, 0.333595, 0.647424, 1.27551", \
+            "0.0354854, 0.0583705, 0.0986527, 0.177726, 0.333811, 0.647524, 1.27552", \
+            "0.0447227, 0.0688979, 0.107349, 0.18261, 0.335942, 0.648448, 1.27556", \
+            "0.0607673, 0.0864938, 0.126111, 0.197857, 0.34539, 0.653822, 1.27869", \
+            "0.0874686, 0.116156, 0.158633, 0.230341, 0.372716, 0.677949, 1.30132" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0334103, 0.0488873, 0.0708201, 0.107689, 0.178301, 0.325435, 0.629425", \
-            "0.0336646, 0.0493812, 0.0714966, 0.108497, 0.178768, 0.32577, 0.629524", \
-            "0.0337193, 0.0495341, 0.0714494, 0.10849, 0.178895, 0.326024, 0.629588", \
-            "0.0340774, 0.0497913, 0.0721464, 0.108948, 0.179452, 0.326102, 0.629599", \
-            "0.0456902, 0.0624453, 0.0846086, 0.11958, 0.18688, 0.329621, 0.630419", \
-            "0.0641877, 0.0837541, 0.107405, 0.143134, 0.205778, 0.340903, 0.636422", \
-            "0.0950128, 0.118865, 0.147783, 0.187786, 0.251487, 0.380339, 0.664255" \
+            "0.034146, 0.0496055, 0.0715663, 0.108492, 0.179096, 0.326124, 0.629991", \
+            "0.0345026, 0.0500943, 0.0722802, 0.109303, 0.179634, 0.326442, 0.630122", \
+            "0.0345487, 0.0503173, 0.0723514, 0.109367, 0.179903, 0.326713, 0.630216", \
+            "0.0348948, 0.05067, 0.0728465, 0.109727, 0.179983, 0.326775, 0.63023", \
+            "0.0466526, 0.0633652, 0.0854074, 0.12044, 0.187721, 0.3303, 0.630999", \
+            "0.0651367, 0.0844823, 0.108136, 0.143678, 0.206742, 0.341772, 0.637259", \
+            "0.0965769, 0.12069, 0.148918, 0.188745, 0.252729, 0.381404, 0.664929" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0488345, 0.0494889, 0.051148, 0.0533743, 0.0553747, 0.0567673, 0.0575802", \
-            "0.04771, 0.0482818, 0.0497618, 0.0520839, 0.0541847, 0.0556081, 0.0564254", \
-            "0.0473495, 0.0478188, 0.0490904, 0.051072, 0.0533115, 0.0549126, 0.0558678", \
-            "0.0518586, 0.0514287, 0.0516585, 0.0527216, 0.0545821, 0.0562933, 0.0575303", \
-            "0.0749488, 0.0729281, 0.0714357, 0.0705968, 0.0706308, 0.0715378, 0.072644", \
-            "0.1392, 0.134493, 0.13086, 0.127429, 0.124814, 0.123141, 0.122602", \
-            "0.294212, 0.285918, 0.278873, 0.27221, 0.265606, 0.259351, 0.254668" \
+            "0.0500935, 0.050764, 0.05241, 0.0545824, 0.0564904, 0.0577799, 0.0585141", \
+            "0.0487192, 0.0492772, 0.050766, 0.0530578, 0.0550728, 0.0563957, 0.0571292", \
+            "0.0482535, 0.0487268, 0.0499782, 0.0519367, 0.054111, 0.0556186, 0.0564883", \
+            "0.0525468, 0.0521226, 0.0523568, 0.0534069, 0.0552409, 0.0569021, 0.0580663", \
+            "0.0753905, 0.0733856, 0.0719257, 0.0710924, 0.071113, 0.0720103, 0.0730869", \
+            "0.139537, 0.134844, 0.131188, 0.12782, 0.12521, 0.123511, 0.122958", \
+            "0.294612, 0.286317, 0.279156, 0.272571, 0.265974, 0.259681, 0.25499" \
           );
         }
         fall_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.106633, 0.105113, 0.104642, 0.104838, 0.105154, 0.105363, 0.105452", \
-            "0.104368, 0.102832, 0.102397, 0.102593, 0.102887, 0.103112, 0.103215", \
-            "0.103299, 0.10166, 0.101118, 0.101278, 0.101577, 0.101843, 0.101985", \
-            "0.106487, 0.104474, 0.103477, 0.103311, 0.103528, 0.103844, 0.104069", \
-            "0.131047, 0.127402, 0.124498, 0.122539, 0.121434, 0.120944, 0.120762", \
-            "0.195093, 0.189657, 0.184185, 0.179409, 0.175605, 0.172874, 0.171167", \
-            "0.348938, 0.341711, 0.33315, 0.323931, 0.315386, 0.30812, 0.302684" \
+            "0.109925, 0.108393, 0.107868, 0.10797, 0.108168, 0.108265, 0.108274", \
+            "0.10714, 0.10561, 0.105133, 0.105258, 0.105434, 0.105551, 0.105574", \
+            "0.105938, 0.104293, 0.103706, 0.103792, 0.103982, 0.104142, 0.104202", \
+            "0.108944, 0.106932, 0.105903, 0.105687, 0.105817, 0.106044, 0.10618", \
+            "0.133356, 0.129718, 0.126792, 0.124808, 0.123643, 0.123103, 0.122838", \
+            "0.197332, 0.191898, 0.186404, 0.181595, 0.177759, 0.174984, 0.173223", \
+            "0.351238, 0.344013, 0.335421, 0.326133, 0.317529, 0.31021, 0.304725" \
           );
         }
       }
@@ -427,7 +427,7 @@ library (relevo_slow_1p08V_3p00V_125C) {
   }
   cell (HVTIELO) {
     area : 7.8624;
-    cell_leakage_power : 5.0453e-05;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;

@@ -32,13 +32,13 @@ library (relevo_typ_1p20V_3p30V_25C) {
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+    index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   power_lut_template (power_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+    index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
     index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
   }
   cell (HVINV_X1) {
@@ -80,10 +80,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0275222, 0.0526608, 0.0928974, 0.16615, 0.30629, 0.586171, 1.14572", \
+            "0.027581, 0.0525924, 0.0925415, 0.165634, 0.305686, 0.58552, 1.14505", \
             "0.0333467, 0.0575398, 0.098659, 0.172721, 0.3135, 0.593804, 1.15359", \
             "0.0490164, 0.0748158, 0.114441, 0.187963, 0.328759, 0.609277, 1.16927", \
             "0.0773643, 0.112277, 0.158682, 0.230422, 0.369241, 0.648621, 1.20808", \
@@ -93,10 +93,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.017751, 0.0316289, 0.054327, 0.0959288, 0.175681, 0.335056, 0.653741", \
+            "0.0174312, 0.0313038, 0.0539214, 0.0954797, 0.17521, 0.334574, 0.653253", \
             "0.0230313, 0.0369024, 0.059917, 0.101755, 0.181642, 0.341059, 0.659784", \
             "0.025614, 0.0467351, 0.0723714, 0.114079, 0.193827, 0.353196, 0.67185", \
             "0.0220851, 0.0529017, 0.0913804, 0.144022, 0.224595, 0.383267, 0.701417", \
@@ -106,10 +106,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0226965, 0.0543986, 0.110088, 0.213577, 0.41262, 0.810714, 1.60691", \
+            "0.0226238, 0.0543722, 0.11008, 0.213573, 0.412617, 0.810713, 1.60691", \
             "0.0226865, 0.0550219, 0.110807, 0.213982, 0.412829, 0.810824, 1.60695", \
             "0.0334707, 0.0584844, 0.111057, 0.214223, 0.412997, 0.810843, 1.60701", \
             "0.0485234, 0.0808088, 0.125621, 0.218175, 0.41291, 0.81091, 1.60697", \
@@ -119,10 +119,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0117001, 0.0284843, 0.0579955, 0.112883, 0.218479, 0.429696, 0.852141", \
+            "0.0116341, 0.0284238, 0.0579592, 0.112865, 0.21847, 0.429691, 0.852139", \
             "0.0139049, 0.0287063, 0.0586285, 0.113654, 0.218938, 0.429939, 0.852231", \
             "0.0248109, 0.0401379, 0.0629941, 0.114455, 0.219179, 0.430068, 0.852348", \
             "0.0437849, 0.0657528, 0.0928119, 0.134907, 0.224934, 0.430122, 0.852292", \
@@ -135,26 +135,26 @@ library (relevo_typ_1p20V_3p30V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0402436, 0.0429042, 0.0438996, 0.0443804, 0.0446266, 0.0447527, 0.0448176", \
-            "0.0376351, 0.0393392, 0.041086, 0.042577, 0.0435772, 0.0441758, 0.0445057", \
-            "0.0412826, 0.0405698, 0.0408645, 0.0416466, 0.0427012, 0.0435519, 0.0441089", \
+            "0.0410952, 0.0435953, 0.0442703, 0.0445804, 0.0447323, 0.0448075, 0.044846", \
+            "0.0376351, 0.0393392, 0.0410859, 0.042577, 0.0435772, 0.0441758, 0.0445057", \
+            "0.0412826, 0.0405698, 0.0408645, 0.0416465, 0.0427012, 0.0435519, 0.0441089", \
             "0.0533924, 0.0506713, 0.0477766, 0.0458921, 0.0448089, 0.0444185, 0.0444049", \
-            "0.0980511, 0.0922328, 0.0856851, 0.0778423, 0.0692757, 0.0609851, 0.0544418", \
+            "0.0980511, 0.0922328, 0.0856851, 0.0778423, 0.0692756, 0.0609851, 0.0544418", \
             "0.213906, 0.204821, 0.193142, 0.178043, 0.15901, 0.135401, 0.109866", \
             "0.495276, 0.483115, 0.466394, 0.442293, 0.408428, 0.363091, 0.305883" \
           );
         }
         fall_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "-0.0103517, -0.00885595, -0.00833862, -0.00810799, -0.00799638, -0.00793586, -0.00790402", \
+            "-0.00992013, -0.00852659, -0.00817364, -0.0080261, -0.00795614, -0.00791658, -0.00789614", \
             "-0.0117432, -0.0103943, -0.0093837, -0.00873617, -0.00834162, -0.00811595, -0.00799548", \
-            "-0.00863828, -0.00889448, -0.00870554, -0.0084159, -0.00818801, -0.00804088, -0.00795745", \
-            "0.00307069, 0.000357919, -0.00187069, -0.00364115, -0.00501272, -0.00606352, -0.00680766", \
+            "-0.00863828, -0.00889447, -0.00870554, -0.00841589, -0.00818801, -0.00804088, -0.00795745", \
+            "0.0030707, 0.000357921, -0.00187069, -0.00364114, -0.00501272, -0.00606352, -0.00680766", \
             "0.0477645, 0.0416346, 0.0345474, 0.0265965, 0.0184332, 0.010727, 0.00426908", \
             "0.163781, 0.154696, 0.142609, 0.126245, 0.105415, 0.0813787, 0.0572917", \
             "0.445439, 0.43364, 0.416899, 0.392049, 0.35576, 0.305621, 0.245026" \
@@ -202,10 +202,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0177859, 0.0255321, 0.0371155, 0.0565813, 0.0923435, 0.162755, 0.302885", \
+            "0.0173329, 0.0255169, 0.0371679, 0.0564446, 0.0919761, 0.162235, 0.302278", \
             "0.0256458, 0.0315779, 0.0421292, 0.0615534, 0.098144, 0.169372, 0.310135", \
             "0.0375847, 0.046625, 0.0596021, 0.0786379, 0.11398, 0.184662, 0.325411", \
             "0.0617976, 0.0741955, 0.0914512, 0.117353, 0.158245, 0.227216, 0.365959", \
@@ -215,10 +215,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0122296, 0.0165992, 0.0229206, 0.0337658, 0.0539513, 0.0939307, 0.173674", \
+            "0.0114454, 0.0161335, 0.0226345, 0.0334164, 0.0535382, 0.0934795, 0.173201", \
             "0.0165432, 0.021603, 0.0282267, 0.0390834, 0.0595578, 0.0997838, 0.179622", \
             "0.0156971, 0.0234759, 0.0341707, 0.0495394, 0.0720207, 0.112046, 0.191826", \
             "0.00774008, 0.0190766, 0.0346531, 0.0571261, 0.0908594, 0.141831, 0.222653", \
@@ -228,10 +228,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.012304, 0.020258, 0.0341415, 0.0599895, 0.109731, 0.209251, 0.408296", \
+            "0.0122399, 0.0201807, 0.0340945, 0.0599624, 0.109719, 0.209243, 0.408292", \
             "0.014154, 0.0206359, 0.0342776, 0.0607911, 0.110223, 0.209634, 0.408472", \
             "0.022715, 0.0310473, 0.0416025, 0.0637266, 0.110491, 0.209793, 0.408691", \
             "0.0354265, 0.0458388, 0.0612522, 0.085831, 0.125778, 0.214109, 0.408623", \
@@ -241,10 +241,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.00611871, 0.010307, 0.0177285, 0.0314355, 0.057788, 0.110578, 0.216179", \
+            "0.00606709, 0.0103067, 0.0176759, 0.0313752, 0.0577641, 0.110564, 0.216174", \
             "0.00989813, 0.0130812, 0.0189265, 0.0315139, 0.0582323, 0.11138, 0.216509", \
             "0.0176655, 0.0233926, 0.0310163, 0.042266, 0.0630341, 0.111986, 0.216702", \
             "0.0330727, 0.0417615, 0.0529463, 0.0689762, 0.0928241, 0.132828, 0.22317", \
@@ -257,10 +257,10 @@ library (relevo_typ_1p20V_3p30V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.135134, 0.143694, 0.150915, 0.155924, 0.158993, 0.160801, 0.161781", \
+            "0.136449, 0.146831, 0.154255, 0.158398, 0.160434, 0.161584, 0.162199", \
             "0.132737, 0.134196, 0.137178, 0.142529, 0.148088, 0.15371, 0.157674", \
             "0.151368, 0.149622, 0.147545, 0.146238, 0.147441, 0.150252, 0.154351", \
             "0.203378, 0.198733, 0.192979, 0.18517, 0.175202, 0.167759, 0.163014", \
@@ -270,14 +270,14 @@ library (relevo_typ_1p20V_3p30V_25C) {
           );
         }
         fall_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "-0.0577428, -0.0504693, -0.0461031, -0.0433639, -0.0417862, -0.0409275, -0.0404799", \
-            "-0.0575543, -0.0555574, -0.0526409, -0.0491305, -0.0458448, -0.0433843, -0.0418284", \
-            "-0.0408794, -0.0423128, -0.0433796, -0.0436148, -0.0429944, -0.0419507, -0.041124", \
-            "0.0103667, 0.00554075, -0.000580467, -0.00790803, -0.0155148, -0.0224877, -0.0281751", \
-            "0.194028, 0.18552, 0.17315, 0.155169, 0.130426, 0.0994841, 0.0662077", \
+            "-0.0589054, -0.049675, -0.0443672, -0.0421863, -0.0411611, -0.040612, -0.0403238", \
+            "-0.0575543, -0.0555574, -0.0526409, -0.0491304, -0.0458448, -0.0433843, -0.0418283", \
+            "-0.0408794, -0.0423128, -0.0433795, -0.0436147, -0.0429944, -0.0419506, -0.0411239", \
+            "0.0103668, 0.00554079, -0.000580433, -0.007908, -0.0155148, -0.0224876, -0.0281751", \
+            "0.194028, 0.18552, 0.17315, 0.155169, 0.130426, 0.0994842, 0.0662077", \
             "0.662049, 0.650465, 0.632894, 0.605387, 0.562836, 0.499407, 0.415163", \
             "1.79228, 1.77795, 1.7556, 1.71934, 1.66018, 1.56409, 1.41789" \
           );
@@ -308,9 +308,9 @@ library (relevo_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00528077;
-      rise_capacitance : 0.00528089;
-      fall_capacitance : 0.00528064;
+      capacitance : 0.00551197;
+      rise_capacitance : 0.0055124;
+      fall_capacitance : 0.00551155;
       max_transition : 4;
     }
     pin (X) {
@@ -324,84 +324,84 @@ library (relevo_typ_1p20V_3p30V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0762463, 0.0909003, 0.112828, 0.151053, 0.222537, 0.363554, 0.643996", \
-            "0.0815773, 0.096222, 0.118148, 0.156316, 0.227894, 0.368903, 0.649332", \
-            "0.0942238, 0.108732, 0.130378, 0.168225, 0.239688, 0.380775, 0.661313", \
-            "0.114881, 0.130061, 0.151813, 0.189256, 0.259981, 0.400848, 0.681429", \
-            "0.131224, 0.148607, 0.172154, 0.209975, 0.279968, 0.420046, 0.700286", \
-            "0.0963407, 0.117123, 0.144514, 0.185851, 0.257428, 0.398836, 0.680202", \
-            "-0.0868331, -0.0613151, -0.0284566, 0.0197584, 0.0974652, 0.24283, 0.533025" \
+            "0.0775858, 0.0922099, 0.11415, 0.152368, 0.223816, 0.364778, 0.645171", \
+            "0.0832071, 0.0978084, 0.119755, 0.157914, 0.229451, 0.370411, 0.650791", \
+            "0.0958105, 0.110267, 0.131913, 0.169775, 0.24116, 0.382263, 0.66275", \
+            "0.116645, 0.131737, 0.153502, 0.190937, 0.261695, 0.402531, 0.683052", \
+            "0.133488, 0.15074, 0.174266, 0.212103, 0.282092, 0.422142, 0.702368", \
+            "0.099421, 0.12004, 0.147357, 0.188692, 0.260251, 0.401582, 0.682899", \
+            "-0.0825826, -0.0573371, -0.0245754, 0.0236671, 0.101318, 0.246679, 0.536686" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0951539, 0.10914, 0.127493, 0.154444, 0.198252, 0.279443, 0.439038", \
-            "0.100063, 0.113905, 0.132252, 0.15923, 0.203148, 0.28437, 0.44396", \
-            "0.116576, 0.13035, 0.148585, 0.175494, 0.21941, 0.300656, 0.460286", \
-            "0.159646, 0.173772, 0.192041, 0.218988, 0.262847, 0.344005, 0.503529", \
-            "0.267341, 0.283587, 0.304342, 0.334224, 0.38039, 0.462595, 0.622136", \
-            "0.477378, 0.497011, 0.521897, 0.556869, 0.60975, 0.696452, 0.857427", \
-            "0.894837, 0.918705, 0.94957, 0.992925, 1.0567, 1.15714, 1.3305" \
+            "0.097331, 0.111243, 0.129584, 0.156561, 0.200408, 0.281617, 0.441199", \
+            "0.102045, 0.115838, 0.134183, 0.161214, 0.205184, 0.286417, 0.446011", \
+            "0.118423, 0.132125, 0.150351, 0.177317, 0.221292, 0.302552, 0.462168", \
+            "0.161537, 0.175583, 0.193821, 0.22081, 0.264742, 0.345917, 0.505438", \
+            "0.269557, 0.285606, 0.306407, 0.336322, 0.382552, 0.464838, 0.624393", \
+            "0.480272, 0.49975, 0.524519, 0.559501, 0.61246, 0.699207, 0.860174", \
+            "0.898828, 0.922462, 0.953175, 0.996496, 1.06029, 1.16083, 1.33416" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0209575, 0.0356376, 0.0615647, 0.111889, 0.210884, 0.409875, 0.807984", \
-            "0.0209341, 0.0356677, 0.0617415, 0.112167, 0.211271, 0.410022, 0.808061", \
-            "0.020977, 0.0357931, 0.0618678, 0.112341, 0.211553, 0.41026, 0.808134", \
-            "0.024308, 0.0389343, 0.0640509, 0.113442, 0.211655, 0.410278, 0.80819", \
-            "0.0321251, 0.0477571, 0.0719852, 0.118521, 0.214253, 0.411769, 0.808843", \
-            "0.0458566, 0.0627219, 0.0885984, 0.1333, 0.225747, 0.420955, 0.815274", \
-            "0.0690827, 0.0879518, 0.11545, 0.161793, 0.251454, 0.444761, 0.844938" \
+            "0.0214099, 0.0360985, 0.0620696, 0.112401, 0.211374, 0.410359, 0.808469", \
+            "0.0214764, 0.0362246, 0.0623257, 0.112805, 0.21177, 0.410535, 0.808561", \
+            "0.0215728, 0.0362934, 0.0623669, 0.112941, 0.211859, 0.410724, 0.808629", \
+            "0.0248976, 0.039434, 0.0645935, 0.1138, 0.212224, 0.410711, 0.808599", \
+            "0.0327503, 0.0483787, 0.0725234, 0.119031, 0.214589, 0.412231, 0.809322", \
+            "0.0467309, 0.0633722, 0.0892987, 0.13403, 0.226318, 0.421383, 0.815668", \
+            "0.0701333, 0.0886246, 0.116608, 0.16308, 0.25212, 0.445323, 0.845254" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0221942, 0.0324405, 0.0471763, 0.0720803, 0.120253, 0.221498, 0.430633", \
-            "0.0221933, 0.032626, 0.0475323, 0.0724751, 0.120719, 0.221957, 0.430772", \
-            "0.0222316, 0.0327288, 0.0476206, 0.0726183, 0.120807, 0.221954, 0.431039", \
-            "0.0252539, 0.0354506, 0.0498926, 0.0739611, 0.121576, 0.22246, 0.431013", \
-            "0.0349735, 0.0466749, 0.0617678, 0.0852781, 0.129962, 0.226402, 0.432383", \
-            "0.0520017, 0.0664978, 0.0837431, 0.108706, 0.151564, 0.241514, 0.439336", \
-            "0.079906, 0.097894, 0.119788, 0.149052, 0.195628, 0.283086, 0.475856" \
+            "0.0226031, 0.0328894, 0.0476266, 0.0725616, 0.120742, 0.221916, 0.430979", \
+            "0.0227727, 0.0331484, 0.0480565, 0.0730479, 0.121245, 0.222314, 0.431191", \
+            "0.0228001, 0.0332238, 0.0481734, 0.0730788, 0.121275, 0.222499, 0.431315", \
+            "0.0258011, 0.0359885, 0.0503707, 0.0746396, 0.122061, 0.222786, 0.431267", \
+            "0.0356284, 0.0470937, 0.062263, 0.0858062, 0.130463, 0.227, 0.432745", \
+            "0.0528805, 0.0671763, 0.0843631, 0.109505, 0.152055, 0.242034, 0.439832", \
+            "0.0811304, 0.0993331, 0.120473, 0.150186, 0.196271, 0.283931, 0.476322" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0609385, 0.0610525, 0.0625066, 0.0650934, 0.0678161, 0.0699033, 0.0711854", \
-            "0.059472, 0.0594736, 0.0607095, 0.0630385, 0.0660431, 0.0682642, 0.0696107", \
-            "0.061221, 0.0609175, 0.0615399, 0.0632623, 0.065891, 0.0683914, 0.0700468", \
-            "0.0749556, 0.0732265, 0.0721152, 0.071977, 0.0732684, 0.075325, 0.0770882", \
-            "0.12916, 0.12472, 0.121129, 0.118055, 0.115996, 0.115337, 0.115971", \
-            "0.27027, 0.261359, 0.254367, 0.247089, 0.240429, 0.234812, 0.231046", \
-            "0.602602, 0.589547, 0.576007, 0.563566, 0.550615, 0.537071, 0.524693" \
+            "0.0625321, 0.062683, 0.0641261, 0.0666575, 0.0692819, 0.0712432, 0.0724203", \
+            "0.0606439, 0.060663, 0.0618609, 0.0641702, 0.0670986, 0.0691962, 0.070433", \
+            "0.0622217, 0.0619205, 0.0625415, 0.0642525, 0.0667987, 0.0692052, 0.0707599", \
+            "0.0757023, 0.0739629, 0.0728641, 0.07271, 0.0739888, 0.0759943, 0.0776905", \
+            "0.129624, 0.125206, 0.121654, 0.118599, 0.116498, 0.115851, 0.116459", \
+            "0.270722, 0.261852, 0.254845, 0.247625, 0.240913, 0.235189, 0.231455", \
+            "0.603263, 0.590242, 0.576534, 0.564128, 0.551119, 0.537551, 0.525115" \
           );
         }
         fall_power (power_7x7) {
-          index_1 ("0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
+          index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.135239, 0.132789, 0.131714, 0.131576, 0.131658, 0.131692, 0.131655", \
-            "0.131731, 0.129172, 0.128071, 0.127917, 0.127966, 0.128036, 0.128039", \
-            "0.132256, 0.129512, 0.12817, 0.127874, 0.127951, 0.12813, 0.128229", \
-            "0.145813, 0.142037, 0.139435, 0.137976, 0.137285, 0.137089, 0.137027", \
-            "0.201508, 0.195419, 0.189761, 0.185179, 0.181728, 0.179471, 0.178209", \
-            "0.342503, 0.334062, 0.324466, 0.31479, 0.306209, 0.29912, 0.294049", \
-            "0.673451, 0.662964, 0.649417, 0.632864, 0.615624, 0.599596, 0.586265" \
+            "0.139442, 0.137002, 0.135863, 0.135611, 0.135549, 0.135439, 0.135299", \
+            "0.134998, 0.132444, 0.131293, 0.131044, 0.130965, 0.130894, 0.130801", \
+            "0.135337, 0.132591, 0.131198, 0.130817, 0.130778, 0.13082, 0.130809", \
+            "0.148673, 0.144911, 0.14228, 0.140762, 0.140001, 0.139689, 0.13952", \
+            "0.20424, 0.198166, 0.192474, 0.187856, 0.184369, 0.182044, 0.180692", \
+            "0.345231, 0.336803, 0.327176, 0.317426, 0.308806, 0.301655, 0.296516", \
+            "0.676405, 0.665915, 0.652324, 0.635674, 0.6183, 0.602176, 0.588759" \
           );
         }
       }

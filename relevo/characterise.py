@@ -19,7 +19,7 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 TRANSITION_NS = {
     "VDDL": (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074),   # the kit's own, for 1.2 V logic
-    "VDD": (0.005, 0.03, 0.08, 0.2, 0.6, 1.6, 4.0),
+    "VDD": (0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4.0),
 }
 LOAD_PF = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)
 SETTLE_NS = {"HVINV_X1": 20.0, "HVINV_X4": 20.0, "HVBUF_X2": 20.0,   # after each input ramp
@@ -28,7 +28,7 @@ TAIL_NS = 1e7                                                      # 10 ms, the 
 EDGE_NS = 1.0                                                       # start of the input edge
 CAPACITANCE_POINT = (3, 3)                                          # transition and load index
 SETTLED = 0.02                                                      # of the output swing, at a window's end
-LEAKAGE_FLOOR_W = 1e-15                                             # a DC power down to minus this reads as 0
+TIE_FLOOR_W = 1e-15                                                 # a tie cell's DC power within this reads as 0
 STEP_PS = 20.0                                                      # largest time step, at most t / 2
 TAIL_GUARD = 0.01                                                   # of the tail run, left out at its end
 END_TOLERANCE = 1e-13                                               # s, a run's end against its last window
@@ -397,10 +397,11 @@ def tail(data, edge, stop, vdd, vddl):
     return beyond
 
 
-def leakage(log, states, vdd, high_output):
+def leakage(log, states, vdd, high_output, floor=0.0):
     """Leakage power of each input state from the DC lines of the run's log.
 
-    A line reads "leakage STATE OUTPUT POWER"; high_output[state] tells at which rail the output must sit."""
+    A line reads "leakage STATE OUTPUT POWER"; high_output[state] tells at which rail the output must sit. A power
+    within floor of zero reads as zero, and a more negative one fails."""
     found = {}
     for line in log.splitlines():
         words = line.split()
@@ -417,10 +418,9 @@ def leakage(log, states, vdd, high_output):
         rail = vdd if high_output[words[1]] else 0.0
         if abs(output - rail) > SETTLED * vdd:
             raise CharacterisationError(f"with the input {words[1]}, the output sits at {output:.4g} V, not {rail:g} V")
-        # A tie cell holds no device with voltage across it, and its DC power rounds to either side of zero
-        if power < -LEAKAGE_FLOOR_W:
+        if power < -floor:
             raise CharacterisationError(f"negative leakage power {power:.3g} W with the input {words[1]}")
-        found[words[1]] = max(power, 0.0)
+        found[words[1]] = 0.0 if abs(power) <= floor else power
     if missing := [state for state in states if state not in found]:
         raise CharacterisationError(f"the log gives no leakage with the input {' or '.join(missing)}")
     return found
@@ -574,7 +574,8 @@ def characterise_tie(cell, corner, folder, seconds=0.0):
     except (OSError, UnicodeDecodeError) as error:
         raise CharacterisationError(f"{where}: cannot read the run's log: {error}") from None
     try:
-        rest = leakage(log, ("tie",), corner["vdd"], {"tie": high})
+        # No device of a settled tie cell has a drain-source voltage, so its DC power is solver noise about zero
+        rest = leakage(log, ("tie",), corner["vdd"], {"tie": high}, TIE_FLOOR_W)
     except CharacterisationError as error:
         raise CharacterisationError(f"{where}: {error}") from None
     return {

@@ -28,6 +28,7 @@ LOAD = 0.01                       # pF on the output
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
 LOAD_UNIT = (1.0, "pf")
 TEMPLATES = ("lu_table_template", "power_lut_template")
+AXES = (("input_net_transition", "input_transition_time"), ("total_output_net_capacitance",))   # index_1, index_2
 HEADINGS = ("Cell", "VDD (V)", "Area (um2)", "Rise delay (ns)", "Fall delay (ns)", "Rise energy (pJ)",
             "Fall energy (pJ)", "Leakage (pW)")
 TIMED = ("rise", "fall", "rise_energy", "fall_energy")
@@ -123,7 +124,11 @@ def read_library(path):
                 raise LibertyError(f"{path}:{statement[-1]}: cannot read {axis}")
             if statement:
                 raw[axis] = (statement[2], statement[-1])
-        templates[name_of(group, path)] = indices(raw, group[1], path)
+        variables = []
+        for key in ("variable_1", "variable_2"):
+            statement = attribute(group, key, path, f"{group[1]} {name_of(group, path)}", needed=False)
+            variables.append(str(value(statement[2])) if statement and statement[0] == "simple" else None)
+        templates[name_of(group, path)] = {**indices(raw, group[1], path), "variables": tuple(variables)}
     for group in children(top, "cell"):
         cell = name_of(group, path)
         if cell in cells:
@@ -168,6 +173,11 @@ def lookup(library, group, kind, transition, load, where):
         problem = "no" if not tables else "more than one"
         raise LibertyError(f"{library.path}:{group[-1]}: {where} has {problem} {kind}")
     table = read_table(tables[0], library.templates, library.path)
+    template = str(value(tables[0][2][0]))
+    variables = library.templates[template]["variables"]
+    if not all(variable in axis for variable, axis in zip(variables, AXES)):
+        raise LibertyError(f"{library.path}:{tables[0][-1]}: {where} {kind} takes template {template} of "
+                           f"{' by '.join(str(variable) for variable in variables)}, not transition by load")
     return interpolate(table, transition, load, f"{library.path}:{tables[0][-1]}: {where} {kind}")
 
 

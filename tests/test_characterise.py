@@ -241,6 +241,7 @@ def test_tie_deck_is_one_operating_point():
 @pytest.mark.parametrize("cell, log, power", [
     ("HVTIEHI", "leakage tie 3.3 2.5e-13\n", 0.25),
     ("HVTIELO", "leakage tie 0 -0.9e-15\n", 0.0),
+    ("HVTIELO", "leakage tie 0 0.9e-15\n", 0.0),
 ])
 def test_tie_leakage(tmp_path, cell, log, power):
     (tmp_path / "run.log").write_text(log)
@@ -301,7 +302,7 @@ def test_ports_are_read_from_the_subcircuit(tmp_path):
 def test_the_smallest_transitions_keep_the_time_step_under_half_of_them():
     corner = C.corners()["typ_1p20V_3p30V_25C"]
     text = C.deck("HVINV_X1", corner, "x.spice", C.plan("HVINV_X1")[:1])
-    assert "tran 0.25p 21.0083333333n 0 2.5p" in text
+    assert "tran 0.15p 21.005n 0 1.5p" in text
 
 
 # LEAKAGE
@@ -327,11 +328,24 @@ def test_bad_leakage_fails(log, message):
         C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False})
 
 
-def test_rounding_about_zero_reads_as_no_leakage():
-    log = "leakage low 3.3 -0.9e-15\nleakage high 0 1e-12\n"
-    assert C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False}) == {"low": 0.0, "high": 1e-12}
+@pytest.mark.parametrize("power, found", [(-0.9e-15, 0.0), (0.9e-15, 0.0), (1.1e-15, 1.1e-15)])
+def test_floor_reads_noise_about_zero_as_no_leakage(power, found):
+    log = f"leakage low 3.3 {power}\nleakage high 0 1e-12\n"
+    assert C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False}, 1e-15)["low"] == found
+
+
+def test_below_the_floor_fails():
+    log = "leakage low 3.3 -1.1e-15\nleakage high 0 1e-12\n"
     with pytest.raises(CharacterisationError, match="negative"):
-        C.leakage(log.replace("-0.9e-15", "-1.1e-15"), ("low", "high"), 3.3, {"low": True, "high": False})
+        C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False}, 1e-15)
+
+
+def test_logic_cells_take_no_floor():
+    log = "leakage low 3.3 -0.9e-15\nleakage high 0 0.9e-15\n"
+    with pytest.raises(CharacterisationError, match="negative"):
+        C.leakage(log, ("low", "high"), 3.3, {"low": True, "high": False})
+    assert C.leakage(log.replace("-0.9e-15", "0"), ("low", "high"), 3.3, {"low": True, "high": False}) == {
+        "low": 0.0, "high": 0.9e-15}
 
 
 def test_output_just_inside_its_rail_passes():

@@ -30,7 +30,7 @@ def run(tmp_path, capsys):
 
 def test_block_passes(capsys):
     assert domain.main([str(ROOT / "flow" / "block.v"), "--views", str(VIEWS)]) == 0
-    assert capsys.readouterr().out == "domain check: PASS (56 nets, 71 loads)\n"
+    assert capsys.readouterr().out == "domain check: PASS (58 nets, 74 loads)\n"
 
 
 @pytest.mark.parametrize("body, code, line", [

@@ -118,6 +118,17 @@ def test_cell_with_a_bus_fails_rather_than_reads_as_fill(ours):
         figures(ours, "BUS_ONLY", 0.1, 0.01)
 
 
+@pytest.mark.parametrize("case, variables", [
+    ("swapped_variables.lib", "total_output_net_capacitance by input_net_transition"),
+    ("no_variables.lib", "None by None"),
+])
+def test_table_of_load_by_transition_fails(case, variables):
+    library = read_library(CASES / case)
+    message = f"cell_rise takes template delay_3x3 of {variables}, not transition by load"
+    with pytest.raises(LibertyError, match=message):
+        figures(library, "HVINV_X1", 0.1, 0.01)
+
+
 def test_pair_of_different_kinds_fails(ours, kit):
     with pytest.raises(LibertyError, match="HVINV_X1 is a logic cell and sg13g2_fill_1 a fill cell"):
         compare(ours, kit, [("HVINV_X1", "sg13g2_fill_1")], 0.1, 0.01)

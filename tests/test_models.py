@@ -54,11 +54,14 @@ def test_outputs_stay_within_the_inputs_transition_index(corner):
 
 
 # SECOND SIMULATION
-# One table point of each logic cell is simulated again by a deck of its own with ngspice's own measures, so that a
-# swapped edge, sense or supply in the characteriser's arithmetic shows. The rise and fall energies are not
-# simulated separately by signoff, which compares only their sum. The input rises from the DC state and falls
-# after a hold of 50 us, so the slow tail of LSCA_X1's supply current is taken nearly in full, as the
-# characteriser takes it from its 10 ms run. Steps of up to 10 ns keep the run short; the edges set their own.
+# One table point of each logic cell is simulated again by decks of their own with ngspice's own measures, so
+# that a swapped edge, sense or supply in the characteriser's arithmetic shows. The rise and fall energies are
+# not simulated separately by signoff, which compares only their sum. Each edge starts from the DC state, as in
+# the characteriser, and is followed for 50 us, so the slow tail of LSCA_X1's supply current is taken nearly in
+# full, as the characteriser takes it from its 10 ms run. Steps of up to 10 ns keep the run short; the edge sets
+# its own. An edge 50 us after the opposite one is no substitute, because HVINV_X1 then drew about 3 fJ more on a
+# rising output at the fastest input. The 10 ns steps put HVINV_X1's falling output at that input 0.7 fJ above
+# a run of 10 ps steps, inside the 2 fJ allowed.
 SECOND = """* second simulation of {cell}
 {models}
 .temp {temp}
@@ -66,7 +69,7 @@ SECOND = """* second simulation of {cell}
 Vvss VSS 0 0
 Vvdd VDD 0 {vdd}
 {vddl_source}
-Vin A 0 PULSE(0 {swing} 1n {ramp}n {ramp}n {hold}n {period}n)
+Vin A 0 PWL(0 {first} 1n {first} {edge_end}n {second})
 Xdut A {output} VDD {vddl_port} VSS {cell}
 Cload {output} 0 {load}p
 .options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
@@ -74,20 +77,20 @@ Cload {output} 0 {load}p
 tran 1p {run}n 0 {step}n
 let power = -{vdd}*i(vvdd){vddl_power}
 let energy = integ(power)
-meas tran up_delay trig v(a) val={half_in} rise=1 targ v({output_low}) val={half} {up_edge}=1
-meas tran down_delay trig v(a) val={half_in} fall=1 targ v({output_low}) val={half} {down_edge}=1
+meas tran delay trig v(a) val={half_in} {input_edge}=1 targ v({output_low}) val={half} {output_edge}=1
 meas tran e_start find energy at=1n
-meas tran e_middle find energy at={middle}n
 meas tran e_end find energy at={stop}n
-meas tran p_middle find power at={middle}n
 meas tran p_end find power at={stop}n
-echo "figures $&up_delay $&down_delay $&e_start $&e_middle $&e_end $&p_middle $&p_end"
+echo "figures $&delay $&e_start $&e_end $&p_end"
 quit
 .endc
 .end
 """
+
+
 def figures_of(deck, folder):
     """The numbers of the "figures" line that a deck echoes, from a run in folder."""
+    folder.mkdir(exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(characterise.spiceinit())
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -113,29 +116,25 @@ def test_second_simulation_agrees_with_the_typical_liberty(cell, point, tmp_path
     i, j = point
     transition, load = timing["cell_rise"]["index_1"][i], timing["cell_rise"]["index_2"][j]
     ramp = characterise.ramp_ns(transition)
-    hold = HOLD_NS
-    period = 2 * (ramp + hold)
     two = "VDDL" in CELLS[cell].supplies
-    deck = SECOND.format(
-        cell=cell, models="\n".join(characterise.model_lines(corner)), temp=corner["temp"], netlist=netlist,
-        vdd=corner["vdd"], vddl_source=f"Vvddl VDDL 0 {corner['vddl']}" if two else "", swing=swing, ramp=ramp,
-        hold=hold, period=period, step=STEP_NS, output=output, output_low=output.lower(),
-        vddl_port="VDDL" if two else "", load=load, vddl_power=f"-{corner['vddl']}*i(vvddl)" if two else "",
-        half_in=swing / 2, half=corner["vdd"] / 2, up_edge="rise" if sense == "positive_unate" else "fall",
-        down_edge="fall" if sense == "positive_unate" else "rise", middle=1 + ramp + hold, stop=1 + period,
-        run=2 + period)
-    found = figures_of(deck, tmp_path)
-    up_delay, down_delay, e_start, e_middle, e_end, p_middle, p_end = found
+    found = {}
+    for rising in (True, False):
+        output_rising = rising == (sense == "positive_unate")
+        deck = SECOND.format(
+            cell=cell, models="\n".join(characterise.model_lines(corner)), temp=corner["temp"], netlist=netlist,
+            vdd=corner["vdd"], vddl_source=f"Vvddl VDDL 0 {corner['vddl']}" if two else "",
+            first=0 if rising else swing, second=swing if rising else 0, edge_end=1 + ramp, step=STEP_NS,
+            output=output, output_low=output.lower(), vddl_port="VDDL" if two else "", load=load,
+            vddl_power=f"-{corner['vddl']}*i(vvddl)" if two else "", half_in=swing / 2, half=corner["vdd"] / 2,
+            input_edge="rise" if rising else "fall", output_edge="rise" if output_rising else "fall",
+            stop=1 + ramp + HOLD_NS, run=2 + ramp + HOLD_NS)
+        delay, e_start, e_end, p_end = figures_of(deck, tmp_path / ("up" if rising else "down"))
+        energy = (e_end - e_start - p_end * (ramp + HOLD_NS) * 1e-9) * 1e12
+        if output_rising:
+            energy -= load * corner["vdd"] ** 2
+        found["rise" if output_rising else "fall"] = (delay, energy)
 
-    # The input rises in the first half period and falls in the second.
-    window = (ramp + hold) * 1e-9
-    up_energy = (e_middle - e_start - p_middle * window) * 1e12
-    down_energy = (e_end - e_middle - p_end * window) * 1e12
-    cv2 = load * corner["vdd"] ** 2
-    if sense == "positive_unate":
-        rise_delay, fall_delay, rise_energy, fall_energy = up_delay, down_delay, up_energy - cv2, down_energy
-    else:
-        rise_delay, fall_delay, rise_energy, fall_energy = down_delay, up_delay, down_energy - cv2, up_energy
+    (rise_delay, rise_energy), (fall_delay, fall_energy) = found["rise"], found["fall"]
     assert rise_delay * 1e9 == pytest.approx(timing["cell_rise"]["values"][i][j], rel=0.02, abs=0.002)
     assert fall_delay * 1e9 == pytest.approx(timing["cell_fall"]["values"][i][j], rel=0.02, abs=0.002)
     assert rise_energy == pytest.approx(power["rise_power"]["values"][i][j], rel=0.05, abs=0.002)
@@ -143,25 +142,26 @@ def test_second_simulation_agrees_with_the_typical_liberty(cell, point, tmp_path
 
 
 # TIE CELLS
-# signoff simulates no tie cell, having no arc. After a power-up of VDD over 1 us the output must stand at its rail,
-# and the supply power must fall towards the Liberty's DC leakage. The diode node of the cell settles in
-# subthreshold, so the power is still about 0.2 pW after 1 ms and 0.02 pW after 10 ms at the typical corner.
+# signoff simulates no tie cell, having no arc. After a power-up of VDD the output must stand at its rail, and the
+# supply power must fall towards the Liberty's DC leakage. The diode node of the cell settles in subthreshold, so
+# the power is still about 0.2 pW 1 ms after the ramp and 0.02 pW after 10 ms at the typical corner. The slow
+# corner at -40 C has no Liberty, so its power is held to zero, the DC figure of both tie cells there.
 TIE_REST_W = 1e-13
 TIE = """* power-up of {cell}
 {models}
 .temp {temp}
 .include {netlist}
 Vvss VSS 0 0
-Vvdd VDD 0 PWL(0 0 1u {vdd})
+Vvdd VDD 0 PWL(0 0 {ramp} {vdd})
 Xdut {output} VDD VSS {cell}
 Cload {output} 0 10f
 .options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
 .control
-tran 1n 10.001m 0 10u
+tran 1n {stop} 0 10u
 let power = -{vdd}*i(vvdd)
-meas tran level find v({output_low}) at=10.001m
-meas tran early avg power from=0.9m to=1m
-meas tran rest avg power from=9m to=10m
+meas tran level find v({output_low}) at={stop}
+meas tran early avg power from={early_from} to={early_to}
+meas tran rest avg power from={rest_from} to={stop}
 echo "figures $&level $&early $&rest"
 quit
 .endc
@@ -169,16 +169,21 @@ quit
 """
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("ramp", [1e-9, 1e-6, 1e-3])
+@pytest.mark.parametrize("corner, temp", [(TYPICAL, None), (CORNERS[1], None), (CORNERS[1], -40.0)])
 @pytest.mark.parametrize("cell", ["HVTIEHI", "HVTIELO"])
-def test_tie_cells_power_up_to_their_rail(cell, corner, tmp_path):
+def test_tie_cells_power_up_to_their_rail(cell, corner, temp, ramp, tmp_path):
     netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert netlist.is_file(), "make models writes the netlists"
     conditions = characterise.corners(ROOT / characterise.LIMITS)[corner]
     output, high = characterise.constant(cell)
-    deck = TIE.format(cell=cell, models="\n".join(characterise.model_lines(conditions)), temp=conditions["temp"],
-                      netlist=netlist, vdd=conditions["vdd"], output=output, output_low=output.lower())
+    deck = TIE.format(cell=cell, models="\n".join(characterise.model_lines(conditions)),
+                      temp=conditions["temp"] if temp is None else temp, netlist=netlist, vdd=conditions["vdd"],
+                      output=output, output_low=output.lower(), ramp=ramp, early_from=ramp + 0.9e-3,
+                      early_to=ramp + 1e-3, rest_from=ramp + 9e-3, stop=ramp + 10e-3)
     level, early, rest = figures_of(deck, tmp_path)
     assert level == pytest.approx(conditions["vdd"] if high else 0.0, abs=characterise.SETTLED * conditions["vdd"])
-    leakage = liberty.read(LIBERTY[corner])["cells"][cell]["attributes"]["cell_leakage_power"] * 1e-12
+    leakage = 0.0
+    if temp is None:
+        leakage = liberty.read(LIBERTY[corner])["cells"][cell]["attributes"]["cell_leakage_power"] * 1e-12
     assert early > rest and rest == pytest.approx(leakage, abs=TIE_REST_W)

@@ -51,6 +51,7 @@ def test_small_cells_pass(capsys):
     ("input_nmos_only", ["INV.A: A gates no pMOS, so its supply is undecided (seen: nMOS XN0)"]),
     ("output_nmos_only", ["INV.Y: Y is drain or source of no pMOS, so its supply is undecided (seen: nMOS XN0)"]),
     ("tie_pull_down", ["TIEHI.L_HI: tie output of constant 1, but nMOS XN1 has drain or source on it"]),
+    ("tie_pull_up", ["TIELO.L_LO: tie output of constant 0, but pMOS XP1 has drain or source on it"]),
     ("tie_swapped", ["TIELO.L_LO: L_LO is drain or source of no pMOS, so its supply is undecided (seen: nMOS XN0)",
                      "TIELO.L_LO: tie output of constant 1, but nMOS XN0 has drain or source on it"]),
 

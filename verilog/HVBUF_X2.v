@@ -8,7 +8,7 @@ module HVBUF_X2 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.130, 0.149);
+    (A => X) = (0.132, 0.150);
   endspecify
 endmodule
 `endcelldefine

@@ -46,10 +46,10 @@
    * - HVBUF_X2
      - 3.3
      - 18.35
-     - 0.128
-     - 0.151
-     - 0.0632
-     - 0.130
+     - 0.129
+     - 0.152
+     - 0.0642
+     - 0.134
      - 1.39
    * - sg13g2_buf_2
      - 1.2

@@ -1,9 +1,12 @@
 from .. import layers as L
 from .. import template as T
-from ..draw import Cell, Stack, snap
+from ..draw import CONT, CONT_POLY_TO_ACTIV, GATE_TO_ACTIV, M1_SPACE, Cell, Stack, snap
 from ..schematic import read
 
 H = T.ROW_HEIGHT
+GATE_BAR = (2.33, 2.63)      # poly joining the inverter's gates, and the A contact on it
+OUTPUT_BAR = (2.83, 3.05)    # Metal1 joining the inverter's drains across the gap
+TIE_CONTACT = {True: 2.10, False: 3.0}   # y of the diode's gate contact in HVTIEHI and HVTIELO
 
 
 def device(devices, model):
@@ -49,25 +52,29 @@ def rails(cell, low, high):
         cell.wire(L.METAL1, [(high.x[n], high.metal[n][1]), (high.x[n], H)], 0.16)
 
 
-def strap(cell, low, high, n):
+def strap(low, high, n):
     """Metal1 from the nMOS contacts of diffusion n to its pMOS contacts."""
     x = low.x[n]
     return (x - 0.08, low.metal[n][1], x + 0.08, high.metal[n][3])
 
 
-def interleave(nets, gate, widths):
+def interleave(nets, gate, width):
+    """Stack items of diffusions on nets with a gate of one width between each two."""
     items = []
     for k, net in enumerate(nets):
         items.append(("d", net))
         if k < len(nets) - 1:
-            items.append(("g", gate, widths))
+            items.append(("g", gate, width))
     return items
 
 
 def hvinv(schematic, name="HVINV_X1", sites=3):
-    ports, devices = read(schematic, name)
+    _, devices = read(schematic, name)
     nmos, pmos = fingers(devices, name)
     count = nmos.ng
+    if T.NMOS_BOTTOM + nmos.finger > GATE_BAR[0] - GATE_TO_ACTIV + 1e-9:
+        raise ValueError(f"{name}: nMOS fingers of {nmos.finger} um leave no room for the gate bar at "
+                         f"y = {GATE_BAR[0]} um")
     cell = Cell(name, sites)
     cell.frame()
 
@@ -78,7 +85,7 @@ def hvinv(schematic, name="HVINV_X1", sites=3):
     for n in gates:
         gate_poly(cell, low, high, n)
     if count > 1:
-        cell.box(L.GATPOLY, low.x[gates[0]] - T.HV_L / 2, 2.33, low.x[gates[-1]] + T.HV_L / 2, 2.63)
+        cell.box(L.GATPOLY, low.x[gates[0]] - T.HV_L / 2, GATE_BAR[0], low.x[gates[-1]] + T.HV_L / 2, GATE_BAR[1])
 
     # SUPPLIES
     rails(cell, low, high)
@@ -86,15 +93,18 @@ def hvinv(schematic, name="HVINV_X1", sites=3):
     # OUTPUT
     drains = low.diffusions("Y")
     for n in drains:
-        cell.pin("Y", L.METAL1, *strap(cell, low, high, n))
+        cell.pin("Y", L.METAL1, *strap(low, high, n))
     last = low.x[drains[-1]] + 0.08
     if count == 1:
-        cell.pin("Y", L.METAL1, 0.80, 2.83, last, 3.24)
+        cell.pin("Y", L.METAL1, 0.80, OUTPUT_BAR[0], last, 3.24)
     else:
-        cell.pin("Y", L.METAL1, low.x[drains[0]] - 0.08, 2.83, last, 3.05)
+        # The bar reaches at least the Metal2 track right of the first drain, which two fingers alone would miss
+        first = low.x[drains[0]]
+        track = (int(first / T.M2_PITCH) + 1) * T.M2_PITCH
+        cell.pin("Y", L.METAL1, first - 0.08, OUTPUT_BAR[0], max(last, snap(track + 0.12)), OUTPUT_BAR[1])
 
     # INPUT
-    cell.gate_contact(low.x[gates[0]], 2.48)
+    cell.gate_contact(low.x[gates[0]], sum(GATE_BAR) / 2)
     cell.pin("A", L.METAL1, 0.33, 2.31, 0.84, 2.65)
     return cell.finish()
 
@@ -102,7 +112,7 @@ def hvinv(schematic, name="HVINV_X1", sites=3):
 def hvbuf(schematic, name="HVBUF_X2", sites=7):
     """An inverter stage on the left drives the output fingers on the right. AN crosses over the gap to a
     contact on the first output gate, above the pins of A and X."""
-    ports, devices = read(schematic, name)
+    _, devices = read(schematic, name)
     n_in, p_in = fingers([one for one in devices if one.gate == "A"], name)
     n_out, p_out = fingers([one for one in devices if one.gate == "AN"], name)
     if n_in.ng != 1 or n_in.drain != "AN" or n_out.drain != "X":
@@ -125,22 +135,25 @@ def hvbuf(schematic, name="HVBUF_X2", sites=7):
     rails(cell, low, high)
 
     # AN
-    cell.box(L.METAL1, *strap(cell, low, high, 0))
+    cell.box(L.METAL1, *strap(low, high, 0))
     cell.gate_contact(low.x[outputs[0]], 3.0)
     cell.wire(L.METAL1, [(low.x[0], 3.0), (low.x[outputs[0]], 3.0)], 0.16)
 
     # OUTPUT
+    # X runs right from its first drain to the track before the last source, and A from beside the AN strap up
+    # to X, so each holds two Metal2 tracks.
     drains = low.diffusions("X")
     for n in drains:
-        cell.pin("X", L.METAL1, *strap(cell, low, high, n))
-    track = snap(round(low.x[drains[0]] / T.M2_PITCH) * T.M2_PITCH)
-    cell.pin("X", L.METAL1, min(track - 0.12, low.x[drains[0]] - 0.08), 2.31,
-             max(track + 0.12, low.x[drains[-1]] + 0.08), 2.65)
+        cell.pin("X", L.METAL1, *strap(low, high, n))
+    first = low.x[drains[0]]
+    below = snap(int(first / T.M2_PITCH) * T.M2_PITCH)
+    end = snap(low.x[-1] - 0.08 - M1_SPACE)
+    x_left = min(below - 0.12, first - 0.08)
+    cell.pin("X", L.METAL1, x_left, 2.31, max(end, first + 0.08), 2.65)
 
     # INPUT
-    gate = low.x[1]
-    cell.gate_contact(gate, 2.48)
-    cell.pin("A", L.METAL1, snap(low.x[0] + 0.26), 2.31, 1.06, 2.65)
+    cell.gate_contact(low.x[1], 2.48)
+    cell.pin("A", L.METAL1, snap(low.x[0] + 0.08 + M1_SPACE), 2.31, snap(x_left - M1_SPACE), 2.65)
     return cell.finish()
 
 
@@ -155,6 +168,14 @@ def hvtie(schematic, high, name=None):
     inner = diode.drain
     if diode.gate != inner or driver.gate != inner or driver.drain != output or nmos.ng != 1:
         raise ValueError(f"{name}: expected a diode on {inner} gating the one {output} finger")
+    if inner in ports or inner in ("VDD", "VSS"):
+        raise ValueError(f"{name}: the diode's node {inner} is a port, so a gate would sit on it")
+
+    # The diode's gate contact stands in the gap, clear of its active by the contact-to-active rule
+    contact = TIE_CONTACT[high]
+    edge = T.NMOS_BOTTOM + diode.finger if high else T.PMOS_TOP - diode.finger
+    if abs(contact - edge) < CONT / 2 + CONT_POLY_TO_ACTIV - 1e-9:
+        raise ValueError(f"{name}: a diode finger of {diode.finger} um reaches the gate contact at y = {contact} um")
     cell = Cell(name, 3)
     cell.frame()
 
@@ -168,15 +189,15 @@ def hvtie(schematic, high, name=None):
 
     # DIODE TO THE GATE, OUTPUT PIN ON THE OTHER SIDE OF THE GAP
     if high:
-        cell.box(L.METAL1, drain_x - 0.08, low.metal[2][1], drain_x + 0.08, 2.18)
-        cell.gate_contact(gate_x, 2.10)
-        cell.wire(L.METAL1, [(gate_x, 2.10), (drain_x, 2.10)], 0.16)
+        cell.box(L.METAL1, drain_x - 0.08, low.metal[2][1], drain_x + 0.08, contact + 0.08)
+        cell.gate_contact(gate_x, contact)
+        cell.wire(L.METAL1, [(gate_x, contact), (drain_x, contact)], 0.16)
         cell.pin(output, L.METAL1, drain_x - 0.08, 2.83, drain_x + 0.08, high_stack.metal[2][3])
         cell.pin(output, L.METAL1, 0.80, 2.83, drain_x + 0.08, 3.24)
     else:
-        cell.box(L.METAL1, drain_x - 0.08, 2.92, drain_x + 0.08, high_stack.metal[2][3])
-        cell.gate_contact(gate_x, 3.0)
-        cell.wire(L.METAL1, [(gate_x, 3.0), (drain_x, 3.0)], 0.16)
+        cell.box(L.METAL1, drain_x - 0.08, contact - 0.08, drain_x + 0.08, high_stack.metal[2][3])
+        cell.gate_contact(gate_x, contact)
+        cell.wire(L.METAL1, [(gate_x, contact), (drain_x, contact)], 0.16)
         cell.pin(output, L.METAL1, drain_x - 0.08, low.metal[2][1], drain_x + 0.08, 2.65)
         cell.pin(output, L.METAL1, 0.80, 2.31, drain_x + 0.08, 2.65)
     return cell.finish()
