@@ -17,6 +17,7 @@ Ba A 0 V = v(EDGE)*v(VDDL)
 * CELL AND LOAD
 XDUT A X VDD VDDL VSS LSCA_X1
 XLOAD X XLOADY VDDLOAD VSS HVINV_X1
+Cload X 0 5f
 
 * STARTING STATE
 .ic v(xdut.q)={vdd*(1-level)} v(xdut.qb)={vdd*level}

@@ -9,16 +9,26 @@ from lsca_sweep import figures, number
 
 CONFIG = "signoff/lsca_schematic.toml"
 OUT = "build/lsca_robust"
-CORNERS = ("typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C")
-CALLS = (  # output folder, bench, and the values of each --at
-    ("slow_edge", "lsca_slow_edge", {"tr": ("1u", "10u")}),
-    ("slow_edge_cold", "lsca_slow_edge", {"temp": ("-40",), "vddl": ("0.6",), "tr": ("1u", "10u")}),
-    ("hold", "lsca_hold", {}),
+TYPICAL, SLOW = "typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"
+CORNERS = (TYPICAL, SLOW)
+# Power-up runs at the corner's VDDL, at the cold rows' 0.6 V and -40 C, and at the lowest VDDL at which the
+# extracted cell converts at each condition (doc/lsca.rst, section Extracted against schematic): the cell must
+# start right wherever it converts.
+CALLS = (  # output folder, bench, the values of each --at, and the corners
+    ("slow_edge", "lsca_slow_edge", {"tr": ("1u", "10u")}, CORNERS),
+    ("slow_edge_cold", "lsca_slow_edge", {"temp": ("-40",), "vddl": ("0.6",), "tr": ("1u", "10u")}, CORNERS),
+    ("hold", "lsca_hold", {}, CORNERS),
+    ("powerup", "lsca_powerup", {}, CORNERS),
+    ("powerup_cold_row", "lsca_powerup", {"temp": ("-40",), "vddl": ("0.6",)}, CORNERS),
+    ("powerup_typical", "lsca_powerup", {"vddl": ("0.30",)}, (TYPICAL,)),
+    ("powerup_slow", "lsca_powerup", {"vddl": ("0.26",)}, (SLOW,)),
+    ("powerup_cold", "lsca_powerup", {"temp": ("-40",), "vddl": ("0.45",)}, (SLOW,)),
 )
-BENCHES = {bench for _, bench, _ in CALLS}
+BENCHES = {bench for _, bench, _, _ in CALLS}
 WANTED = {  # figures that a passing run prints
     "lsca_slow_edge": {"clean": 1, "crossings": 4},
     "lsca_hold": {"held_long": 1},
+    "lsca_powerup": {"settled": 1},
 }
 
 
@@ -29,10 +39,10 @@ def key(bench, corner, parameters):
     return bench, corner, tuple(sorted(values, key=lambda pair: pair[0]))
 
 
-def heads(bench, ats):
+def heads(bench, ats, corners):
     """Head of each run that one call asks for, by its key."""
     found = {}
-    for corner in CORNERS:
+    for corner in corners:
         for values in itertools.product(*ats.values()):
             parameters = sorted(zip(ats, values))
             head = " ".join([bench, corner, *(f"{name}={value}" for name, value in parameters)])
@@ -40,8 +50,8 @@ def heads(bench, ats):
     return found
 
 
-def command(folder, bench, ats, cores):
-    words = ["signoff", "sim", CONFIG, bench, "--samples", "0", "--corner", ",".join(CORNERS)]
+def command(folder, bench, ats, corners, cores):
+    words = ["signoff", "sim", CONFIG, bench, "--samples", "0", "--corner", ",".join(corners)]
     for name, values in ats.items():
         words += ["--at", f"{name}={','.join(values)}"]
     return words + ["-j", str(cores), "--out", f"{OUT}/{folder}"]
@@ -89,10 +99,10 @@ def parse(stdout, expected):
     return faults, stray
 
 
-def simulate(folder, bench, ats, cores):
+def simulate(folder, bench, ats, corners, cores):
     """Faults of each run of one call. A fault of the whole call fails every run in it."""
-    expected = heads(bench, ats)
-    words = command(folder, bench, ats, cores)
+    expected = heads(bench, ats, corners)
+    words = command(folder, bench, ats, corners, cores)
     try:
         done = subprocess.run(words, capture_output=True, text=True)
     except OSError as error:
@@ -113,7 +123,7 @@ def simulate(folder, bench, ats, cores):
 # MAIN
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="benches/lsca_robust.py",
-                                     description="slow edges and long hold of LSCA_X1, run from the project's root")
+                                     description="slow edges, long hold and power-up of LSCA_X1, run from the project's root")
     parser.add_argument("-j", dest="cores", type=int, default=4, help="cores for signoff sim")
     options = parser.parse_args(argv)
     if options.cores < 1:
@@ -124,8 +134,8 @@ def arguments(argv):
 def main(argv=None):
     options = arguments(sys.argv[1:] if argv is None else argv)
     faults = {}
-    for folder, bench, ats in CALLS:
-        faults |= simulate(folder, bench, ats, options.cores)
+    for folder, bench, ats, corners in CALLS:
+        faults |= simulate(folder, bench, ats, corners, options.cores)
     for head, reasons in faults.items():
         print(f"{head}: " + (f"fail, {'; '.join(reasons)}" if reasons else "pass"))
     passed = sum(not reasons for reasons in faults.values())

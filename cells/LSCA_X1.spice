@@ -2,14 +2,14 @@
 .subckt LSCA_X1 A X VDD VDDL VSS
 * SCHMITT INPUT ON VDDL
 * A slow edge of A would otherwise hold both pairs open at once and let the latch flip back and forth.
-XMPA1 N1 A VDDL VDDL sg13_lv_pmos w=0.52u l=0.13u ng=2
-XMPA2 INB A N1 VDDL sg13_lv_pmos w=0.52u l=0.13u ng=2
+XMPA1 N1 A VDDL VDDL sg13_lv_pmos w=0.26u l=0.13u ng=1
+XMPA2 INB A N1 VDDL sg13_lv_pmos w=0.26u l=0.13u ng=1
 XMPAF N1 INB VSS VDDL sg13_lv_pmos w=0.26u l=0.5u ng=1
 XMNA1 INB A N2 VSS sg13_lv_nmos w=0.26u l=0.13u ng=1
 XMNA2 N2 A VSS VSS sg13_lv_nmos w=0.26u l=0.13u ng=1
 XMNAF N2 INB VDDL VSS sg13_lv_nmos w=0.26u l=0.5u ng=1
 XMNB AP INB VSS VSS sg13_lv_nmos w=0.26u l=0.13u ng=1
-XMPB AP INB VDDL VDDL sg13_lv_pmos w=0.52u l=0.13u ng=2
+XMPB AP INB VDDL VDDL sg13_lv_pmos w=0.26u l=0.13u ng=1
 
 * CURRENT AMPLIFIER
 * Each pair conducts only while the input has changed and the latch has not.
@@ -34,12 +34,12 @@ XMPHS SET VDD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMPHR RESET VDD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 
 * LATCH
+* The written one of SET and RESET holds its side low through MN7 or MN8, and the cross-coupled pMOS hold the
+* other side high, so the latch needs no nMOS of its own.
 XMN7 QB SET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN8 Q RESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMPQ Q QB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XMNQ Q QB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMPQB QB Q VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XMNQB QB Q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * OUTPUT INVERTER
 XMNX X QB VSS VSS sg13_hv_nmos w=0.92u l=0.45u ng=1

@@ -84,14 +84,14 @@ places the taps and the cells below as fixed before placement.
    Lower cell    Placed at   Upper cell    Placed at   Pair
    ============  ==========  ============  ==========  ==============================================
    ca_pair0_lo   1, 2, FS    ca_pair0_hi   2, 3, N     LSCA_X1 facing LSCA_X1, shifted by one site
-   ca_pair1_lo   1, 37, S    ca_pair1_hi   2, 36, FN   the same pair mirrored
-   ca_pair0_lo   1, 2, FS    ca_pair1_hi   2, 36, FN   LSCA_X1 and LSCA_X1, one site clear
-   ca_pair1_lo   1, 37, S    ca_pair0_hi   2, 3, N     the same pair mirrored
+   ca_pair1_lo   1, 31, S    ca_pair1_hi   2, 30, FN   the same pair mirrored
+   ca_pair0_lo   1, 2, FS    ca_pair1_hi   2, 30, FN   LSCA_X1 and LSCA_X1, one site clear
+   ca_pair1_lo   1, 31, S    ca_pair0_hi   2, 3, N     the same pair mirrored
    xc_pair0_lo   1, 74, FS   xc_pair0_hi   2, 75, N    LSXC_X1 facing LSXC_X1, shifted by one site
    xc_pair1_lo   1, 86, S    xc_pair1_hi   2, 85, FN   the same pair mirrored
    xc_pair0_lo   1, 74, FS   xc_pair1_hi   2, 85, FN   LSXC_X1 and LSXC_X1, one site clear
    xc_pair1_lo   1, 86, S    xc_pair0_hi   2, 75, N    the same pair mirrored
-   ca_mix_lo     1, 97, S    xc_mix_hi     2, 131, FN  LSCA_X1 and LSXC_X1, one site clear
+   ca_mix_lo     1, 97, S    xc_mix_hi     2, 125, FN  LSCA_X1 and LSXC_X1, one site clear
    xc_mix_lo     3, 100, FS  ca_mix_hi     4, 111, N   LSXC_X1 and LSCA_X1, one site clear
    ca_tap_lo     3, 2, FS    tap_over_ca   4, 16, N    HVTAP above LSCA_X1
    tap_under_ca  3, 50, FS   ca_tap_hi     4, 38, N    HVTAP below LSCA_X1
@@ -197,15 +197,15 @@ Results
 From ``make block-run`` on this machine (8 cores, OpenROAD on one thread), with the views in ``build/``:
 
 - The run took 5 s. Two runs gave identical DEF, netlists and GDS.
-- The block holds 183 instances: 20 level shifters (8 LSCA_X1, 12 LSXC_X1), 23 HVINV_X1, 1 HVINV_X4,
-  2 HVBUF_X2, 3 HVTIEHI, 1 HVTIELO, 22 HVTAP and 111 fill cells (71 HVFILL4, 20 HVFILL2, 20 HVFILL1).
-- Global routing reports 1936 um of wire and uses 14.7 % of the Metal2 and 11.4 % of the Metal3 tracks. Detailed routing left no violation, and ``check_power_grid`` found every shape and supply pin of VDD,
+- The block holds 195 instances: 20 level shifters (8 LSCA_X1, 12 LSXC_X1), 23 HVINV_X1, 1 HVINV_X4,
+  2 HVBUF_X2, 3 HVTIEHI, 1 HVTIELO, 22 HVTAP and 123 fill cells (82 HVFILL4, 23 HVFILL2, 18 HVFILL1).
+- Global routing reports 1994 um of wire and uses 14.7 % of the Metal2 and 11.6 % of the Metal3 tracks. Detailed routing left no violation, and ``check_power_grid`` found every shape and supply pin of VDD,
   VSS and VDDL connected.
 - The domain check passed on the routed netlist with its supply pins (58 nets, 74 loads), and the testbench
   passed all 256 patterns on the routed netlist. ``make domain-check`` gives the same count on ``flow/block.v``.
 
 In the ``signoff run signoff/relevo.toml`` on these views, routed passed: every row cell is used as now drawn,
-the kit's KLayout DRC found no violation and LVS matched 400 devices, which is 8 × 30 + 12 × 8 + 23 × 2 from
+the kit's KLayout DRC found no violation and LVS matched 384 devices, which is 8 × 28 + 12 × 8 + 23 × 2 from
 LSCA_X1, LSXC_X1 and HVINV_X1 and 18 from the new cells (two in HVINV_X4 and in each tie cell, four in each
 HVBUF_X2). The faults check caught all seven planted faults of the block.
 

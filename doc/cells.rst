@@ -22,7 +22,7 @@ the devices, and signoff's lvs checks the wiring. The areas below are signoff's 
    HVFILL2   fill                            2      5.24
    HVFILL4   fill                            4      10.48
    LSXC_X1   X = A, A from the VDDL domain   10     26.21
-   LSCA_X1   X = A, A from the VDDL domain,  33     86.49
+   LSCA_X1   X = A, A from the VDDL domain,  27     70.76
              current amplified
    ========  ==============================  =====  ===========
 
@@ -194,9 +194,11 @@ LSCA_X1
 
 LSCA_X1 is the current-amplified level shifter (X = A, with A from the VDDL domain), which keeps converting
 far below the VDDL at which LSXC_X1 stops. ``doc/lsca.rst`` gives its circuit, benches, layout and results.
-It takes 33 sites against the 50 um2 budget of the plan, and ``signoff/pending`` holds that row. Its
-internal nets run on Metal3 tracks, which the LEF lists as obstructions. A is a Metal1 pin over the Metal2
-track at x = 0.48 um and the Metal1 track at y = 0.84 um, and X covers the Metal2 track at x = 11.04 um.
+It takes 27 sites (70.76 um2) against the 50 um2 budget of the plan, and ``signoff/pending`` holds that row.
+Its internal nets run on Metal2 columns and Metal3 tracks, which the LEF lists as obstructions. A is a Metal1
+pin over the Metal2 track at x = 0.48 um and the Metal1 track at y = 0.84 um. X is a Metal1 pin beside the
+drain of MPX over the Metal1 track at y = 4.20 um and the Metal2 track at x = 12.48 um, with the Metal2 column
+that lands on it.
 
 Liberty and Verilog models
 --------------------------
@@ -253,11 +255,13 @@ checks that every input's gates and every output's drains sit in the wells of th
 that no input related to VDD gates an sg13_lv device, and that pg_pins, voltage names and
 ``input_signal_level`` agree.
 
-In the run of ``make models`` that wrote ``lib/``, on the 8-core build machine, the characterisation took
-ten ngspice runs of 100 transients and two DC points each and four runs of one DC point for the tie cells.
-At the typical and the slow corner LSCA_X1 took 84 s and 80 s, HVINV_X4 25 s each, HVBUF_X2 20 s each,
-LSXC_X1 16 s each and HVINV_X1 9 s each, so the stage ended in 93 s. The characteriser prints the time that
-these runs would take on 2 and 8 cores, here 154 s and 84 s.
+In the run of ``make update-views`` that wrote ``lib/``, on the 8-core build machine while other ngspice
+simulations shared its cores, the characterisation took ten ngspice runs of 100 transients and two DC points
+each and four runs of one DC point for the tie cells. At the typical and the slow corner LSCA_X1 took 156 s
+and 148 s, HVINV_X4 73 s and 71 s, HVBUF_X2 54 s and 53 s, LSXC_X1 54 s and 46 s and HVINV_X1 24 s and 21 s,
+so the stage ended in 178 s. The characteriser prints the time that these runs would take on 2 and 8 cores,
+here 350 s and 156 s. The other simulations lengthened every run, and ``.ci/run`` prints the stage time of its own
+machine.
 
 The tables below are read from the Liberty files that this run wrote, at a transition of 0.174 ns (VDDL
 inputs) or 0.08 ns (HV inputs) and a load of 12 fF. Energy is the internal energy of a rising and a falling
@@ -311,13 +315,13 @@ HVTIEHI and HVTIELO have a leakage of 0 pW in both Liberty files.
    Corner                 Area   Rise     Fall     Rise       Fall       Energy (fJ)  A (fF)     Leakage
                           (um2)  (ns)     (ns)     slew (ns)  slew (ns)                          (pW)
    =====================  =====  =======  =======  =========  =========  ===========  =========  =======
-   typ_1p20V_3p30V_25C    86.49  1.387    3.060    0.136      0.386      2055         3.91       80.6
-   slow_1p08V_3p00V_125C  86.49  2.341    5.258    0.215      0.594      1749         3.81       1250
+   typ_1p20V_3p30V_25C    70.76  1.472    3.420    0.153      0.454      1845         3.40       64.8
+   slow_1p08V_3p00V_125C  70.76  2.514    5.765    0.242      0.712      1538         3.32       1131
    =====================  =====  =======  =======  =========  =========  ===========  =========  =======
 
 signoff's arcs check compares the sum of the rise and fall energies at one point with its own simulation:
-in the run of ``signoff run --only arcs`` on these files, LSCA_X1 gave 2090 fJ against signoff's 1892 fJ at
-the typical corner and 1776 fJ against 1566 fJ at the slow corner, within its factor of 1.35. Our figure
+in the run of ``signoff run signoff/relevo.toml`` on these files, LSCA_X1 gave 1888 fJ against signoff's
+1739 fJ at the typical corner and 1572 fJ against 1424 fJ at the slow corner, within its factor of 1.35. Our figure
 holds the tail of each edge out to 10 ms, about 0.06 pJ an edge at the typical corner and 0.07 pJ at the
 slow corner. We did not find out which window signoff's figure takes. The other cells agree within 0.2 %.
 

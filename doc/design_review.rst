@@ -592,3 +592,102 @@ the library does not build. The fixes below were run again in ``make update-view
      - The tie power-up test ran one ramp of 1 us at two corners.
      - Ramps of 1 ns, 1 us and 1 ms, at both corners and at the slow corner at -40 C.
      - ``tests/test_models.py``.
+
+Review of the smaller LSCA_X1
+-----------------------------
+
+The area work of LSCA_X1 (``doc/lsca.rst``, section Area) changed its circuit and redrew it. One reviewer who
+had not worked on it read a 28-site form, with one finger for the Schmitt pull-ups and MPB and with the latch
+nMOS still in, against the plan, its reviews and the locked rows. The reviewer built it in a copy, ran every
+locked LSCA bench on the extracted cell, the old cell beside it, the slow-edge, hold and power-up benches,
+variants of the extracted netlist with chosen couplings moved to ground, the two planted faults and variants of
+them, a DC sweep of the Schmitt trigger, the block flow, and once, apart from the project's checks, the kit's
+DRC deck with its antenna rules on the cell and the block. The fixes were made in the 27-site cell that the
+library now holds, and ``signoff run``, ``make lsca-robust`` and the tests ran on it. Findings about that cell
+from a second fresh reviewer, who read the 27-site cell without latch nMOS, follow in the next table.
+
+.. list-table:: Findings of the first review of the smaller LSCA_X1
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R9-1
+     - high
+     - ``lsca_powerup`` measured inside its loop, so signoff printed each measure as a range, which
+       ``lsca_robust`` read as garbled, and ``make lsca-robust`` failed. Its test used an invented line. The
+       bench ran at one low VDDL per condition only.
+     - The bench reads the last point of each run without ``meas`` and prints ``settled`` and ``vdd_na`` only.
+       ``lsca_robust`` runs it at each corner's VDDL, at 0.6 V and -40 C at both corners, and at the lowest
+       converting VDDL of each condition.
+     - ``make lsca-robust`` (17 runs) and ``tests/test_lsca_robust.py``, with a range as a garbled figure.
+   * - R9-2
+     - high
+     - Q and QB, and SET and RESET, ran on neighbouring Metal3 tracks (Q to QB 4.3 fF). At 0.45 V, typical
+       corner, the extracted energy rose from 2.38 pJ to 3.98 pJ, and 3 of 30 mismatch samples passed 10 pJ.
+     - The router keeps those pairs off neighbouring tracks where their stretches meet, and the latch lost its
+       nMOS (candidate C5). The 27-site cell takes 1.95 pJ, and 100 samples of the review draw at most 3.69 pJ.
+     - ``signoff run`` (lsca_energy_low) and the draw of section Mismatch sample 916220047 in
+       ``doc/lsca.rst``.
+   * - R9-3
+     - medium
+     - ``flow/floorplan.tcl`` still spaced the shifters for 33 sites, so the block's LSCA pairs were six sites
+       clear instead of one.
+     - The floorplan follows the new width.
+     - ``tests/test_block_flow.py`` and signoff routed.
+   * - R9-4
+     - medium
+     - Every Metal3 routing track of the block is blocked over most of the cell, and ``doc/lsca.rst`` said that
+       no Metal3 crosses pin A's track, which its QB wiring does above 3.25 um.
+     - The document says what the cell leaves, and the row of ``signoff/pending`` stays. Tracks on the block's
+       0.42 um grid are left for a later layout.
+     - ``signoff/pending`` (study:lsca_layout:metal3).
+   * - R9-5
+     - medium
+     - The faults show that a hanging fight is caught, not that the energy rows catch one that converts.
+       Keepers 0.45 um long convert and fail only lsca_energy_low (13.8 pJ).
+     - Not planted in this issue; the pending row of R5-7 names it.
+     - ``signoff/pending`` (study:lsca_fault:energy_fight).
+   * - R9-6
+     - medium
+     - A has 0.135 um2 of thin-oxide gate, and no LEF gives antenna areas; nothing in the project checks
+       antennas.
+     - A row of ``signoff/pending``. The reviewer's run of the kit's antenna rules found the cell and the
+       block clean.
+     - ``signoff/pending`` (study:antenna:lef).
+   * - R9-7
+     - medium
+     - Just below the converting range the cell draws microamperes at the end of a half period (2.16 uA at
+       0.26 V, typical, on the schematic), and the document said the change cost no measured figure.
+     - The document and the pending row give these figures.
+     - The sweep report ``doc/runs/lsca_sweep_LSCA_X1.txt``.
+   * - R9-8
+     - low
+     - The router did not check Metal3 area or gaps between Metal2 of one net on one x, so a forced way could
+       pass its checks and fail M3.d.
+     - Stretches widen to M3.d, and Metal2 of one net touches or keeps M2.b.
+     - ``tests/test_lsca_layout.py``, with cases just inside and past each limit.
+   * - R9-9
+     - low
+     - Both LSCA fault patches applied with offset or fuzz, and only the flow's patches were tested for it.
+     - Both patches drawn again; every patch must apply exactly and say first that it is a test bug.
+     - ``tests/test_faults.py``.
+   * - R9-10
+     - low
+     - A router test assumed the old order of tracks.
+     - Rewritten: it asks which tracks the ways allow, with the fixed box on another net and on its own.
+     - ``tests/test_lsca_layout.py``.
+   * - R9-11
+     - low
+     - One finger moves the Schmitt trigger's falling switch point down by 18 mV to 62 mV (143 mV at 0.6 V,
+       slow corner, -40 C).
+     - None needed: it stays inside VDDL; ``doc/lsca.rst`` gives the figures.
+     - The slow-edge runs of ``make lsca-robust``.
+   * - R9-12
+     - low
+     - Figures of the old cell stood in ``signoff/pending`` and the documents.
+     - Replaced by those of the 27-site cell.
+     - ``doc/lsca.rst``, ``doc/cells.rst``, ``doc/template.rst``, ``signoff/pending``.

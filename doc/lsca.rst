@@ -25,22 +25,23 @@ an sg13_hv device on VDD.
 - The weak cross-coupled pair MN9 and MN10 keeps SET and RESET from both standing high. MPHS and MPHR are
   pMOS with gate and source on VDD. They pass only their off current and keep the last written node high
   against leakage, so that its partner stays low while VDDL is off.
-- The latch (MPQ, MNQ, MPQB, MNQB) has pMOS of 0.3/2 um, so that MN7 and MN8 overcome it quickly. An X1
-  inverter from QB drives X.
+- The latch is the cross-coupled pair of pMOS MPQ and MPQB, 0.3/2 um, so that MN7 and MN8 overcome it
+  quickly. It has no nMOS of its own: the written one of SET and RESET keeps its side low through MN7 or MN8,
+  and the pMOS keep the other side high. An X1 inverter from QB drives X.
 
 .. table:: Devices of LSCA_X1 (W and L in um)
 
    ======  ============  ====  ====  =======  =====  =====  ==============================================
    Device  Type          W     L     Fingers  Drain  Gate   Role
    ======  ============  ====  ====  =======  =====  =====  ==============================================
-   MPA1    sg13_lv_pmos  0.52  0.13  2        N1     A      Schmitt trigger, pull-up stack
-   MPA2    sg13_lv_pmos  0.52  0.13  2        INB    A      Schmitt trigger, pull-up stack
+   MPA1    sg13_lv_pmos  0.26  0.13  1        N1     A      Schmitt trigger, pull-up stack
+   MPA2    sg13_lv_pmos  0.26  0.13  1        INB    A      Schmitt trigger, pull-up stack
    MPAF    sg13_lv_pmos  0.26  0.50  1        VSS    INB    Schmitt trigger, feedback to N1
    MNA1    sg13_lv_nmos  0.26  0.13  1        INB    A      Schmitt trigger, pull-down stack
    MNA2    sg13_lv_nmos  0.26  0.13  1        N2     A      Schmitt trigger, pull-down stack
    MNAF    sg13_lv_nmos  0.26  0.50  1        VDDL   INB    Schmitt trigger, feedback to N2
    MNB     sg13_lv_nmos  0.26  0.13  1        AP     INB    inverter for AP
-   MPB     sg13_lv_pmos  0.52  0.13  2        AP     INB    inverter for AP
+   MPB     sg13_lv_pmos  0.26  0.13  1        AP     INB    inverter for AP
    MP1     sg13_hv_pmos  0.30  0.45  1        D      D      diode of the current amplifier
    MN1     sg13_hv_nmos  1.84  0.45  2        P1     AP     rising pair, input
    MN2     sg13_hv_nmos  0.50  0.45  1        D      QB     rising pair, held window
@@ -58,17 +59,19 @@ an sg13_hv device on VDD.
    MN7     sg13_hv_nmos  0.50  0.45  1        QB     SET    writes the latch high
    MN8     sg13_hv_nmos  0.50  0.45  1        Q      RESET  writes the latch low
    MPQ     sg13_hv_pmos  0.30  2.00  1        Q      QB     latch
-   MNQ     sg13_hv_nmos  0.30  0.45  1        Q      QB     latch
    MPQB    sg13_hv_pmos  0.30  2.00  1        QB     Q      latch
-   MNQB    sg13_hv_nmos  0.30  0.45  1        QB     Q      latch
    MNX     sg13_hv_nmos  0.92  0.45  1        X      QB     output inverter
    MPX     sg13_hv_pmos  1.43  0.45  1        X      QB     output inverter
    ======  ============  ====  ====  =======  =====  =====  ==============================================
 
 Every finger fits the bands of the row template: sg13_lv fingers of 0.26 um in the VDDL zone, sg13_hv_nmos
 fingers of at most 0.92 um (the nMOS band over the VDDL zone) and sg13_hv_pmos fingers of at most 1.43 um.
-The cell has 8 sg13_lv devices in 10 fingers, 13 sg13_hv_nmos in 17 fingers and 9 sg13_hv_pmos in 10
-fingers, two of them 2 um long.
+The cell has 8 sg13_lv devices in 8 fingers, 11 sg13_hv_nmos in 15 fingers and 9 sg13_hv_pmos in 10
+fingers, two of them 2 um long. Until the area work of section Area, MPA1, MPA2 and MPB had two fingers each
+(w = 0.52 um), and the latch had two nMOS of 0.3/0.45 um, MNQ and MNQB, as a pair of cross-coupled inverters
+with MPQ and MPQB (candidates C2 and C5 there). One finger moves the Schmitt trigger's falling switch point
+down by 18 mV to 62 mV, and by 143 mV at 0.6 V, slow corner and -40 C, inside VDDL everywhere (a DC run of
+design review R9-11).
 
 Source of the tail bias
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -115,7 +118,10 @@ finding R4-2).
 
 After a VDD ramp with VDDL at 0 V, SET and RESET start at whatever the ramp couples onto them. The cross-coupled
 pair leaves at most one of them high, which writes the latch once at most. From a wrong latch state, with A
-held at either level, one pair conducts until the output agrees with the input (``lsca_startup``).
+held at either level, one pair conducts until the output agrees with the input (``lsca_startup``). When both
+supplies come up from 0 V, the VDD ramp itself passes current through MP1 and the tail and may write the
+latch the wrong way; the pair that then conducts must clear it while VDDL is low and cold, which at the
+lowest VDDL takes tens of microseconds (``lsca_powerup``, section Start-up at the cold end).
 
 Changes from the plan
 ~~~~~~~~~~~~~~~~~~~~~
@@ -127,14 +133,15 @@ schematic with the pair on A and INB could not steer the tail: with the tail nod
 write fought the latch for hundreds of nanoseconds, which cost 34 pJ per transition at 0.45 V at the typical
 corner and hung at 95 uA at ss and -40 C. It also stayed at 41 uA after a 10 us VDD ramp with VDDL at 0 V,
 because the ramp coupled both first-stage nodes up and nothing cleared them. The Schmitt input, the
-cross-coupled pair and the off pMOS came later, from the review of this circuit. The changes and the review
-are in ``doc/design_review.rst``.
+cross-coupled pair and the off pMOS came later, from the review of this circuit. The latch lost its nMOS later
+still, in the area work (section Area). The changes and the reviews are in ``doc/design_review.rst``.
 
 Benches
 -------
 
 The benches are plain ngspice decks under ``benches/``. They load X with HVINV_X1 and 5 fF, use Gear
-integration, and start the latch by ``.ic`` on the nets Q and QB.
+integration, and start the latch by ``.ic`` on the nets Q and QB, except ``lsca_powerup``, which starts from no
+state at all.
 
 .. table:: LSCA benches
 
@@ -153,6 +160,9 @@ integration, and start the latch by ``.ic`` on the nets Q and QB.
    lsca_slow_edge  crossings (of VDD/2 by X over two cycles of A with edges of tr), clean (1 if X crosses
                    exactly four times and ends each half period at the level of A)
    lsca_hold       held_long (X keeps its level for 20 ms with VDDL at 0 V, for either level of A)
+   lsca_powerup    settled (both supplies ramp from 0 V in 10 us, in either order, with A held at either
+                   level and no .ic, and X is at the level of A 100 us after the second is up), vdd_na (the
+                   cell's current from VDD then, the larger)
    kobe_window     overlap of A and INB on each edge, and the charge that MN1 passes in it
    ==============  ==================================================================================
 
@@ -168,10 +178,11 @@ only, because a third edge at the end of the run was where most of the remaining
 
 The four benches of the locked figures are [[bench]] entries of ``signoff/relevo.toml``, so ``signoff run``
 judges every locked LSCA row on the extracted netlist at both corners. ``signoff/lsca_schematic.toml``
-includes that configuration and adds the benches that no row reads: ``lsca_slow_edge``, ``lsca_hold`` and
-``kobe_window``. ``make lsca-robust``, which ``make test`` runs, runs ``benches/lsca_robust.py`` on the
-extracted cell, and it fails unless every run of ``lsca_slow_edge`` (1 us and 10 us edges at both corners, and
-at 0.6 V and -40 C) and ``lsca_hold`` (both corners) passes. The sweep, the energy check and the paper's
+includes that configuration and adds the benches that no row reads: ``lsca_slow_edge``, ``lsca_hold``,
+``lsca_powerup`` and ``kobe_window``. ``make lsca-robust``, which ``make test`` runs, runs
+``benches/lsca_robust.py`` on the extracted cell, and it fails unless every run of ``lsca_slow_edge`` (1 us and
+10 us edges at both corners, and at 0.6 V and -40 C), ``lsca_hold`` (both corners) and ``lsca_powerup`` (at the
+lowest VDDL of each condition) passes. The sweep, the energy check and the paper's
 circuit run on schematics with ``--schematic``.
 
 Results
@@ -181,10 +192,10 @@ Every locked LSCA row is met on the extracted cell in ``signoff run signoff/rele
 the schematic before the layout. The stretch rows fare as follows.
 
 - Conversion at 0.35 V: met on both.
-- Conversion at 0.45 V and -40 C: met on the schematic and missed on the extracted cell at the slow corner
-  (section Extracted against schematic).
-- ``lsca_energy_aim`` (1 pJ at 0.45 V, typical): missed at 1.90 pJ on the schematic and 2.40 pJ on the
-  extracted cell.
+- Conversion at 0.45 V and -40 C: met on both (section Extracted against schematic); the 33-site cell missed
+  it on its extracted netlist.
+- ``lsca_energy_aim`` (1 pJ at 0.45 V and 1.2 V, typical): missed at 1.12 pJ on the schematic and at 1.95 pJ
+  (0.45 V) and 1.005 pJ (1.2 V) on the extracted cell.
 
 The sweep and the tables of this section ran on the schematic.
 
@@ -204,7 +215,7 @@ condition (``--at temp=-40`` for the cold one), and its lowest VDDL is counted t
    =====================  ==========  ==========  ===============================  =============
    tt, 25 C               0.28        0.80        none (levels down to 0.94)       0.4 measured
    ss, 125 C              0.20        0.74        0.74 (levels down to 0.28)
-   ss, -40 C              0.45        0.92        none (levels down to 0.98)
+   ss, -40 C              0.44        0.92        none (levels down to 0.98)
    =====================  ==========  ==========  ===============================  =============
 
 .. table:: At the corner's VDDL (1.2 V typical, 1.08 V slow), on the schematic
@@ -212,13 +223,13 @@ condition (``--at temp=-40`` for the cold one), and its lowest VDDL is counted t
    =====================  =========  =======  =======  =========  ==============
    Condition, cell        Converts   rise_ns  fall_ns  energy_pj  Rest current
    =====================  =========  =======  =======  =========  ==============
-   tt 25 C, LSCA_X1       yes        0.827    1.991    0.725      0.025 nA
+   tt 25 C, LSCA_X1       yes        0.876    2.083    0.692      0.025 nA
    tt 25 C, LSXC_X1       yes        0.389    0.533    0.222      15 pW
    tt 25 C, paper         no         966      7725     460        1400 nA
-   ss 125 C, LSCA_X1      yes        1.351    3.329    0.594      0.236 nA
+   ss 125 C, LSCA_X1      yes        1.439    3.481    0.568      0.231 nA
    ss 125 C, LSXC_X1      yes        0.856    1.024    0.193      266 pW
    ss 125 C, paper        yes        258      2900     21.8       0.363 nA
-   ss -40 C, LSCA_X1      yes        1.098    2.131    0.516      0.026 nA
+   ss -40 C, LSCA_X1      yes        1.180    2.344    0.491      0.026 nA
    ss -40 C, LSXC_X1      yes        0.763    0.797    0.207      0.5 pW
    ss -40 C, paper        no         4764     6543     498        3228 nA
    =====================  =========  =======  =======  =========  ==============
@@ -228,9 +239,9 @@ condition (``--at temp=-40`` for the cold one), and its lowest VDDL is counted t
    =====================  =======  =======  =========  ============
    Condition              rise_ns  fall_ns  energy_pj  Rest current
    =====================  =======  =======  =========  ============
-   tt, 25 C               268.8    245.7    1.899      0.025 nA
-   ss, 125 C              207.7    95.5     0.608      0.238 nA
-   ss, -40 C              28664    37703    48.1       0.459 nA
+   tt, 25 C               246.6    234.9    1.115      0.025 nA
+   ss, 125 C              201.4    113.1    0.574      0.234 nA
+   ss, -40 C              24145    31653    13.5       0.124 nA
    =====================  =======  =======  =========  ============
 
 The rest current of LSCA_X1 is ``lsca_idle.vdd_na``. LSXC_X1 has no idle bench, so its column is the rest
@@ -247,32 +258,28 @@ contest lasts longer.
 
 The mismatch row runs 30 samples at 0.5 V. Runs of 300 samples (``signoff sim signoff/lsca_schematic.toml
 lsca_convert --schematic --corner typ_1p20V_3p30V_25C --samples 300``, and the same with ``--at vddl=0.45``)
-converted in every sample. The energy per transition had a median of 0.80 pJ and a largest value of 1.96 pJ
-at 0.5 V, and a median of 1.83 pJ, a 99th percentile of 7.4 pJ and a largest value of 10.4 pJ at 0.45 V. The
-locked energy rows run the nominal netlist only, so that one sample above 10 pJ is listed in
-``signoff/pending``.
+converted in every sample. The energy per transition had a median of 0.70 pJ and a largest value of 1.00 pJ
+at 0.5 V, and a median of 1.11 pJ, a 99th percentile of 2.04 pJ and a largest value of 2.21 pJ at 0.45 V. The
+schematic with the latch nMOS had 10.4 pJ in its largest sample at 0.45 V.
 
 Grid points that are not met
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sweep flags a point below the lowest converting VDDL where the cell draws more than the rest bound at the
-end of a half period. Two points are flagged, and ``signoff/pending`` lists them.
+end of a half period. One point is flagged, and ``signoff/pending`` lists it: at the typical corner and 0.26 V
+the rising edge is still being written at the end of its half period and draws 2.16 uA from VDD (8.7 nA with
+the latch nMOS). A review run of 1 ms found such a write finished by about 300 us. The flag of the schematic
+with the latch nMOS at 0.28 V, -40 C, a write contest that lasted until the next edge, is gone.
 
-- At the typical corner and 0.26 V the rising edge is still being written 50 us after it, and draws 8.7 nA.
-- At the slow corner, -40 C and 0.28 V, the operating point before the first edge already has SET near 1 V
-  and the latch in a write contest, which lasts until the falling edge writes the latch (45.7 uA at the end
-  of the half period). At this VDDL and temperature MN5 carries a few femtoamperes and cannot clear SET in
-  the time of the bench.
+``lsca_idle`` reads an edge still in progress 40 us after it as rest current at low VDDL (up to 0.77 nA at
+0.26 V at the typical corner, 3.2 nA at 0.20 V at the slow corner, 0.73 nA at 0.44 V and -40 C), and
+``lsca_vddl_off`` reports held = 0 at every point where its first edge does not convert. Both are within the
+plan's bench definitions and are no hang.
 
-``lsca_idle`` reads an edge still in progress 40 us after it as rest current at low VDDL (up to 0.77 nA below
-0.30 V at the typical corner, 3.5 nA at 0.20 V at the slow corner, 19.7 uA at 0.44 V and -40 C), and ``lsca_vddl_off`` reports held = 0 at every point
-where its first edge does not convert. Both are within the plan's bench definitions and are no hang.
-
-Energy per transition above the budget, where no row bounds it: 48 pJ at 0.45 V and -40 C at the slow
-corner, where both edges take 30 us to 40 us, and 85 pJ at 0.30 V at the typical corner. The energy goes
-into the write contest of the latch keepers and into the output inverter while QB falls slowly. Stronger
-tail current and weaker keepers lower it, at the cost of area: keepers of 0.3/3 um and a twelve-fold tail
-gave 1.12 pJ at 0.45 V in a probe of an earlier schematic, and they would also close the 1 pJ aim.
+Energy per transition above the budget, where no row bounds it: 13.5 pJ at 0.45 V and -40 C at the slow
+corner, where both edges take 24 us to 32 us, and 13.1 pJ at 0.30 V at the typical corner (48 pJ and 85 pJ with
+the latch nMOS). The energy goes into the write contest of the keepers and into the output inverter while QB
+falls slowly.
 
 The paper's circuit in SG13G2
 -----------------------------
@@ -324,86 +331,140 @@ power over 50 us, and holds the mean of the two edges to ``energy_pj`` within 5 
    =====================  ========  =========  =========  =========  ==========
    Corner                 VDDL (V)  energy_pj  Rise (pJ)  Fall (pJ)  Difference
    =====================  ========  =========  =========  =========  ==========
-   typ_1p20V_3p30V_25C    1.2       0.7251     0.6634     0.7882     +0.10 %
-   typ_1p20V_3p30V_25C    0.45      1.8992     2.5492     1.2523     +0.08 %
-   slow_1p08V_3p00V_125C  1.08      0.5936     0.5500     0.6388     +0.13 %
-   slow_1p08V_3p00V_125C  0.45      0.6079     0.6947     0.5223     +0.11 %
+   typ_1p20V_3p30V_25C    1.2       0.6916     0.6521     0.7326     +0.11 %
+   typ_1p20V_3p30V_25C    0.45      1.1155     1.2646     0.9685     +0.10 %
+   slow_1p08V_3p00V_125C  1.08      0.5676     0.5387     0.5979     +0.13 %
+   slow_1p08V_3p00V_125C  0.45      0.5735     0.6469     0.5014     +0.10 %
    =====================  ========  =========  =========  =========  ==========
 
-The edges differ by 15 % to 100 %, so a swapped edge or a factor of two would show. A hand estimate at
-1.2 V, C VDD^2/2 with 9.2 fF at X (the 5 fF load, 2.93 fF of HVINV_X1 input and 1.27 fF of the output
-inverter's drains, from the kit's models), gives 0.050 pJ, a lower bound that the simulated 0.725 pJ
-exceeds by the short-circuit current of the output and latch and the current of the amplifier.
+The edges differ by 11 % to 29 %, and the run of the schematic with the latch nMOS differed by 15 % to 100 %,
+with the same agreement, so a swapped edge or a factor of two would show. A hand estimate at 1.2 V,
+C VDD^2/2 with 9.2 fF at X (the 5 fF load, 2.93 fF of HVINV_X1 input and 1.27 fF of the output inverter's
+drains, from the kit's models), gives 0.050 pJ, a lower bound that the simulated 0.692 pJ exceeds by the
+short-circuit current of the output and latch and the current of the amplifier.
 
 Layout
 ------
 
-``relevo/cells/lsca.py`` draws LSCA_X1 in 33 sites (15.84 um, 86.49 um2 in signoff's lvs figure
-``LSCA_X1.area_um2``). The generator refuses a schematic whose devices, sizes or finger counts differ from
-its table of what it draws. signoff's drc, abutment, lvs, pex, lef, original and logic pass for it in
+``relevo/cells/lsca.py`` draws LSCA_X1 in 27 sites (12.96 um, 70.76 um2 in signoff's lvs figure
+``LSCA_X1.area_um2``). The generator refuses a schematic whose devices, sizes or finger counts differ from its
+table of what it draws. signoff's drc, abutment, lvs, pex, lef, original and logic pass for it in
 ``signoff run signoff/relevo.toml``.
 
-- **VDDL zone.** The ThickGateOx hole runs from 0.43 um to 10.10 um. In it stand the sg13_lv nMOS (MNAF
-  alone, then MNB, MNA2 and MNA1 in one stack) and the VDDL island with MPA1, MPA2 and MPB in one stack,
-  MPAF beside it and the island's N+ tie last. Every sg13_lv finger is 0.26 um.
-- **A.** The six input gates join in poly under the actives, and the poly runs on to the left end of the
-  zone. The contact and the pin A stand there, left of the thin-oxide actives. The pin covers the Metal2
-  track at x = 0.48 um and the Metal1 track at y = 0.84 um. The cell's Metal2 keeps M2.b from that track
-  up to y = 3.26 um, and no inner Metal3 crosses it below y = 3.88 um, so the router can reach A from above
-  as well as from below (design review R5-1).
-- **INB to the HV gates.** The sg13_lv gates on INB join in poly above the actives in two groups. Each group
-  rises in poly into the gates of MN5 or MN3 standing over it. A poly contact cannot stand between the
-  thin-oxide actives and the HV nMOS over them: Gat.b to the HV end caps and Cnt.e to the thin-oxide actives
-  leave no room for one.
-- **HV nMOS.** All thirteen stand in one row of 17 gates over the zone and beside it, top-aligned. The
-  sources of full-width devices are contacted low, on a Metal1 lane at y = 1.90 um that reaches the VSS rail
-  at x = 10.23 um, past the zone. Drains are contacted high, next to the gap.
-- **HV pMOS.** They stand in one row, bottom-aligned. Past MPQB, whose 2 um gate comes first, every pMOS
-  column stands on an nMOS column.
-- **Gate contacts.**
-  - The HV nMOS gates are contacted in the gap at y = 2.92 um, each pair of fingers joined by poly.
-  - The narrow pMOS gates are contacted above their actives at y = 3.98 um.
-  - The MP2 gates join above their actives and are contacted at y = 4.90 um.
-  - MPHS and MPHR have their gates on VDD.
-  - MNQ, MNX, MPX, MPQ and MN2 share one piece of poly on QB.
-- **X.** X runs straight up from MNX to MPX across the gap. The pin covers the Metal2 track at x = 11.04 um.
-- **Internal nets.** T, N1 and N2 stay in Metal1. Each other internal net has a Metal3 track of its own, nine
-  from y = 1.11 um to 4.39 um (``TRACK``). Every terminal reaches its track with a Via1, a Metal2 column and
-  a Via2 at its own x. Every terminal stands on the 0.415 um pitch of the HV gates and diffusions. Columns of
-  different nets are therefore never closer than 0.215 um when their heights overlap, and the tracks were
-  chosen so that no two such columns overlap in height. Every Metal2 column ends at y = 5.045 um or lower,
-  0.21 um below the Metal2 pad of a via stack that the power grid may drop on the VDD rail (R5-4). The plan
-  has level-shifter cells wire inside on Metal2. The Metal3 tracks are a departure from it, and they are
-  obstructions in the LEF for the router of the block (R5-5).
-- **VDDL to the rail.** Each VDDL via to the Metal3 rail stands on a Metal2 track on the VSS edge. Where a
-  source is not on a track, the Metal2 jog to the track stays 0.355 um above the edge, so a flipped
-  neighbour's via pad, which reaches 0.145 um past the edge, keeps M2.b from it (R5-2).
+- **VDDL zone.** The ThickGateOx hole runs from 0.43 um to 8.62 um. In it stand the sg13_lv nMOS (one stack
+  INB, MNA1, N2, MNA2, VSS, MNB, AP, then MNAF alone) and the VDDL island with MPAF alone, the stack AP, MPB,
+  VDDL, MPA1, N1, MPA2, INB and the island's N+ tie last. Every sg13_lv finger is 0.26 um. The zone starts
+  0.05 um further in than the side margin asks, so that the Metal2 of INB's drain keeps M2.b from pin A's track.
+- **A.** The four input gates join below the actives in one poly bar, which runs on to the left end of the zone.
+  The contact and the pin A stand there. The pin covers the Metal2 track at x = 0.48 um and the Metal1 track at
+  y = 0.84 um. No other Metal2 of the cell comes within M2.b of that track below y = 3.25 um, so the router can
+  reach A from below and, on Metal2, from above up to that height (design review R5-1); the cell's Metal3
+  tracks cross the track higher up.
+- **INB in the zone.** The four thin-oxide gates on INB (MNB, MNAF, MPAF and MPB) stand side by side across the
+  island's edge and join above their actives, with one contact midway between the thin-oxide nMOS and the
+  island.
+- **HV nMOS.** One row, top-aligned. Over the zone stand the narrow devices in fingers of 0.92 um or less: the
+  pull-downs of the first stage and the write devices of the latch in two stacks from x = 1.365 um (SET, MN9,
+  VSS, MN8, Q and QB, MN7, VSS, MN10, RESET), MNX, and MN4 and MN2 of the pairs. Beside the zone, 0.27 um past
+  the hole, MN1 and MN3 stand in two fingers each in the upper part of the band (P1, MN1, VSS, MN3, P2, MN3,
+  VSS, MN1, P1, continuing the pairs' stack), and MN6 and MN5 in two fingers each in a lower row from 0.57 um to
+  1.49 um, on the same gate columns: MN6 under MN1, both on AP, and MN5 under MN3, both on INB.
+- **HV pMOS.** One row, bottom-aligned: D, MP1, VDD, MPHR, RESET, MP6, T, MP2, VDD, MP2, T, MP5, SET, MPHS, VDD,
+  MPQB (2 um long), QB from x = 0.535 um, and Q, MPQ (2 um long), VDD, MPX, X at the right end. MPX takes QB
+  from MPQ through a poly bar under the pMOS.
+- **Supplies.** The sources of the HV nMOS over the zone join on a Metal1 lane at y = 1.68 um, which reaches
+  the VSS rail through the two inner diffusions beside the zone, where the sources of the upper and the lower
+  row meet in one Metal1 column. The pMOS sources run up to the VDD rail. MPHS and MPHR have their gates on VDD.
+- **P1.** MN2's source and the first drain of MN1 share a diffusion. The second drain joins it by a Metal1
+  strap at y = 2.44 um over the inner diffusions, which are contacted low for that reason.
+- **Gate contacts.** The HV nMOS gates are contacted in the gap at y = 2.92 um, one contact for each run of
+  neighbouring gates on one net. The narrow pMOS gates are contacted above their actives at y = 3.98 um, and
+  the two MP2 gates on a bar above them at y = 4.90 um.
+- **Internal nets.** INB, AP, SET, RESET, Q, QB, D, P2 and X leave their diffusions and gate contacts through a
+  Via1 and a Metal2 column to Metal3 tracks at y = 0.70 um to 4.80 um, 0.41 um apart. T, N1 and N2 stay in
+  Metal1. A net takes one track, or a low and a high track joined by one column, as SET does. Terminals of one
+  net closer than a pitch share one column, which the others reach with a Metal2 jog. The generator chooses the
+  tracks itself (``route``): of the assignments that keep the Metal2 of different nets M2.b apart, the Metal2 of
+  one net touching or M2.b apart, the Via2 of one track 0.41 um apart or on one x, no two nets on one stretch
+  of a track, every stretch long enough for M3.d, and Q and QB, and SET and RESET, off neighbouring tracks where
+  their stretches meet, it takes the first found with each net's shortest ways first, in a fixed order, so the
+  layout is the same on every run. Every Metal2 column ends at y = 5.045 um or lower (R5-4).
+- **X.** Pin X covers the drain of MPX and reaches over the Metal1 track at y = 4.20 um to the Metal2 track at
+  x = 12.48 um, where X's column from MNX lands. That column is part of the pin in the LEF, and no other Metal2
+  comes within M2.b of the track from the pin up to y = 5.045 um, so the router reaches X on Metal1, or on
+  Metal2 from above.
+- **VDDL to the rail.** Each VDDL via to the Metal3 rail stands on a Metal2 track on the VSS edge, and a Metal2
+  jog to it stays 0.355 um above the edge (R5-2).
+
+The cell wires inside on Metal1, Metal2 and Metal3, as the 33-site cell did, while the plan has level-shifter
+cells wire inside on Metal2. The LEF gives the inner Metal2 and Metal3 as obstructions, and no Metal3 routing
+track of the block (y = 0.42 k um) crosses the cell clear of them with M3.b, so a router crosses LSCA_X1 on
+Metal4 and above and on Metal3 only in the stretches between the cell's tracks. ``signoff/pending`` keeps that
+row.
 
 Area
 ~~~~
 
-The cell misses the 50 um2 budget (aim 40 um2, design review DR12) by 73 %, and ``signoff/pending`` holds the
-row. The DR12 estimate counted 11 sg13_hv_nmos in one band. The circuit that met the locked rows has 13 in
-17 fingers, 11 sg13_lv gates and two pMOS keepers 2 um long. Three rows set the width.
+The cell misses the 50 um2 budget (aim 40 um2, design review DR12) by 42 %, and ``signoff/pending`` holds the
+row with the measured area. The VDDL zone and the four columns beside it set the width: the lower row must
+stand 0.27 um past the hole (TGO.a), at 8.89 um or more, and holds MN6 and MN5 in four columns, so it ends at
+12.66 um, and the cell needs 27 sites. The upper row, 11 gates in four stacks, fits inside that.
 
-- The HV nMOS need 15.4 um in one row.
-- The HV pMOS need 14.3 um in one row, of which the two keepers take 4.8 um.
-- The VDDL zone is 9.7 um.
+Two circuit changes of the candidates below made the cell smaller without losing a measured figure of the
+locked rows: one finger for each pull-up of the Schmitt trigger and for MPB (C2), which shortens the zone by
+1.53 um, and no latch nMOS (C5), which takes two gates out of the upper row. The 33-site floorplan with C2 alone
+would have needed 30 sites, and this floorplan with C2 alone 28 (73.38 um2, drawn and signed off on the way).
+The next step the candidates show is T5, which halves MN1 and MN3 and puts MN5 and MN6 in one finger each, so
+that the columns beside the zone drop from four to two: a floorplan estimate, not drawn, gives 23 sites (about
+60 um2), at 0.02 V of the lowest converting VDDL at the typical corner and 0.01 V at -40 C on the schematic.
+A cell of 19 sites (49.8 um2) has no room beside a zone that needs 18 sites by itself, so every HV nMOS would
+stand in the 0.92 um band over the zone, where about 10 gates fit against the 15 fingers of this circuit. The
+budget therefore needs either a circuit with about ten HV nMOS gates, or a template whose VDDL zone holds two
+rows of thin-oxide devices.
 
-Two nMOS rows beside the zone (0.92 um and 0.63 um fingers in the full band) would shorten the nMOS row.
-The lower row's drains and gates then need their own way to the gap. For a first placement of that kind, a
-search over the Metal3 tracks found no assignment that kept their Metal2 columns apart. Even so, 19 sites (9.12 um, 49.8 um2) need the pMOS row at about 9 um, which
-the keepers alone rule out unless they stand in two sub-rows of 0.3 um, and the zone at 9 um with a Schmitt
-input of eight devices. A hand estimate of design review R5-6 puts the floor of this circuit in this
-template near 26 sites (68 um2): the VDDL zone alone needs 22 sites. The budget therefore needs a change of the circuit (shorter keepers, a smaller input
-stage) as well as a denser floorplan. We did not make that change in this issue, because every locked row
-would have to be run again on a new schematic.
+The candidates ran on the schematic of commit 9260bb9 with one change each, and in a few combinations:
+``benches/lsca_sweep.py --schematic`` for the lowest VDDL and the energy at 0.45 V (typical corner),
+``signoff sim signoff/relevo.toml`` with the four locked benches and ``--schematic`` for the rows, and
+``lsca_slow_edge`` at the six points of ``lsca_robust``, each with ``-D lsca_schematic=`` the variant. The sites
+are those of this floorplan with the change on top of B0, counted from the two constraints above (the upper
+row from x = 0.95 um, the lower row 0.27 um past the hole), and drawn only for C2 + C5.
+
+.. table:: Trim candidates on the schematic
+
+   ===========  ======================================  =====  ==================  ======  ==========================
+   Candidate    Change                                  Sites  Lowest VDDL (V)     Energy  Kept or dropped
+                                                               tt / ss 125 C /     at
+                                                               ss -40 C            0.45 V
+                                                                                   (pJ)
+   ===========  ======================================  =====  ==================  ======  ==========================
+   B0           none (the 33-site cell's schematic)     30     0.28 / 0.20 / 0.45  1.90    reference
+   C1           no AP inverter, MN1 and MN6 on A        28     0.28 / 0.20 / 0.48  1.86    dropped: a 10 us edge at
+                                                                                           -40 C rings (8 crossings)
+   C2           one finger for MPA1, MPA2 and MPB       28     0.28 / 0.20 / 0.45  1.92    kept
+   C3           MN5 and MN6 in one finger of 0.92 um    28     0.30 / 0.32 / 0.46  1.88    dropped: 0.02 V at tt;
+                                                                                           part of T5
+   C4a          keepers 1 um long                       30     0.28 / 0.20 / 0.45  3.97    dropped: twice the energy
+   C4b          keepers 0.45 um long                    30     0.30 / 0.20 / 0.46  13.3    dropped: fails
+                                                                                           lsca_energy_low
+   C5           no latch nMOS (MNQ, MNQB)               30     0.28 / 0.20 / 0.44  1.11    kept
+   C6           MPHS and MPHR 0.3 um wide               30     0.28 / 0.20 / 0.45  1.79    dropped: no site alone
+   C7           MN1 and MN3 in one finger of 0.92 um    30     0.28 / 0.20 / 0.45  3.14    dropped: no site alone
+   C8           MP2 in one finger of 1.43 um            30     0.28 / 0.20 / 0.45  6.70    dropped: 3.5 times the
+                                                                                           energy
+   C2 + C5      this cell                               27     0.28 / 0.20 / 0.44  1.12    drawn
+   T5           C2, C3, C4a, C5, C6, C7                 23     0.30 / 0.20 / 0.46  1.87    the next step
+   ===========  ======================================  =====  ==================  ======  ==========================
+
+C3 stopped at 0.30 V at the slow corner with a time step too small at node N1, so its sweep counts that point
+and everything below it as not converting; points from 0.28 V down converted. The C2 + C5 row is the sweep of
+this cell's schematic (``doc/runs/lsca_sweep_LSCA_X1.txt``). Every candidate met every locked row on the
+schematic except C4b, and all but C1 were clean in the six slow-edge runs.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These commands made the figures below, each once on the extracted netlist and once more with
-``--schematic``:
+These commands made the figures below, on the 27-site cell, each once on the extracted netlist and once more
+with ``--schematic``:
 
 - ``signoff sim signoff/relevo.toml lsca_convert lsca_startup lsca_idle lsca_vddl_off --samples 0`` (every
   row's own points);
@@ -417,57 +478,117 @@ These commands made the figures below, each once on the extracted netlist and on
    ===========================  ================  ================  ==============  ================
    Condition                    rise_ns           fall_ns           energy_pj       Rest (nA)
    ===========================  ================  ================  ==============  ================
-   tt 25 C, 1.2 V               0.827 / 1.308     1.991 / 3.000     0.725 / 1.111   0.025 / 0.047
-   ss 125 C, 1.08 V             1.351 / 2.256     3.329 / 5.162     0.594 / 0.947   0.236 / 0.259
-   tt 25 C, 0.45 V              268.8 / 505.5     245.7 / 1261.9    1.899 / 2.398   0.025 / 0.049
-   ss 125 C, 0.45 V             207.7 / 482.8     95.5 / 381.6      0.608 / 1.350   0.238 / 0.254
-   tt -40 C, 0.6 V              18.3 / 30.3       20.2 / 76.6       0.544 / 1.225
-   ss -40 C, 0.6 V              158.4 / 271.5     166.5 / 886.4     0.745 / 1.377
+   tt 25 C, 1.2 V               0.876 / 1.393     2.083 / 3.320     0.692 / 1.005   0.025 / 0.041
+   ss 125 C, 1.08 V             1.439 / 2.427     3.481 / 5.682     0.568 / 0.852   0.231 / 0.243
+   tt 25 C, 0.45 V              246.6 / 383.8     234.9 / 261.6     1.115 / 1.947   0.025 / 0.041
+   ss 125 C, 0.45 V             201.4 / 419.4     113.1 / 180.7     0.574 / 0.993   0.234 / 0.245
+   tt -40 C, 0.6 V              18.1 / 30.9       25.5 / 47.5       0.539 / 0.858
+   ss -40 C, 0.6 V              144.2 / 245.4     185.3 / 250.0     0.596 / 0.932
    ===========================  ================  ================  ==============  ================
 
-The rest current is ``lsca_idle.vdd_na``. With VDDL at 0 V, ``lsca_vddl_off.vdd_na`` went from 0.027 nA to
-0.050 nA (typical) and from 0.218 nA to 0.227 nA (slow), and X held in every run.
+The rest current is ``lsca_idle.vdd_na``. With VDDL at 0 V, ``lsca_vddl_off.vdd_na`` went from 0.028 nA to
+0.048 nA (typical) and from 0.214 nA to 0.236 nA (slow), and X held in every run.
 
-The extracted cell converts down to 0.32 V at the typical corner (the schematic to 0.28 V), down to 0.26 V,
-the lowest point run, at the slow corner at 125 C (both), and down to 0.50 V at the slow corner at -40 C (the
-schematic to 0.45 V). Here a point converts when ``ok`` is 1, over the points listed above only. At those
-lowest cold points the schematic uses 48.1 pJ per transition at 0.45 V and the extracted cell 8.04 pJ at
-0.50 V, with a fall of 33.2 us. So the
-extracted cell misses the stretch row ``lsca_converts_cold_aim`` (0.45 V, -40 C), and ``signoff/pending``
-holds it. Its locked row at 0.6 V and -40 C keeps a margin of about 0.1 V at the slow corner.
+The extracted cell converts down to 0.30 V at the typical corner (the schematic to 0.28 V), down to 0.26 V,
+the lowest point run, at the slow corner at 125 C (both), and down to 0.45 V at the slow corner at -40 C (the
+schematic to 0.44 V). Here a point converts when ``ok`` is 1, over the points listed above only. So the
+extracted cell meets the stretch row ``lsca_converts_cold_aim`` (0.45 V, -40 C), which the 33-site cell missed
+down to 0.50 V, and converts 0.02 V lower at the typical corner. At 0.45 V and -40 C it takes 16.2 pJ per
+transition, with a rise of 41.2 us; at 0.30 V, typical corner, 19.2 pJ with a rise of 28.4 us. Below these
+points the write does not finish: at 0.28 V, typical corner, the end of the half period finds 7.0 uA from VDD,
+and at 0.44 V and -40 C 0.64 nA.
 
-The wiring causes the loss. In the extracted netlist of these runs, SET, RESET, Q and QB each carry 6 fF to
-7 fF and D, P1 and P2 about 3.5 fF, most of it on their Metal3 tracks of up to 14 um. In the schematic these
-nodes hold only gate and junction capacitance. At low VDDL the write is a subthreshold current that charges
-D, then SET or RESET, so the delays grow with that capacitance. The falling edge, whose nodes carry the
-longer tracks (RESET from 2.76 um to 14.99 um, Q from 1.57 um to 14.27 um), slows the most: four to five
-times at 0.45 V and -40 C. A floorplan that keeps the two pairs, the first stage and the latch close together
-would shorten those tracks. The area section above asks for such a floorplan too.
+The wiring and the latch set the difference from the 33-site cell. In the extracted netlist of these runs INB
+carries 7.0 fF, AP 6.7 fF, SET 6.2 fF, QB 5.5 fF, RESET 5.5 fF, Q 4.9 fF, D 3.8 fF and P2 1.7 fF, against 6 fF
+to 7 fF on SET, RESET, Q and QB of the 33-site cell, and Q and QB couple by 0.94 fF. Without the latch nMOS the
+write no longer fights a pull-down on the node it raises, so the energy at 0.45 V, typical corner, falls from
+2.40 pJ to 1.95 pJ and the falling edge there from 1262 ns to 262 ns. On the way, a 28-site form of this layout
+with the latch nMOS and Q and QB on neighbouring tracks (4.3 fF between them) took 3.98 pJ there, and 14 of 100
+mismatch samples used more than 10 pJ; the router now keeps Q and QB, and SET and RESET, off neighbouring
+tracks (design review R9-2).
 
-With every wiring capacitor of the extracted netlist removed, the cell converted down to 0.45 V at the slow
-corner and -40 C again (a run of design review R5-3), so the layout, not the devices, costs this margin.
+Start-up at the cold end
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/lsca_robust.py`` passed 10 of 10 runs on the extracted cell: every slow edge was clean and the
-20 ms hold held at both corners.
+``benches/lsca_powerup.sp`` ramps the two supplies from 0 V in 10 us each, in either order, with A held at 0 or
+at VDDL and no ``.ic``, and reads X 100 us after the second supply is up (``settled``) and the cell's current
+from VDD then (``vdd_na``). A review run found that the 33-site cell, extracted, powered up at 0.45 V, slow
+corner and -40 C with A low, still had X high at that time in both orders, drawing 1.1 nA: the VDD ramp passes
+current through MP1 and the tail, the latch comes up with QB first, the tail writes SET, and MN10, gated by that
+SET, holds RESET down while MN5, with its gate at 0.45 V, clears SET at about 5 mV/us. X fell 190.8 us after
+the ramp, after a write contest that drew 26.5 pC. That point lies below the lowest VDDL at which the 33-site
+cell converts at -40 C (0.50 V), where it settled 22 us to 26 us after the second supply.
+
+The 27-site cell settles in every run at the lowest VDDL that it claims at each condition, and above it, on the
+extracted netlist (``signoff sim signoff/lsca_schematic.toml lsca_powerup --samples 0`` with ``--corner`` and
+``--at`` as in the table), including 0.45 V at the slow corner and -40 C, where the 33-site cell stayed wrong:
+
+.. table:: lsca_powerup on the extracted 27-site cell, both supply orders and both levels of A
+
+   ============================  =========================  ========  ===================
+   Condition                     VDDL (V)                   settled   vdd_na (nA)
+   ============================  =========================  ========  ===================
+   tt 25 C                       0.30, 0.45, 1.2            1, 1, 1   0.017, 0.017, 0.017
+   ss 125 C                      0.26, 0.45, 1.08           1, 1, 1   0.232, 0.231, 0.231
+   ss -40 C                      0.45, 0.5, 0.6             1, 1, 1   0.024, 0.018, 0.018
+   ============================  =========================  ========  ===================
+
+``make lsca-robust`` runs ``lsca_powerup`` at each corner's VDDL, at 0.6 V and -40 C at both corners, and at the
+lowest VDDL of each condition (0.30 V typical, 0.26 V slow, 0.45 V slow and -40 C), and fails unless it settles
+in every run.
+
+Mismatch sample 916220047
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A review draw of 100 samples at 0.45 V, typical corner, on the extracted 33-site cell (``signoff sim
+signoff/relevo.toml lsca_convert --corner typ_1p20V_3p30V_25C --samples 100 --seed 91622 --at vddl=0.45``)
+converted 99 and left sample 916220047 undecided: ngspice stopped with a time step too small at node X,
+51.94 us into the run, while the cell was in an ordinary slow write of the falling edge (RESET at 0.37 V and
+rising about 2.6 mV/ns, QB low, X held high by MPX). The simulator is at fault, not the cell.
+
+- The same sample converts when the deck changes by a physically negligible amount: 0.01 fF more on X, RESET,
+  SET or P1, a load of 5.01 fF instead of 5 fF, a time step of 0.999 ns or 1.001 ns, a largest step of 20 ns
+  or less, another abstol, vntol or chgtol, or the KLU solver. Every one of these gives the same cell: a rise
+  of 737 ns to 752 ns, a fall of 1084 ns to 1086 ns and 2.16 pJ to 2.17 pJ per transition.
+- Up to the stop, the runs that stop and those that go on agree to about 1e-9 in every node, and no node of
+  the run that goes on runs away.
+- Gear of order 2 (ngspice's default), gmin of 1e-15 and more iterations keep the stop.
+
+``tests/cases/lsca_mismatch_916220047`` holds the sample with its 40 device draws written into a copy of the
+extracted netlist (``tests/fixtures/lsca_mismatch_916220047`` holds signoff's own deck, netlist and log), and
+``tests/test_lsca_mismatch_case.py`` runs it: the deck stops as recorded, and the deck with 0.01 fF more on X
+converts. ``signoff/pending`` lists the sample while the simulator stops on it.
+
+The 27-site cell, extracted, converted in all 100 samples of the same draw (the command above on this cell),
+with a median of 1.95 pJ per transition and a largest value of 3.69 pJ (sample 916220001); the 33-site cell had
+a median of 2.38 pJ and a largest value of 7.96 pJ. Sample 916220047 converted with 1.93 pJ. ngspice draws the
+devices' values in the order of the netlist, so the same sample puts its values on other devices of the
+27-site netlist than of the 33-site one.
 
 Faults
 ~~~~~~
 
 Two planted patches under ``tests/faults/`` change the schematic and the layout generator alike, so that lvs
-still matches and only the circuit is wrong. ``signoff run`` plants each in a copy of the project.
+still matches and only the circuit is wrong. ``signoff run`` plants each in a copy of the project. Both were
+drawn again for the 27-site cell, and each patched copy passes drc and lvs.
 
-- ``lsca_cut_rising_pair``: MN2's source becomes a net of its own, and no Via1 joins its diffusion to the
-  P1 track. The rising pair never conducts, and ``lsca_converts_low`` must fail. In a trial run it failed
-  with every other conversion row at the typical corner. At the slow corner and 125 C leakage still writes
-  the rising edge within the half period (a rise of 33.4 us at 1.2 V), and no row bounds that delay
+- ``lsca_cut_rising_pair``: MN2's source becomes a net of its own, P1CUT. In the 27-site cell MN2's source and
+  MN1's first drain share a diffusion, so the patch puts MN2 at the far end of the pairs' stack, on a
+  diffusion that no Via1 joins to anything, and lets the two fingers of MN1 share P1 between them (MN6 and
+  MN5 swap their columns with them). The rising pair never conducts, and ``lsca_converts_low`` must fail. In
+  the faults check of ``signoff run`` it read 0 at 0.45 V at both corners. The 33-site cell with this fault
+  still converted at the slow corner and 125 C, where leakage wrote the rising edge within the half period
   (design review R5-8).
-- ``lsca_latch_fight``: MN6, which clears RESET, is gated from Q instead of AP, the first-stage discharge
-  gated from the latch that design review DR9 warns of. ``lsca_rest_current`` must fail. In a trial run it
-  read 120396 nA at 1.2 V, typical.
+- ``lsca_latch_fight``: MN10, which discharges RESET, is gated from Q instead of SET, the first-stage discharge
+  gated from the latch that design review DR9 warns of. While Q is high MN10 holds RESET down against the
+  tail current of the falling write, so the cell hangs in it. ``lsca_rest_current`` must fail; in the faults
+  check it read 123069 nA at 1.2 V, typical corner. The 33-site cell planted the fight on MN6 (gated from Q),
+  which in the 27-site cell shares its gate poly with MN1 in the column above it, so it cannot take another
+  gate without moving the lower row.
 
-A schematic run of other latch-gated variants found the cells that convert and still burn energy that DR9
-describes. With MN5's gate on RESET, the cell converts at the corner's VDDL with 63.4 pJ (typical) and
-14.3 pJ (slow) per transition, and fails ``lsca_energy``. That variant is not planted. MN5's gate shares
-its poly with the thin-oxide INB gates under it, so the patch would have to redraw the INB poly. The planted
+A schematic run of other latch-gated variants on the 33-site cell found the cells that convert and still burn
+energy that DR9 describes. With MN5's gate on RESET, the cell converted at the corner's VDDL with 63.4 pJ
+(typical) and 14.3 pJ (slow) per transition, and failed ``lsca_energy``. That variant is not planted: MN5
+shares its gate poly with MN3 in the 27-site cell, so its patch would have to move the lower row. The planted
 fight hangs the cell, so it shows that the rest-current rows catch a fight and not that the energy rows do
 (design review R5-7, a row of ``signoff/pending``).

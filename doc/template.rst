@@ -142,8 +142,8 @@ row holds two sections, and on each edge one row of a section is its ladder and 
 - In the first section the ladder repeats LSXC_X1 and HVTAP every 12 sites, and the vernier repeats LSXC_X1,
   HVFILL1 and HVTAP every 13 sites, so each vernier shifter sits one site further along the ladder than the
   one before it.
-- In the wide section the ladder repeats LSCA_X1, LSXC_X1 and HVTAP every 45 sites (24 times), and the vernier
-  repeats LSCA_X1, LSXC_X1, HVFILL1 and HVTAP every 46 sites (23 times).
+- In the wide section the ladder repeats LSCA_X1, LSXC_X1 and HVTAP every 39 sites (21 times), and the vernier
+  repeats LSCA_X1, LSXC_X1, HVFILL1 and HVTAP every 40 sites (20 times).
 
 The first section holds, on every edge and so in every flip:
 
@@ -155,16 +155,17 @@ The first section holds, on every edge and so in every flip:
 The wide section adds the pairs with LSCA_X1:
 
 - HVTAP facing LSCA_X1, above it and below it, at every site offset over its VDDL zone and two sites beyond
-  on each side. The ThickGateOx hole ends 10.10 um into the cell, so the zone takes 22 of its 33 sites, at
+  on each side. The ThickGateOx hole ends 8.62 um into the cell, so the zone takes 18 of its 27 sites, at
   the left in N and FS and at the right in FN and S;
-- LSXC_X1 above LSCA_X1 at every shift from −35 to 12 sites, and LSCA_X1 above LSXC_X1 from −12 to 35;
-- two LSCA_X1 facing each other at every shift from −35 to 35 sites.
+- LSXC_X1 above LSCA_X1 at every shift from −29 to 12 sites, and LSCA_X1 above LSXC_X1 from −12 to 29;
+- two LSCA_X1 facing each other at every shift from −29 to 29 sites.
 
 We count these pairs up to their images. A pair mirrored in a vertical line, reflected in the VSS edge, or
 both, holds the same shapes turned over, so DRC judges it alike. Edge 1 (N over FS) is the mirror image of
 edge 3 (FN over S), so it holds no wide section, and its rows are filled with a tap every 45 sites instead.
-Holding every LSCA_X1 pair in every flip as drawn takes 364 LSCA_X1 instead of 141, and signoff's lvs check
-then took 167 s, because it runs on the flattened array.
+With the 33-site LSCA_X1, holding every LSCA_X1 pair in every flip as drawn took 364 LSCA_X1 instead of 141,
+and signoff's lvs check then took 167 s, because it runs on the flattened array. The 27-site cell needs 21
+units in each wide ladder and 20 in each wide vernier, 123 LSCA_X1 in all.
 
 .. table:: Edges of DR1_ARRAY (flips as in DEF)
 
@@ -180,7 +181,7 @@ then took 167 s, because it runs on the flattened array.
 Taps and fill take the flip of their row. Each row ends in three LSXC_X1 side by side, two in the row's flip
 and one in the other, with no gap in rows 0, 1, 2 and 5 and one site of fill in the others, so every flip
 pair stands side by side at both gaps. The rows sharing a VDD edge (1 and 2, 3 and 4, 5 and 6) face each
-other as well. Taps stand at most 26.88 um apart in every row, within the 36 um tap pitch.
+other as well. Taps stand at most 25.44 um apart in every row, within the 36 um tap pitch.
 
 ``tests/test_arrays.py`` checks that the placement list holds each of these pairings, that leaving out one
 unit or one wide section loses some, that the images found for a pair are those of the rows turned over, that
@@ -190,9 +191,11 @@ the same pairings, and that every piece of a supply rail carries a label. The pl
 tie 0.20 um from it, and the faults check requires signoff's drc to fail on ``DR1_ARRAY`` with it.
 
 We ran ``make views``, the tests of ``tests/test_arrays.py`` and ``signoff run signoff/relevo.toml`` with the
-array of 141 LSCA_X1 and 269 LSXC_X1. The array passes drc (18 s), lvs with 6,382 devices (24 s) and pex
-(24 s), and the patch is still caught. The whole run took 57 s, against 44 s with the array of LSXC_X1 alone
-on the same machine. The array with every LSCA_X1 pair in every flip as drawn also passes drc.
+array of 123 LSCA_X1 (27 sites) and 251 LSXC_X1. The array passes drc, lvs with 5,452 devices and pex (4,791 fF
+of wiring), and the patch is still caught. With the array of 141 LSCA_X1 of 33 sites and 269 LSXC_X1 it had
+passed drc in 18 s and lvs with 6,382 devices in 24 s, and the whole run took 57 s, against 44 s with the array
+of LSXC_X1 alone on the same machine; the array with every pair of that cell in every flip as drawn also
+passed drc.
 
 Fixed or local n-well edge
 --------------------------

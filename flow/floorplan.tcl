@@ -19,14 +19,14 @@ set strap_width 0.38
 set fixed {
   ca_pair0_lo 2 1 FS
   ca_pair0_hi 3 2 N
-  ca_pair1_lo 37 1 S
-  ca_pair1_hi 36 2 FN
+  ca_pair1_lo 31 1 S
+  ca_pair1_hi 30 2 FN
   xc_pair0_lo 74 1 FS
   xc_pair0_hi 75 2 N
   xc_pair1_lo 86 1 S
   xc_pair1_hi 85 2 FN
   ca_mix_lo 97 1 S
-  xc_mix_hi 131 2 FN
+  xc_mix_hi 125 2 FN
   ca_tap_lo 2 3 FS
   tap_over_ca 16 4 N
   xc_over_ca 22 4 N

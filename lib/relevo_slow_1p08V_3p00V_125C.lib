@@ -638,20 +638,20 @@ library (relevo_slow_1p08V_3p00V_125C) {
     }
   }
   cell (LSCA_X1) {
-    area : 86.4864;
+    area : 70.7616;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.6, 1.2);
     output_voltage_range (3, 3.3);
-    cell_leakage_power : 1245.33;
+    cell_leakage_power : 1131.29;
     leakage_power () {
       when : "A";
-      value : 1533.98;
+      value : 1405.29;
     }
     leakage_power () {
       when : "!A";
-      value : 956.674;
+      value : 857.291;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -672,9 +672,9 @@ library (relevo_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
-      capacitance : 0.0038112;
-      rise_capacitance : 0.0038098;
-      fall_capacitance : 0.00381261;
+      capacitance : 0.00332191;
+      rise_capacitance : 0.00332544;
+      fall_capacitance : 0.00331839;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -692,52 +692,52 @@ library (relevo_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "2.12466, 2.18214, 2.25988, 2.38489, 2.61374, 3.06621, 3.96224", \
-            "2.16368, 2.22127, 2.29903, 2.42423, 2.65297, 3.10542, 4.00141", \
-            "2.20607, 2.26366, 2.34145, 2.46658, 2.69537, 3.14775, 4.04374", \
-            "2.29688, 2.3545, 2.43219, 2.55741, 2.78613, 3.23858, 4.13457", \
-            "2.4848, 2.54237, 2.62016, 2.74534, 2.97408, 3.42652, 4.32253", \
-            "2.86266, 2.92027, 2.99796, 3.12319, 3.35191, 3.80435, 4.70037", \
-            "3.59477, 3.65234, 3.73014, 3.85533, 4.08406, 4.53646, 5.43246" \
+            "2.30814, 2.35782, 2.43154, 2.55495, 2.78329, 3.233, 4.12055", \
+            "2.34756, 2.39733, 2.47106, 2.59453, 2.8228, 3.27245, 4.15997", \
+            "2.3906, 2.44037, 2.51408, 2.63755, 2.86581, 3.31546, 4.20299", \
+            "2.48257, 2.53234, 2.60604, 2.72954, 2.9578, 3.40744, 4.29495", \
+            "2.67198, 2.72172, 2.79545, 2.91893, 3.14719, 3.59684, 4.48437", \
+            "3.05102, 3.10078, 3.17452, 3.298, 3.52625, 3.9759, 4.86343", \
+            "3.78616, 3.8359, 3.90964, 4.03314, 4.2614, 4.71107, 5.59858" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "4.89893, 5.02453, 5.18173, 5.39986, 5.71775, 6.20315, 6.95706", \
-            "4.93705, 5.06266, 5.2199, 5.43807, 5.756, 6.24143, 6.99537", \
-            "4.97551, 5.10112, 5.25836, 5.47653, 5.79446, 6.27989, 7.03383", \
-            "5.05467, 5.18028, 5.33751, 5.55568, 5.87362, 6.35905, 7.11298", \
-            "5.21612, 5.34172, 5.49896, 5.71713, 6.03506, 6.52049, 7.27442", \
-            "5.53671, 5.66241, 5.81955, 6.03771, 6.35563, 6.84104, 7.59496", \
-            "6.11851, 6.24413, 6.40134, 6.61948, 6.93737, 7.42275, 8.17662" \
+            "5.47592, 5.56415, 5.68982, 5.8768, 6.16149, 6.60992, 7.32344", \
+            "5.51328, 5.6015, 5.72718, 5.91416, 6.19886, 6.64729, 7.36084", \
+            "5.55079, 5.639, 5.76467, 5.95167, 6.23637, 6.68481, 7.39834", \
+            "5.63066, 5.71888, 5.84454, 6.03154, 6.31624, 6.76468, 7.47822", \
+            "5.79843, 5.88664, 6.01231, 6.19931, 6.48401, 6.93245, 7.64598", \
+            "6.14255, 6.23077, 6.35645, 6.54345, 6.82813, 7.27657, 7.99011", \
+            "6.8308, 6.91901, 7.04468, 7.23168, 7.51638, 7.96484, 8.67836" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0796641, 0.131509, 0.213482, 0.367504, 0.678439, 1.31256, 2.5733", \
-            "0.0799267, 0.132964, 0.214704, 0.368018, 0.678584, 1.31265, 2.57335", \
-            "0.0799354, 0.13296, 0.214689, 0.368021, 0.678661, 1.31265, 2.57335", \
-            "0.0798138, 0.132868, 0.21469, 0.368072, 0.678664, 1.31265, 2.57335", \
-            "0.0799363, 0.132964, 0.21469, 0.36814, 0.678584, 1.31265, 2.57335", \
-            "0.0798135, 0.132868, 0.21469, 0.368075, 0.678663, 1.31265, 2.57335", \
-            "0.0800157, 0.132977, 0.214688, 0.368079, 0.678662, 1.31265, 2.57335" \
+            "0.11406, 0.161631, 0.241482, 0.394962, 0.703513, 1.32961, 2.58241", \
+            "0.114967, 0.16261, 0.242257, 0.395499, 0.703701, 1.32968, 2.58247", \
+            "0.114966, 0.162673, 0.24228, 0.395499, 0.703704, 1.32968, 2.58247", \
+            "0.114925, 0.162672, 0.242421, 0.3955, 0.703706, 1.32968, 2.58246", \
+            "0.114967, 0.162704, 0.242122, 0.395499, 0.703703, 1.32968, 2.58246", \
+            "0.114893, 0.162703, 0.242259, 0.3955, 0.703705, 1.32968, 2.58246", \
+            "0.114967, 0.162318, 0.242087, 0.3955, 0.703701, 1.32968, 2.58247" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.364417, 0.470679, 0.593838, 0.755103, 0.985985, 1.35596, 1.99753", \
-            "0.365366, 0.471264, 0.594335, 0.755476, 0.986305, 1.35618, 1.99772", \
-            "0.365199, 0.471257, 0.594328, 0.755481, 0.986305, 1.35619, 1.99772", \
-            "0.365198, 0.471258, 0.594329, 0.755477, 0.986302, 1.35618, 1.99772", \
-            "0.365193, 0.47125, 0.59432, 0.755471, 0.986293, 1.35617, 1.99771", \
-            "0.365171, 0.471267, 0.594278, 0.755451, 0.986256, 1.35614, 1.99766", \
-            "0.365022, 0.471207, 0.594252, 0.755311, 0.986155, 1.35601, 1.99756" \
+            "0.561201, 0.621936, 0.711112, 0.843829, 1.04952, 1.39797, 2.02671", \
+            "0.561787, 0.622484, 0.711492, 0.844198, 1.04978, 1.39821, 2.02686", \
+            "0.56168, 0.622462, 0.711518, 0.844191, 1.04978, 1.39822, 2.02686", \
+            "0.561682, 0.622463, 0.711517, 0.844191, 1.04978, 1.39822, 2.02686", \
+            "0.561678, 0.622461, 0.711519, 0.844193, 1.04978, 1.39822, 2.02686", \
+            "0.561788, 0.622483, 0.711493, 0.844118, 1.04978, 1.39822, 2.02686", \
+            "0.561697, 0.622468, 0.711517, 0.844194, 1.04978, 1.3982, 2.02684" \
           );
         }
       }
@@ -747,26 +747,26 @@ library (relevo_slow_1p08V_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.805003, 0.802117, 0.799777, 0.797653, 0.795966, 0.794877, 0.794486", \
-            "0.8048, 0.802028, 0.799546, 0.797454, 0.795749, 0.794653, 0.794267", \
-            "0.804874, 0.802101, 0.799628, 0.797526, 0.795817, 0.794725, 0.794332", \
-            "0.805293, 0.802517, 0.800039, 0.797943, 0.796233, 0.795143, 0.794752", \
-            "0.806414, 0.803639, 0.801163, 0.799063, 0.797363, 0.796266, 0.795878", \
-            "0.808755, 0.805979, 0.803502, 0.801405, 0.799696, 0.798605, 0.798223", \
-            "0.812912, 0.810156, 0.807649, 0.805546, 0.803841, 0.802751, 0.802359" \
+            "0.639746, 0.636274, 0.633427, 0.631094, 0.629942, 0.630684, 0.632774", \
+            "0.639696, 0.636224, 0.633319, 0.630994, 0.629848, 0.63058, 0.632666", \
+            "0.639822, 0.636348, 0.633444, 0.631118, 0.629972, 0.630704, 0.632791", \
+            "0.640334, 0.636857, 0.633945, 0.63163, 0.630483, 0.631213, 0.633298", \
+            "0.641599, 0.638123, 0.635222, 0.632896, 0.63175, 0.63248, 0.634565", \
+            "0.644151, 0.640684, 0.637783, 0.635458, 0.634309, 0.63504, 0.637124", \
+            "0.648582, 0.6451, 0.642204, 0.639882, 0.638735, 0.639467, 0.641547" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.971181, 0.962042, 0.949818, 0.933097, 0.911499, 0.886621, 0.86243", \
-            "0.970977, 0.961837, 0.949614, 0.932893, 0.911296, 0.886418, 0.862226", \
-            "0.970883, 0.961743, 0.949521, 0.9328, 0.911202, 0.886325, 0.862133", \
-            "0.970807, 0.961668, 0.949446, 0.932725, 0.911127, 0.88625, 0.862058", \
-            "0.970796, 0.961656, 0.949434, 0.932713, 0.911116, 0.88624, 0.862049", \
-            "0.971013, 0.961877, 0.949652, 0.932931, 0.911335, 0.886459, 0.862271", \
-            "0.971408, 0.962273, 0.950052, 0.933333, 0.911738, 0.886866, 0.862683" \
+            "0.931904, 0.920728, 0.904796, 0.882512, 0.853939, 0.822509, 0.795159", \
+            "0.931655, 0.920477, 0.904547, 0.882257, 0.853688, 0.82226, 0.794913", \
+            "0.931551, 0.920374, 0.904443, 0.882162, 0.853592, 0.822165, 0.794816", \
+            "0.931476, 0.920298, 0.904368, 0.882087, 0.853517, 0.82209, 0.794741", \
+            "0.93152, 0.920343, 0.904413, 0.882131, 0.853561, 0.822134, 0.794786", \
+            "0.931847, 0.920669, 0.904739, 0.882457, 0.85388, 0.822456, 0.795109", \
+            "0.932615, 0.921437, 0.905507, 0.88322, 0.854651, 0.82323, 0.795885" \
           );
         }
       }

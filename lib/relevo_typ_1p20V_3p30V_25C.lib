@@ -638,20 +638,20 @@ library (relevo_typ_1p20V_3p30V_25C) {
     }
   }
   cell (LSCA_X1) {
-    area : 86.4864;
+    area : 70.7616;
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.6, 1.2);
     output_voltage_range (3, 3.3);
-    cell_leakage_power : 80.5736;
+    cell_leakage_power : 64.8212;
     leakage_power () {
       when : "A";
-      value : 107.439;
+      value : 94.1841;
     }
     leakage_power () {
       when : "!A";
-      value : 53.7082;
+      value : 35.4582;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -672,9 +672,9 @@ library (relevo_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
-      capacitance : 0.00391473;
-      rise_capacitance : 0.00390676;
-      fall_capacitance : 0.0039227;
+      capacitance : 0.00339899;
+      rise_capacitance : 0.00338796;
+      fall_capacitance : 0.00341002;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -692,52 +692,52 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "1.2181, 1.25417, 1.30314, 1.38238, 1.52827, 1.81751, 2.39013", \
-            "1.25766, 1.29377, 1.3426, 1.42193, 1.56783, 1.85708, 2.42968", \
-            "1.30173, 1.33786, 1.38667, 1.46603, 1.61193, 1.90118, 2.47378", \
-            "1.39325, 1.42942, 1.47825, 1.55756, 1.70351, 1.99273, 2.56534", \
-            "1.5784, 1.61458, 1.66342, 1.74274, 1.88869, 2.1779, 2.75049", \
-            "1.93978, 1.97594, 2.02477, 2.10412, 2.25004, 2.53929, 3.11188", \
-            "2.59062, 2.62678, 2.6756, 2.75493, 2.90086, 3.19011, 3.76268" \
+            "1.30975, 1.34067, 1.38701, 1.46521, 1.61074, 1.89826, 2.46574", \
+            "1.35013, 1.38105, 1.42733, 1.50556, 1.65118, 1.93862, 2.5061", \
+            "1.39479, 1.42574, 1.47201, 1.55025, 1.69587, 1.9833, 2.55076", \
+            "1.48713, 1.51806, 1.56437, 1.64257, 1.78817, 2.07565, 2.64311", \
+            "1.67321, 1.70414, 1.75046, 1.82865, 1.97429, 2.26174, 2.82921", \
+            "2.03518, 2.06614, 2.11243, 2.19063, 2.33624, 2.62367, 3.19116", \
+            "2.69429, 2.72524, 2.77151, 2.84975, 2.99535, 3.28276, 3.85024" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "2.80921, 2.88752, 2.98618, 3.12427, 3.32761, 3.64222, 4.13984", \
-            "2.84583, 2.92417, 3.02292, 3.16109, 3.36445, 3.67913, 4.17678", \
-            "2.88335, 2.96169, 3.06044, 3.19862, 3.40196, 3.71664, 4.21429", \
-            "2.96029, 3.03863, 3.13738, 3.27555, 3.47891, 3.79358, 4.29123", \
-            "3.11486, 3.19319, 3.29194, 3.4301, 3.63345, 3.94812, 4.44575", \
-            "3.39752, 3.47573, 3.57442, 3.71253, 3.91589, 4.23052, 4.72814", \
-            "3.85417, 3.93245, 4.03114, 4.16923, 4.37259, 4.68716, 5.18475" \
+            "3.21269, 3.26823, 3.34765, 3.46653, 3.64921, 3.94076, 4.41338", \
+            "3.24777, 3.30325, 3.38267, 3.50156, 3.68426, 3.9758, 4.44846", \
+            "3.2854, 3.34087, 3.42026, 3.53912, 3.72186, 4.01344, 4.48609", \
+            "3.36493, 3.42038, 3.49983, 3.61872, 3.80142, 4.093, 4.56561", \
+            "3.5301, 3.58559, 3.66504, 3.78389, 3.96658, 4.25817, 4.73083", \
+            "3.86332, 3.91879, 3.9982, 4.11707, 4.29976, 4.59135, 5.064", \
+            "4.49846, 4.55397, 4.63336, 4.75226, 4.93499, 5.22655, 5.69922" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0511979, 0.0838511, 0.135857, 0.23361, 0.431118, 0.833306, 1.63123", \
-            "0.0513188, 0.0841064, 0.135894, 0.23401, 0.43134, 0.833411, 1.6313", \
-            "0.0513211, 0.0841065, 0.13605, 0.233894, 0.431348, 0.833415, 1.63131", \
-            "0.0510709, 0.0841061, 0.13603, 0.233977, 0.431337, 0.833438, 1.6313", \
-            "0.0510287, 0.084002, 0.136036, 0.234061, 0.431409, 0.833438, 1.63131", \
-            "0.0510721, 0.0839953, 0.136051, 0.234102, 0.431335, 0.833418, 1.63131", \
-            "0.0511874, 0.0840285, 0.136032, 0.233814, 0.431341, 0.833436, 1.6313" \
+            "0.0728509, 0.102603, 0.153245, 0.250785, 0.446694, 0.843753, 1.6377", \
+            "0.0727447, 0.10263, 0.153271, 0.251266, 0.446923, 0.843903, 1.63778", \
+            "0.0727437, 0.102642, 0.153305, 0.251265, 0.446929, 0.843895, 1.63778", \
+            "0.0727409, 0.102671, 0.153356, 0.251256, 0.44693, 0.843878, 1.63778", \
+            "0.0727322, 0.102643, 0.153357, 0.25106, 0.446906, 0.843915, 1.63778", \
+            "0.0727837, 0.102628, 0.153365, 0.251267, 0.446903, 0.84385, 1.63778", \
+            "0.072512, 0.102654, 0.153328, 0.251262, 0.446916, 0.843917, 1.63776" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.238272, 0.306353, 0.385116, 0.488503, 0.637449, 0.880083, 1.31134", \
-            "0.238856, 0.307114, 0.385894, 0.489073, 0.637955, 0.880496, 1.31158", \
-            "0.238854, 0.307113, 0.385893, 0.48907, 0.637958, 0.880491, 1.31157", \
-            "0.238849, 0.307106, 0.385889, 0.489065, 0.637946, 0.880488, 1.31157", \
-            "0.238835, 0.30709, 0.385868, 0.489043, 0.637922, 0.880461, 1.31155", \
-            "0.238872, 0.306879, 0.385658, 0.488966, 0.637691, 0.880355, 1.31147", \
-            "0.238613, 0.306683, 0.385584, 0.488866, 0.637644, 0.880189, 1.31139" \
+            "0.355704, 0.395559, 0.453301, 0.538866, 0.672113, 0.901328, 1.32471", \
+            "0.356548, 0.396316, 0.453834, 0.539466, 0.672492, 0.90169, 1.32494", \
+            "0.356549, 0.396137, 0.453804, 0.539417, 0.672508, 0.901693, 1.32494", \
+            "0.356547, 0.396205, 0.453885, 0.539453, 0.672497, 0.901695, 1.32494", \
+            "0.356545, 0.396328, 0.45393, 0.539466, 0.672492, 0.901692, 1.32495", \
+            "0.356522, 0.396282, 0.453794, 0.539437, 0.672492, 0.901691, 1.32494", \
+            "0.356286, 0.396307, 0.45381, 0.539257, 0.67255, 0.901679, 1.32496" \
           );
         }
       }
@@ -747,26 +747,26 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.945837, 0.941751, 0.938355, 0.93519, 0.93261, 0.930893, 0.930236", \
-            "0.945805, 0.941821, 0.938178, 0.934972, 0.932515, 0.930831, 0.930186", \
-            "0.946476, 0.942498, 0.938832, 0.935652, 0.933195, 0.931509, 0.930863", \
-            "0.948132, 0.944162, 0.940525, 0.937308, 0.934859, 0.933167, 0.932529", \
-            "0.951567, 0.947585, 0.943946, 0.940771, 0.938304, 0.936604, 0.935957", \
-            "0.957689, 0.953709, 0.950055, 0.946873, 0.944414, 0.942733, 0.942087", \
-            "0.968386, 0.964398, 0.960774, 0.957563, 0.955102, 0.953419, 0.95277" \
+            "0.757752, 0.752689, 0.748633, 0.745399, 0.743853, 0.744894, 0.74755", \
+            "0.757888, 0.752863, 0.74859, 0.745374, 0.743947, 0.744994, 0.74764", \
+            "0.758627, 0.753612, 0.749333, 0.746121, 0.744692, 0.745738, 0.748377", \
+            "0.760394, 0.755376, 0.751107, 0.747888, 0.746448, 0.747502, 0.750148", \
+            "0.763968, 0.75895, 0.754684, 0.751457, 0.75004, 0.751085, 0.753729", \
+            "0.770101, 0.765083, 0.760814, 0.757592, 0.756154, 0.757205, 0.759856", \
+            "0.780569, 0.775557, 0.771273, 0.768068, 0.766637, 0.767682, 0.770331" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "1.14395, 1.13213, 1.11622, 1.0943, 1.06573, 1.03266, 1.00057", \
-            "1.14379, 1.13197, 1.11607, 1.09415, 1.06558, 1.03251, 1.00042", \
-            "1.14389, 1.13207, 1.11617, 1.09425, 1.06568, 1.0326, 1.00052", \
-            "1.14427, 1.13245, 1.11655, 1.09462, 1.06606, 1.03298, 1.00089", \
-            "1.14545, 1.13363, 1.11773, 1.09581, 1.06725, 1.03417, 1.00208", \
-            "1.14787, 1.13606, 1.12016, 1.09823, 1.06967, 1.0366, 1.00451", \
-            "1.14887, 1.13705, 1.12115, 1.09924, 1.07068, 1.03761, 1.00552" \
+            "1.13049, 1.11637, 1.09611, 1.06749, 1.03027, 0.9888, 0.952861", \
+            "1.13016, 1.11605, 1.0958, 1.06718, 1.02997, 0.988485, 0.952547", \
+            "1.13021, 1.1161, 1.09584, 1.06721, 1.03001, 0.988539, 0.952598", \
+            "1.1305, 1.11637, 1.09613, 1.06752, 1.0303, 0.988836, 0.952881", \
+            "1.13133, 1.11722, 1.09696, 1.06835, 1.03113, 0.989664, 0.953727", \
+            "1.13321, 1.1191, 1.09884, 1.07022, 1.033, 0.991535, 0.955597", \
+            "1.13578, 1.12165, 1.10139, 1.07276, 1.03556, 0.994095, 0.95816" \
           );
         }
       }

@@ -45,7 +45,8 @@ def main(argv=None):
         if lacking := lef.track_access(cell.layout, cell.top, ports):
             print(f"{name}: pins {' '.join(lacking)} hold no Via1 at a track crossing", file=sys.stderr)
             return 1
-        (out / "lef" / f"{name}.lef").write_text(lef.cell_lef(cell.layout, cell.top, ports))
+        notes = getattr(cell, "lef_notes", ())
+        (out / "lef" / f"{name}.lef").write_text(lef.cell_lef(cell.layout, cell.top, ports, notes))
         print(f"{name}: {cell.width:g} um wide, {cell.width * T.ROW_HEIGHT:.2f} um2")
     return 0
 

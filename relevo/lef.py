@@ -60,7 +60,8 @@ def track_access(layout, cell, ports):
             and not any((cut - nets.get(port, db.Region())).is_empty() for cut in crossings)]
 
 
-def cell_lef(layout, cell, ports):
+def cell_lef(layout, cell, ports, notes=()):
+    """The LEF abstract of a drawn cell. notes become comment lines after the header."""
     dbu = layout.dbu
     outline = db.Region(cell.begin_shapes_rec(layout.layer(*L.PRBOUNDARY))).bbox()
     if outline.empty():
@@ -103,4 +104,6 @@ def cell_lef(layout, cell, ports):
             lines += [f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in rects(region, dbu)]
         lines.append("  END")
     lines.append(f"END {cell.name}")
-    return HEADER + "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + "\n".join(lines) + "\n\nEND LIBRARY\n"
+    comments = "".join(f"# {note}\n" for note in notes)
+    return (HEADER + comments + "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + "\n".join(lines)
+            + "\n\nEND LIBRARY\n")

@@ -69,11 +69,11 @@ def test_every_wide_edge_is_needed(monkeypatch, edge):
 
 # One case per LSCA_X1 pairing kind: the wanted offsets of every flip pair, from first to last, all held.
 @pytest.mark.parametrize("kind, ranges", [
-    (("HVTAP", "LSCA_X1"), {"FS": (-24, 4), "S": (-35, -7)}),
-    (("LSCA_X1", "HVTAP"), {"N": (-4, 24), "FN": (7, 35)}),
-    (("LSXC_X1", "LSCA_X1"), {"": (-35, 12)}),
-    (("LSCA_X1", "LSXC_X1"), {"": (-12, 35)}),
-    (("LSCA_X1", "LSCA_X1"), {"": (-35, 35)}),
+    (("HVTAP", "LSCA_X1"), {"FS": (-20, 4), "S": (-29, -5)}),
+    (("LSCA_X1", "HVTAP"), {"N": (-4, 20), "FN": (5, 29)}),
+    (("LSXC_X1", "LSCA_X1"), {"": (-29, 12)}),
+    (("LSCA_X1", "LSXC_X1"), {"": (-12, 29)}),
+    (("LSCA_X1", "LSCA_X1"), {"": (-29, 29)}),
 ])
 def test_lsca_pairings_are_held_at_every_offset(kind, ranges):
     pairs, lacking = held(kind)
@@ -86,15 +86,15 @@ def test_lsca_pairings_are_held_at_every_offset(kind, ranges):
 
 
 def test_tap_offsets_follow_the_zone_in_both_flips():
-    assert arrays.tap_offsets("LSCA_X1", "N") == arrays.tap_offsets("LSCA_X1", "FS") == range(-4, 25)
-    assert arrays.tap_offsets("LSCA_X1", "FN") == arrays.tap_offsets("LSCA_X1", "S") == range(7, 36)
+    assert arrays.tap_offsets("LSCA_X1", "N") == arrays.tap_offsets("LSCA_X1", "FS") == range(-4, 21)
+    assert arrays.tap_offsets("LSCA_X1", "FN") == arrays.tap_offsets("LSCA_X1", "S") == range(5, 30)
     assert arrays.tap_offsets("LSXC_X1", "N") == arrays.tap_offsets("LSXC_X1", "S") == range(-4, 13)
 
 
 def test_shifts_run_two_sites_clear_either_way():
     assert arrays.shifts("LSXC_X1", "LSXC_X1") == range(-12, 13)
-    assert arrays.shifts("LSXC_X1", "LSCA_X1") == range(-35, 13)
-    assert arrays.shifts("LSCA_X1", "LSXC_X1") == range(-12, 36)
+    assert arrays.shifts("LSXC_X1", "LSCA_X1") == range(-29, 13)
+    assert arrays.shifts("LSCA_X1", "LSXC_X1") == range(-12, 30)
 
 
 @pytest.mark.parametrize("sites", [0, 1, 44, 45, 46, 91])
@@ -162,7 +162,7 @@ def test_rows_sharing_vdd_give_no_vss_pairings():
 
 def test_images_match_the_pairings_of_turned_rows():
     """An LSCA_X1 over an LSXC_X1, 17 sites apart, and the rows mirrored, reflected in the VSS edge and both."""
-    rows = two_rows([("HVFILL1", "N")] * 3 + [("LSCA_X1", "N")] + [("HVFILL1", "N")] * 20,
+    rows = two_rows([("HVFILL1", "N")] * 3 + [("LSCA_X1", "N")] + [("HVFILL1", "N")] * 26,
                     [("HVFILL1", "FS")] * 20 + [("LSXC_X1", "FS")] + [("HVFILL1", "FS")] * 26)
 
     def mirror(rows):

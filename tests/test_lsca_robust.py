@@ -8,6 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 EDGE = "first_high=3.3, first_low=5.3e-10, second_high=3.3, second_low=5.3e-10, crossings=4, clean=1"
 HOLD = "high_low=3.3, low_high=5.4e-10, held_long=1"
+# as signoff prints it for the extracted cell
+POWERUP = "settled=1, vdd_na=0.016661"
 TYPICAL, SLOW = "typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"
 
 
@@ -29,6 +31,11 @@ def outputs():
         "slow_edge_cold": [f"lsca_slow_edge {corner} temp=-40.0 tr={tr} vddl=0.6: {EDGE}"
                            for corner in corners for tr in ("1u", "10u")],
         "hold": [f"lsca_hold {corner}: {HOLD}" for corner in corners],
+        "powerup": [f"lsca_powerup {corner}: {POWERUP}" for corner in corners],
+        "powerup_cold_row": [f"lsca_powerup {corner} temp=-40.0 vddl=0.6: {POWERUP}" for corner in corners],
+        "powerup_typical": [f"lsca_powerup {TYPICAL} vddl=0.3: {POWERUP}"],
+        "powerup_slow": [f"lsca_powerup {SLOW} vddl=0.26: {POWERUP}"],
+        "powerup_cold": [f"lsca_powerup {SLOW} temp=-40.0 vddl=0.45: {POWERUP}"],
     }
 
 
@@ -57,17 +64,34 @@ def changed(folder, index, old, new):
 def test_all_pass(monkeypatch, capsys):
     code, printed, commands = robust(monkeypatch, capsys)
     assert code == 0
-    assert printed[-1] == "lsca_robust: 10 of 10 runs pass"
-    assert len(printed) == 11 and all(line.endswith(": pass") for line in printed[:-1])
+    assert printed[-1] == "lsca_robust: 17 of 17 runs pass"
+    assert len(printed) == 18 and all(line.endswith(": pass") for line in printed[:-1])
     assert "lsca_slow_edge slow_1p08V_3p00V_125C temp=-40 tr=10u vddl=0.6: pass" in printed
     assert commands[1][3:] == ["lsca_slow_edge", "--samples", "0", "--corner", f"{TYPICAL},{SLOW}",
                                "--at", "temp=-40", "--at", "vddl=0.6", "--at", "tr=1u,10u",
                                "-j", "3", "--out", "build/lsca_robust/slow_edge_cold"]
 
 
+def test_power_up_runs_at_one_corner_each(monkeypatch, capsys):
+    _, _, commands = robust(monkeypatch, capsys)
+    assert commands[7][3:] == ["lsca_powerup", "--samples", "0", "--corner", SLOW, "--at", "temp=-40", "--at",
+                               "vddl=0.45", "-j", "3", "--out", "build/lsca_robust/powerup_cold"]
+    assert [command[command.index("--corner") + 1] for command in commands[3:]] == [
+        f"{TYPICAL},{SLOW}", f"{TYPICAL},{SLOW}", TYPICAL, SLOW, SLOW]
+
+
+def test_power_up_at_the_other_corner_is_no_expected_run(monkeypatch, capsys):
+    lines = outputs()
+    lines["powerup_slow"].append(f"lsca_powerup {TYPICAL} vddl=0.26: {POWERUP}")
+    code, printed, _ = robust(monkeypatch, capsys, lines)
+    assert code == 1
+    assert f"lsca_powerup {SLOW} vddl=0.26: fail, line of no expected run: lsca_powerup {TYPICAL} vddl=0.26: " \
+        f"{POWERUP}" in printed
+
+
 def test_exit_one_with_good_figures_passes(monkeypatch, capsys):
     code, printed, _ = robust(monkeypatch, capsys, returncode=1)
-    assert (code, printed[-1]) == (0, "lsca_robust: 10 of 10 runs pass")
+    assert (code, printed[-1]) == (0, "lsca_robust: 17 of 17 runs pass")
 
 
 def test_other_bench_ignored(monkeypatch, capsys):
@@ -87,11 +111,14 @@ def test_other_bench_ignored(monkeypatch, capsys):
     ("slow_edge", 0, "clean=1", "clean=1x", "garbled figures clean=1x"),
     ("slow_edge", 1, "clean=1", "clean=nan", "garbled figures clean=nan"),
     ("hold", 0, ", held_long=1", "", "no held_long"),
+    ("powerup_cold", 0, "settled=1", "settled=0", "settled=0"),
+    ("powerup_typical", 0, "settled=1", "settled=1.5", "settled=1.5"),
+    ("powerup_slow", 0, "settled=1", "settled=0..1", "garbled figures settled=0..1"),
 ])
 def test_bad_figure_fails(monkeypatch, capsys, folder, index, old, new, reason):
     code, printed, _ = robust(monkeypatch, capsys, changed(folder, index, old, new))
     assert code == 1
-    assert printed[-1] == "lsca_robust: 9 of 10 runs pass"
+    assert printed[-1] == "lsca_robust: 16 of 17 runs pass"
     assert sum(line.endswith(f": fail, {reason}") for line in printed) == 1
 
 
@@ -113,7 +140,7 @@ def test_missing_run_fails(monkeypatch, capsys):
 
 
 def test_silent_signoff_fails(monkeypatch, capsys):
-    code, printed, _ = robust(monkeypatch, capsys, {"slow_edge": [], "slow_edge_cold": [], "hold": []}, 1)
+    code, printed, _ = robust(monkeypatch, capsys, {folder: [] for folder in outputs()}, 1)
     assert code == 1
     assert all(line.endswith("fail, no line") for line in printed[:-1])
 
@@ -139,7 +166,7 @@ def test_unexpected_head_fails(monkeypatch, capsys, extra):
     lines["slow_edge"].append(extra)
     code, printed, _ = robust(monkeypatch, capsys, lines)
     assert code == 1
-    assert printed[-1] == "lsca_robust: 6 of 10 runs pass"
+    assert printed[-1] == "lsca_robust: 13 of 17 runs pass"
     assert sum("line of no expected run" in line for line in printed) == 4
 
 
@@ -147,7 +174,7 @@ def test_unexpected_head_fails(monkeypatch, capsys, extra):
 def test_crash_fails(monkeypatch, capsys):
     code, printed, _ = robust(monkeypatch, capsys, returncode=2)
     assert code == 1
-    assert printed[-1] == "lsca_robust: 0 of 10 runs pass"
+    assert printed[-1] == "lsca_robust: 0 of 17 runs pass"
     assert all(line.endswith("fail, signoff exited 2") for line in printed[:-1])
 
 
@@ -159,7 +186,7 @@ def test_missing_signoff_fails(monkeypatch, capsys):
 
     monkeypatch.setattr(module, "subprocess", types.SimpleNamespace(run=run))
     assert module.main([]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "lsca_robust: 0 of 10 runs pass"
+    assert capsys.readouterr().out.splitlines()[-1] == "lsca_robust: 0 of 17 runs pass"
 
 
 # USAGE

@@ -83,11 +83,12 @@ def vddl_rail(cell):
     cell.supplies.add("VDDL")
 
 
-def vddl_drop(cell, x, y):
+def vddl_drop(cell, x, y, track=None):
     """VDDL from Metal1 at (x, y) down to the Metal3 rail. The via to the rail is centred on the VSS edge and on
     the nearest Metal2 track, so that the one of a flipped neighbour either coincides with it or clears it. A
     jog from x to the track stays JOG_LOWEST above the edge, clear of a flipped neighbour's via pad."""
-    track = snap(round(x / T.M2_PITCH) * T.M2_PITCH)
+    if track is None:
+        track = snap(round(x / T.M2_PITCH) * T.M2_PITCH)
     via1(cell, x, y, m1="h")
     via2(cell, track, 0)
     half = 0.10

@@ -6,23 +6,23 @@ energy_pj is the figure printed by signoff sim. Rise and fall come from the char
 
 | corner | VDDL (V) | energy_pj (pJ) | rise (pJ) | fall (pJ) | mean (pJ) | difference | result |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_3p30V_25C | 1.2 | 0.72507 | 0.6634 | 0.7882 | 0.7258 | +0.10% | pass |
-| typ_1p20V_3p30V_25C | 0.45 | 1.8992 | 2.5492 | 1.2523 | 1.9007 | +0.08% | pass |
-| slow_1p08V_3p00V_125C | 1.08 | 0.59362 | 0.5500 | 0.6388 | 0.5944 | +0.13% | pass |
-| slow_1p08V_3p00V_125C | 0.45 | 0.60787 | 0.6947 | 0.5223 | 0.6085 | +0.11% | pass |
+| typ_1p20V_3p30V_25C | 1.2 | 0.69156 | 0.6521 | 0.7326 | 0.6923 | +0.11% | pass |
+| typ_1p20V_3p30V_25C | 0.45 | 1.1155 | 1.2646 | 0.9685 | 1.1166 | +0.10% | pass |
+| slow_1p08V_3p00V_125C | 1.08 | 0.56756 | 0.5387 | 0.5979 | 0.5683 | +0.13% | pass |
+| slow_1p08V_3p00V_125C | 0.45 | 0.57354 | 0.6469 | 0.5014 | 0.5741 | +0.10% | pass |
 
 ## Charge per edge
 
 | corner | VDDL (V) | edge | VDD charge (fC) | VDDL charge (fC) | rest power (nW) |
 |---|---|---|---|---|---|
-| typ_1p20V_3p30V_25C | 1.2 | rise | 197.197 | 17.2288 | 0.1595 |
-| typ_1p20V_3p30V_25C | 1.2 | fall | 234.042 | 18.0695 | 0.117 |
-| typ_1p20V_3p30V_25C | 0.45 | rise | 770.559 | 23.8300 | 0.08829 |
-| typ_1p20V_3p30V_25C | 0.45 | fall | 379.671 | 6.8742 | 0.07381 |
-| slow_1p08V_3p00V_125C | 1.08 | rise | 191.127 | 53.1146 | 1.616 |
-| slow_1p08V_3p00V_125C | 1.08 | fall | 220.108 | 25.8581 | 0.9896 |
-| slow_1p08V_3p00V_125C | 0.45 | rise | 241.277 | 43.7911 | 0.977 |
-| slow_1p08V_3p00V_125C | 0.45 | fall | 185.447 | 13.5224 | 0.8015 |
+| typ_1p20V_3p30V_25C | 1.2 | rise | 193.917 | 16.2571 | 0.1463 |
+| typ_1p20V_3p30V_25C | 1.2 | fall | 217.548 | 16.2888 | 0.09796 |
+| typ_1p20V_3p30V_25C | 0.45 | rise | 381.934 | 18.9904 | 0.08585 |
+| typ_1p20V_3p30V_25C | 0.45 | fall | 293.709 | 6.3460 | 0.07101 |
+| slow_1p08V_3p00V_125C | 1.08 | rise | 187.296 | 47.3895 | 1.487 |
+| slow_1p08V_3p00V_125C | 1.08 | fall | 206.548 | 21.0207 | 0.8891 |
+| slow_1p08V_3p00V_125C | 0.45 | rise | 225.526 | 38.2740 | 0.9379 |
+| slow_1p08V_3p00V_125C | 0.45 | fall | 178.240 | 11.1079 | 0.7671 |
 
 ## Hand estimate
 
@@ -35,7 +35,7 @@ The switched capacitance at X, charged to VDD once per cycle, gives a lower boun
 | LSCA_X1 output X, cjd and cgdol of XMNX and XMPX | 1.27 |
 | total | 9.20 |
 
-Estimate 0.0501 pJ at VDD 3.3 V, against energy_pj 0.72507 pJ.
+Estimate 0.0501 pJ at VDD 3.3 V, against energy_pj 0.69156 pJ.
 
 ## Commands
 
