@@ -13,22 +13,26 @@ TYPICAL, SLOW = "typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"
 CORNERS = (TYPICAL, SLOW)
 # Power-up runs at the corner's VDDL, at the cold rows' 0.6 V and -40 C, and at the lowest VDDL at which the
 # extracted cell converts at each condition (doc/lsca.rst, section Extracted against schematic): the cell must
-# start right wherever it converts.
+# start right wherever it converts. The upset runs start with both sides of the latch high.
 CALLS = (  # output folder, bench, the values of each --at, and the corners
     ("slow_edge", "lsca_slow_edge", {"tr": ("1u", "10u")}, CORNERS),
     ("slow_edge_cold", "lsca_slow_edge", {"temp": ("-40",), "vddl": ("0.6",), "tr": ("1u", "10u")}, CORNERS),
     ("hold", "lsca_hold", {}, CORNERS),
     ("powerup", "lsca_powerup", {}, CORNERS),
     ("powerup_cold_row", "lsca_powerup", {"temp": ("-40",), "vddl": ("0.6",)}, CORNERS),
-    ("powerup_typical", "lsca_powerup", {"vddl": ("0.30",)}, (TYPICAL,)),
+    ("powerup_typical", "lsca_powerup", {"vddl": ("0.32",)}, (TYPICAL,)),
     ("powerup_slow", "lsca_powerup", {"vddl": ("0.26",)}, (SLOW,)),
-    ("powerup_cold", "lsca_powerup", {"temp": ("-40",), "vddl": ("0.45",)}, (SLOW,)),
+    ("powerup_cold", "lsca_powerup", {"temp": ("-40",), "vddl": ("0.50",)}, (SLOW,)),
+    ("upset", "lsca_upset", {}, CORNERS),
+    ("upset_low", "lsca_upset", {"vddl": ("0.45",)}, CORNERS),
+    ("upset_cold", "lsca_upset", {"temp": ("-40",), "vddl": ("0.6",)}, CORNERS),
 )
 BENCHES = {bench for _, bench, _, _ in CALLS}
 WANTED = {  # figures that a passing run prints
     "lsca_slow_edge": {"clean": 1, "crossings": 4},
     "lsca_hold": {"held_long": 1},
     "lsca_powerup": {"settled": 1},
+    "lsca_upset": {"settled": 1},
 }
 
 
@@ -123,7 +127,7 @@ def simulate(folder, bench, ats, corners, cores):
 # MAIN
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="benches/lsca_robust.py",
-                                     description="slow edges, long hold and power-up of LSCA_X1, run from the project's root")
+                                     description="slow edges, long hold, power-up and upset of LSCA_X1, run from the project's root")
     parser.add_argument("-j", dest="cores", type=int, default=4, help="cores for signoff sim")
     options = parser.parse_args(argv)
     if options.cores < 1:

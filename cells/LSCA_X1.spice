@@ -35,11 +35,13 @@ XMPHR RESET VDD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 
 * LATCH
 * The written one of SET and RESET holds its side low through MN7 or MN8, and the cross-coupled pMOS hold the
-* other side high, so the latch needs no nMOS of its own.
+* other side high. MNQB alone of the latch nMOS stays: it ends a state with Q and QB both high, from which
+* neither pair could write SET or RESET.
 XMN7 QB SET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN8 Q RESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMPQ Q QB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
 XMPQB QB Q VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
+XMNQB QB Q VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * OUTPUT INVERTER
 XMNX X QB VSS VSS sg13_hv_nmos w=0.92u l=0.45u ng=1

@@ -196,16 +196,16 @@ Results
 
 From ``make block-run`` on this machine (8 cores, OpenROAD on one thread), with the views in ``build/``:
 
-- The run took 5 s. Two runs gave identical DEF, netlists and GDS.
-- The block holds 195 instances: 20 level shifters (8 LSCA_X1, 12 LSXC_X1), 23 HVINV_X1, 1 HVINV_X4,
-  2 HVBUF_X2, 3 HVTIEHI, 1 HVTIELO, 22 HVTAP and 123 fill cells (82 HVFILL4, 23 HVFILL2, 18 HVFILL1).
-- Global routing reports 1994 um of wire and uses 14.7 % of the Metal2 and 11.6 % of the Metal3 tracks. Detailed routing left no violation, and ``check_power_grid`` found every shape and supply pin of VDD,
+- The run took 4 s. Two runs gave identical DEF, netlists and GDS.
+- The block holds 197 instances: 20 level shifters (8 LSCA_X1, 12 LSXC_X1), 23 HVINV_X1, 1 HVINV_X4,
+  2 HVBUF_X2, 3 HVTIEHI, 1 HVTIELO, 22 HVTAP and 125 fill cells (80 HVFILL4, 27 HVFILL2, 18 HVFILL1).
+- Global routing reports 1965 um of wire and uses 14.8 % of the Metal2 and 11.8 % of the Metal3 tracks. Detailed routing left no violation, and ``check_power_grid`` found every shape and supply pin of VDD,
   VSS and VDDL connected.
 - The domain check passed on the routed netlist with its supply pins (58 nets, 74 loads), and the testbench
   passed all 256 patterns on the routed netlist. ``make domain-check`` gives the same count on ``flow/block.v``.
 
 In the ``signoff run signoff/relevo.toml`` on these views, routed passed: every row cell is used as now drawn,
-the kit's KLayout DRC found no violation and LVS matched 384 devices, which is 8 × 28 + 12 × 8 + 23 × 2 from
+the kit's KLayout DRC found no violation and LVS matched 392 devices, which is 8 × 29 + 12 × 8 + 23 × 2 from
 LSCA_X1, LSXC_X1 and HVINV_X1 and 18 from the new cells (two in HVINV_X4 and in each tie cell, four in each
 HVBUF_X2). The faults check caught all seven planted faults of the block.
 

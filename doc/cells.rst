@@ -223,13 +223,22 @@ characteriser is ``relevo/characterise.py`` and the writer ``relevo/liberty.py``
   HV output gives from 1 fF up to its ``max_capacitance`` of 0.2 pF (``tests/test_models.py``). The
   fastest is HVINV_X4 at 1 fF, 6.1 ps at the typical corner, and about 4.5 ps at 3.6 V and -40 C with the
   fast models in a review run, which leaves room for the fast corner of Release 2.
-- Internal energy is the energy drawn from VDD and VDDL over the edge's window, less the DC leakage of the
+- Internal energy is the energy drawn from VDD and VDDL over the edge's window, less the leakage of the
   state it leads to and C·VDD² of the load on a rising output. The supply current of LSCA_X1 decays slowly
   after an edge (about 0.5 uW at the window's end, 6 % of the edge's energy after it), so to each window the
   tail of the same edge is added, taken from a 10 ms run of that edge against the power at its end.
 - Input capacitance is the charge from the input source over the swing, at a transition of 0.33 ns (VDDL
-  inputs) or 0.2 ns (HV inputs) and a load of 25 fF. Leakage is the DC power from every source in each
-  input state, the input's own source included, which carries the gate leakage of the sg13_lv input stage.
+  inputs) or 0.2 ns (HV inputs) and a load of 25 fF.
+- Leakage of an input state is the power from every source, the input's own source included, which carries
+  the gate leakage of the sg13_lv input stage, 1 % of the run before the end of the 10 ms run whose edge
+  leads to that state. That run starts with the supplies and the input at 0 V, ramps them up together in
+  10 us, and makes its edge 90 us later, so the state follows from a power-up and one edge. A DC operating
+  point does not serve, because the extracted LSCA_X1 has two stable states for each level of A that differ in the
+  bias of its current mirror (node D at 3.21 V or 3.05 V at the typical corner with A low), not in the latch,
+  and draw 35.6 pW or 863 pW with A low. ngspice's operating point with A low lay between them at 608 pW,
+  and an edge from it led into the second state. In review runs a power-up and one edge led to the first state at both corners, and four edges
+  from the second kept to the second. In the run that changed the method, the other cells' leakage moved
+  by 0.02 % at most.
 - Each pin carries ``related_power_pin`` and ``related_ground_pin`` from ``relevo/cells/pins.py``, the
   pin table that the block's domain check reads too. The shifters carry ``is_level_shifter``,
   ``level_shifter_type LH``, ``level_shifter_data_pin`` and ``input_signal_level VDDL`` on A and
@@ -255,13 +264,12 @@ checks that every input's gates and every output's drains sit in the wells of th
 that no input related to VDD gates an sg13_lv device, and that pg_pins, voltage names and
 ``input_signal_level`` agree.
 
-In the run of ``make update-views`` that wrote ``lib/``, on the 8-core build machine while other ngspice
-simulations shared its cores, the characterisation took ten ngspice runs of 100 transients and two DC points
-each and four runs of one DC point for the tie cells. At the typical and the slow corner LSCA_X1 took 156 s
-and 148 s, HVINV_X4 73 s and 71 s, HVBUF_X2 54 s and 53 s, LSXC_X1 54 s and 46 s and HVINV_X1 24 s and 21 s,
-so the stage ended in 178 s. The characteriser prints the time that these runs would take on 2 and 8 cores,
-here 350 s and 156 s. The other simulations lengthened every run, and ``.ci/run`` prints the stage time of its own
-machine.
+In the run of ``make update-views`` that wrote ``lib/``, on the 8-core build machine with no other
+simulation running, the characterisation took ten ngspice runs of 100 transients each and four runs of one
+DC point for the tie cells. At the typical and the slow corner LSCA_X1 took 107 s and 80 s, HVINV_X4 29 s
+and 29 s, HVBUF_X2 23 s and 24 s, LSXC_X1 19 s and 19 s and HVINV_X1 9.5 s and 9.2 s, so the stage ended in
+109 s. The characteriser prints the time that these runs would take on 2 and 8 cores, here 176 s and 107 s.
+``.ci/run`` prints the stage time of its own machine.
 
 The tables below are read from the Liberty files that this run wrote, at a transition of 0.174 ns (VDDL
 inputs) or 0.08 ns (HV inputs) and a load of 12 fF. Energy is the internal energy of a rising and a falling
@@ -315,13 +323,13 @@ HVTIEHI and HVTIELO have a leakage of 0 pW in both Liberty files.
    Corner                 Area   Rise     Fall     Rise       Fall       Energy (fJ)  A (fF)     Leakage
                           (um2)  (ns)     (ns)     slew (ns)  slew (ns)                          (pW)
    =====================  =====  =======  =======  =========  =========  ===========  =========  =======
-   typ_1p20V_3p30V_25C    70.76  1.472    3.420    0.153      0.454      1845         3.40       64.8
-   slow_1p08V_3p00V_125C  70.76  2.514    5.765    0.242      0.712      1538         3.32       1131
+   typ_1p20V_3p30V_25C    70.76  1.528    3.058    0.145      0.380      1801         3.42       65.0
+   slow_1p08V_3p00V_125C  70.76  2.597    5.294    0.228      0.588      1445         3.34       1138
    =====================  =====  =======  =======  =========  =========  ===========  =========  =======
 
 signoff's arcs check compares the sum of the rise and fall energies at one point with its own simulation:
-in the run of ``signoff run signoff/relevo.toml`` on these files, LSCA_X1 gave 1888 fJ against signoff's
-1739 fJ at the typical corner and 1572 fJ against 1424 fJ at the slow corner, within its factor of 1.35. Our figure
+in the run of ``signoff run signoff/relevo.toml`` on these files, LSCA_X1 gave 1835 fJ against signoff's
+1660 fJ at the typical corner and 1471 fJ against 1299 fJ at the slow corner, within its factor of 1.35. Our figure
 holds the tail of each edge out to 10 ms, about 0.06 pJ an edge at the typical corner and 0.07 pJ at the
 slow corner. We did not find out which window signoff's figure takes. The other cells agree within 0.2 %.
 
@@ -330,7 +338,7 @@ leakage of the tie cells and the input capacitance. ``tests/test_models.py`` sim
 every logic cell again in decks of its own with ngspice's own measures, each edge from the DC state and
 followed for 50 us, and requires the delays within 2 % and the rise and fall energies within 5 % (or 2 fJ)
 of the typical Liberty. The rise and fall energies matter there, since signoff compares only their sum. On
-the Liberty that ``lib/`` holds, LSCA_X1's energies at 0.33 ns and 0.2 pF came out 2.1 % and 1.7 % below
+the Liberty that ``lib/`` holds, LSCA_X1's energies at 0.33 ns and 0.2 pF came out 2.6 % and 2.0 % below
 the table, and the other cells' within 1.2 % or 0.8 fJ. For the tie
 cells, which signoff does not simulate, the same file powers VDD up and requires the output at its rail
 and the supply power within 0.1 pW of the Liberty's leakage after 10 ms. The input capacitance of HVINV_X1

@@ -623,13 +623,15 @@ from a second fresh reviewer, who read the 27-site cell without latch nMOS, foll
      - The bench reads the last point of each run without ``meas`` and prints ``settled`` and ``vdd_na`` only.
        ``lsca_robust`` runs it at each corner's VDDL, at 0.6 V and -40 C at both corners, and at the lowest
        converting VDDL of each condition.
-     - ``make lsca-robust`` (17 runs) and ``tests/test_lsca_robust.py``, with a range as a garbled figure.
+     - ``make lsca-robust`` (23 runs with those of R10-1) and ``tests/test_lsca_robust.py``, with a range as
+       a garbled figure.
    * - R9-2
      - high
      - Q and QB, and SET and RESET, ran on neighbouring Metal3 tracks (Q to QB 4.3 fF). At 0.45 V, typical
        corner, the extracted energy rose from 2.38 pJ to 3.98 pJ, and 3 of 30 mismatch samples passed 10 pJ.
-     - The router keeps those pairs off neighbouring tracks where their stretches meet, and the latch lost its
-       nMOS (candidate C5). The 27-site cell takes 1.95 pJ, and 100 samples of the review draw at most 3.69 pJ.
+     - The router keeps those pairs off neighbouring tracks where their stretches meet, and the latch lost
+       MNQ (candidate C5, with MNQB kept for R10-1). The 27-site cell takes 1.47 pJ, and 100 samples of the
+       review draw at most 4.47 pJ.
      - ``signoff run`` (lsca_energy_low) and the draw of section Mismatch sample 916220047 in
        ``doc/lsca.rst``.
    * - R9-3
@@ -649,11 +651,11 @@ from a second fresh reviewer, who read the 27-site cell without latch nMOS, foll
      - medium
      - The faults show that a hanging fight is caught, not that the energy rows catch one that converts.
        Keepers 0.45 um long convert and fail only lsca_energy_low (13.8 pJ).
-     - Not planted in this issue; the pending row of R5-7 names it.
+     - Not planted in this work. The pending row of R5-7 names it.
      - ``signoff/pending`` (study:lsca_fault:energy_fight).
    * - R9-6
      - medium
-     - A has 0.135 um2 of thin-oxide gate, and no LEF gives antenna areas; nothing in the project checks
+     - A has 0.135 um2 of thin-oxide gate, and no LEF gives antenna areas. Nothing in the project checks
        antennas.
      - A row of ``signoff/pending``. The reviewer's run of the kit's antenna rules found the cell and the
        block clean.
@@ -673,7 +675,7 @@ from a second fresh reviewer, who read the 27-site cell without latch nMOS, foll
    * - R9-9
      - low
      - Both LSCA fault patches applied with offset or fuzz, and only the flow's patches were tested for it.
-     - Both patches drawn again; every patch must apply exactly and say first that it is a test bug.
+     - Both patches drawn again. Every patch must apply exactly and say first that it is a test bug.
      - ``tests/test_faults.py``.
    * - R9-10
      - low
@@ -684,10 +686,67 @@ from a second fresh reviewer, who read the 27-site cell without latch nMOS, foll
      - low
      - One finger moves the Schmitt trigger's falling switch point down by 18 mV to 62 mV (143 mV at 0.6 V,
        slow corner, -40 C).
-     - None needed: it stays inside VDDL; ``doc/lsca.rst`` gives the figures.
+     - None needed, since it stays inside VDDL. ``doc/lsca.rst`` gives the figures.
      - The slow-edge runs of ``make lsca-robust``.
    * - R9-12
      - low
      - Figures of the old cell stood in ``signoff/pending`` and the documents.
      - Replaced by those of the 27-site cell.
      - ``doc/lsca.rst``, ``doc/cells.rst``, ``doc/template.rst``, ``signoff/pending``.
+
+A second reviewer who had not worked on the cell read the 27-site form without any latch nMOS, with the first
+review's findings beside it. The reviewer built it in a copy, ran the locked LSCA benches on the extracted cell,
+mismatch at 0.5 V and 0.45 V, the slow-edge, hold, VDDL-off and power-up benches at more points, ramps of 10 us
+and 1 ms in either supply order, long runs from chosen starting states, and the two planted faults. The cell that
+the library holds keeps MNQB for R10-1, and ``signoff run``, ``make lsca-robust`` and the tests ran on it.
+
+.. list-table:: Findings of the second review of the smaller LSCA_X1
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R10-1
+     - high
+     - Without latch nMOS, a state with Q and QB both high and SET and RESET both low lasts until MPHS or
+       MPHR leaks SET or RESET up, because MP5 and MP6 are then both off and the pair that conducts cannot write
+       either node: 25 ms at 57 uA (typical, 1.2 V, A high) and 0.44 s at 44 uA (slow, -40 C). No power-up
+       reached it, but the plan wants every wrong state to end by the pair that conducts.
+     - MNQB stays (0.3/0.45 um). It pulls QB low while Q is high and ends the state within nanoseconds.
+       The new bench ``lsca_upset`` starts from that state with A at either level.
+     - ``make lsca-robust`` (``lsca_upset`` at both corners, at their VDDL, at 0.45 V and at 0.6 V and
+       -40 C), which fails on the schematic without MNQB at the typical corner.
+   * - R10-2
+     - medium
+     - The review's snapshot held views of the 28-site cell, so signoff's rebuilt, lef and drc checks failed
+       on it.
+     - The views are written by ``make update-views`` and committed with the generator.
+     - signoff rebuilt.
+   * - R10-3
+     - low
+     - ``signoff/pending`` and ``doc/lsca.rst`` still described the 28-site cell, and the row of the cold aim
+       was wrong once the cell converted at 0.45 V and -40 C.
+     - Rows and text give the figures of the cell as drawn. The cold row went while the cell without latch
+       nMOS converted at 0.45 V and -40 C, and came back with MNQB, with which the extracted cell converts
+       down to 0.50 V there.
+     - ``signoff run`` (stretch rows as notes) and ``doc/lsca.rst``.
+   * - R10-4
+     - low
+     - ``lsca_robust`` ran power-up at the lowest VDDL of the 28-site cell.
+     - It runs at the lowest converting VDDL of the cell as drawn (0.32 V, 0.26 V and 0.50 V at -40 C).
+     - ``tests/test_lsca_robust.py``.
+   * - R10-5
+     - low
+     - The low side of the latch is held through SET or RESET, which only off current keeps up. The 20 ms hold
+       passes at -40 C, 25 C and 125 C, and VDDL off at -40 C, but no hold bench runs with mismatch.
+     - None in this work. It is listed in ``signoff/pending``.
+     - ``signoff/pending`` (study:lsca_hold:mismatch).
+   * - R10-6
+     - low
+     - Both fault patches still test what their names say. A fight that converts and only burns energy is
+       still not planted (R9-5).
+     - None.
+     - signoff faults.

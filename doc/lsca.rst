@@ -26,8 +26,10 @@ an sg13_hv device on VDD.
   pMOS with gate and source on VDD. They pass only their off current and keep the last written node high
   against leakage, so that its partner stays low while VDDL is off.
 - The latch is the cross-coupled pair of pMOS MPQ and MPQB, 0.3/2 um, so that MN7 and MN8 overcome it
-  quickly. It has no nMOS of its own: the written one of SET and RESET keeps its side low through MN7 or MN8,
-  and the pMOS keep the other side high. An X1 inverter from QB drives X.
+  quickly, and one nMOS, MNQB, which pulls QB low while Q is high. The written one of SET and RESET keeps its
+  side low through MN7 or MN8, and the pMOS keep the other side high. MNQB ends a state with Q and QB both high
+  and SET and RESET both low, in which MP5 and MP6 are both off, so that neither pair could write the latch
+  (design review R10-1). An X1 inverter from QB drives X.
 
 .. table:: Devices of LSCA_X1 (W and L in um)
 
@@ -60,18 +62,19 @@ an sg13_hv device on VDD.
    MN8     sg13_hv_nmos  0.50  0.45  1        Q      RESET  writes the latch low
    MPQ     sg13_hv_pmos  0.30  2.00  1        Q      QB     latch
    MPQB    sg13_hv_pmos  0.30  2.00  1        QB     Q      latch
+   MNQB    sg13_hv_nmos  0.30  0.45  1        QB     Q      latch, ends Q and QB both high
    MNX     sg13_hv_nmos  0.92  0.45  1        X      QB     output inverter
    MPX     sg13_hv_pmos  1.43  0.45  1        X      QB     output inverter
    ======  ============  ====  ====  =======  =====  =====  ==============================================
 
 Every finger fits the bands of the row template: sg13_lv fingers of 0.26 um in the VDDL zone, sg13_hv_nmos
 fingers of at most 0.92 um (the nMOS band over the VDDL zone) and sg13_hv_pmos fingers of at most 1.43 um.
-The cell has 8 sg13_lv devices in 8 fingers, 11 sg13_hv_nmos in 15 fingers and 9 sg13_hv_pmos in 10
+The cell has 8 sg13_lv devices in 8 fingers, 12 sg13_hv_nmos in 16 fingers and 9 sg13_hv_pmos in 10
 fingers, two of them 2 um long. Until the area work of section Area, MPA1, MPA2 and MPB had two fingers each
-(w = 0.52 um), and the latch had two nMOS of 0.3/0.45 um, MNQ and MNQB, as a pair of cross-coupled inverters
-with MPQ and MPQB (candidates C2 and C5 there). One finger moves the Schmitt trigger's falling switch point
-down by 18 mV to 62 mV, and by 143 mV at 0.6 V, slow corner and -40 C, inside VDDL everywhere (a DC run of
-design review R9-11).
+(w = 0.52 um), and the latch had a second nMOS, MNQ (0.3/0.45 um, Q low while QB is high), so that it was a
+pair of cross-coupled inverters (candidates C2 and C5 there). One finger moves the Schmitt trigger's falling
+switch point down by 18 mV to 62 mV, and by 143 mV at 0.6 V, slow corner and -40 C, inside VDDL everywhere (a
+DC run of design review R9-11).
 
 Source of the tail bias
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -120,7 +123,7 @@ After a VDD ramp with VDDL at 0 V, SET and RESET start at whatever the ramp coup
 pair leaves at most one of them high, which writes the latch once at most. From a wrong latch state, with A
 held at either level, one pair conducts until the output agrees with the input (``lsca_startup``). When both
 supplies come up from 0 V, the VDD ramp itself passes current through MP1 and the tail and may write the
-latch the wrong way; the pair that then conducts must clear it while VDDL is low and cold, which at the
+latch the wrong way. The pair that then conducts must clear it while VDDL is low and cold, which at the
 lowest VDDL takes tens of microseconds (``lsca_powerup``, section Start-up at the cold end).
 
 Changes from the plan
@@ -163,6 +166,8 @@ state at all.
    lsca_powerup    settled (both supplies ramp from 0 V in 10 us, in either order, with A held at either
                    level and no .ic, and X is at the level of A 100 us after the second is up), vdd_na (the
                    cell's current from VDD then, the larger)
+   lsca_upset      settled (from Q and QB both high and SET and RESET both low, set by ``.ic``, with A held
+                   at either level, X is within 10 % of VDD of the level of A 100 us later)
    kobe_window     overlap of A and INB on each edge, and the charge that MN1 passes in it
    ==============  ==================================================================================
 
@@ -179,10 +184,11 @@ only, because a third edge at the end of the run was where most of the remaining
 The four benches of the locked figures are [[bench]] entries of ``signoff/relevo.toml``, so ``signoff run``
 judges every locked LSCA row on the extracted netlist at both corners. ``signoff/lsca_schematic.toml``
 includes that configuration and adds the benches that no row reads: ``lsca_slow_edge``, ``lsca_hold``,
-``lsca_powerup`` and ``kobe_window``. ``make lsca-robust``, which ``make test`` runs, runs
-``benches/lsca_robust.py`` on the extracted cell, and it fails unless every run of ``lsca_slow_edge`` (1 us and
-10 us edges at both corners, and at 0.6 V and -40 C), ``lsca_hold`` (both corners) and ``lsca_powerup`` (at the
-lowest VDDL of each condition) passes. The sweep, the energy check and the paper's
+``lsca_powerup``, ``lsca_upset`` and ``kobe_window``. ``make lsca-robust``, which ``make test`` runs, runs
+``benches/lsca_robust.py`` on the extracted cell, 23 runs, and it fails unless every run of ``lsca_slow_edge``
+(1 us and 10 us edges at both corners, and at 0.6 V and -40 C), ``lsca_hold`` (both corners), ``lsca_powerup``
+(at each corner's VDDL, at 0.6 V and -40 C and at the lowest VDDL of each condition) and ``lsca_upset`` (at
+each corner's VDDL, at 0.45 V and at 0.6 V and -40 C) passes. The sweep, the energy check and the paper's
 circuit run on schematics with ``--schematic``.
 
 Results
@@ -192,10 +198,14 @@ Every locked LSCA row is met on the extracted cell in ``signoff run signoff/rele
 the schematic before the layout. The stretch rows fare as follows.
 
 - Conversion at 0.35 V: met on both.
-- Conversion at 0.45 V and -40 C: met on both (section Extracted against schematic); the 33-site cell missed
-  it on its extracted netlist.
-- ``lsca_energy_aim`` (1 pJ at 0.45 V and 1.2 V, typical): missed at 1.12 pJ on the schematic and at 1.95 pJ
-  (0.45 V) and 1.005 pJ (1.2 V) on the extracted cell.
+- Conversion at 0.45 V and -40 C (``lsca_converts_cold_aim``): met on the schematic, which converts down to
+  0.44 V there, and missed on the extracted cell, which converts down to 0.50 V, as the 33-site cell did
+  (section Extracted against schematic). ``signoff/pending`` lists it.
+- ``lsca_energy_aim`` (1 pJ at 0.45 V and 1.2 V, both corners): missed at 0.45 V, typical corner, with 1.25 pJ
+  on the schematic and 1.47 pJ on the extracted cell, and at 0.45 V, slow corner, with 1.04 pJ on the
+  extracted cell. At 1.2 V it is met: 0.70 pJ on the schematic and 0.96 pJ extracted at the typical corner,
+  0.84 pJ extracted at the slow corner. The
+  ``signoff run`` of this cell reads 1.473 pJ for the row.
 
 The sweep and the tables of this section ran on the schematic.
 
@@ -223,13 +233,13 @@ condition (``--at temp=-40`` for the cold one), and its lowest VDDL is counted t
    =====================  =========  =======  =======  =========  ==============
    Condition, cell        Converts   rise_ns  fall_ns  energy_pj  Rest current
    =====================  =========  =======  =======  =========  ==============
-   tt 25 C, LSCA_X1       yes        0.876    2.083    0.692      0.025 nA
+   tt 25 C, LSCA_X1       yes        0.878    2.072    0.701      0.025 nA
    tt 25 C, LSXC_X1       yes        0.389    0.533    0.222      15 pW
    tt 25 C, paper         no         966      7725     460        1400 nA
-   ss 125 C, LSCA_X1      yes        1.439    3.481    0.568      0.231 nA
+   ss 125 C, LSCA_X1      yes        1.442    3.481    0.576      0.236 nA
    ss 125 C, LSXC_X1      yes        0.856    1.024    0.193      266 pW
    ss 125 C, paper        yes        258      2900     21.8       0.363 nA
-   ss -40 C, LSCA_X1      yes        1.180    2.344    0.491      0.026 nA
+   ss -40 C, LSCA_X1      yes        1.182    2.336    0.498      0.026 nA
    ss -40 C, LSXC_X1      yes        0.763    0.797    0.207      0.5 pW
    ss -40 C, paper        no         4764     6543     498        3228 nA
    =====================  =========  =======  =======  =========  ==============
@@ -239,9 +249,9 @@ condition (``--at temp=-40`` for the cold one), and its lowest VDDL is counted t
    =====================  =======  =======  =========  ============
    Condition              rise_ns  fall_ns  energy_pj  Rest current
    =====================  =======  =======  =========  ============
-   tt, 25 C               246.6    234.9    1.115      0.025 nA
-   ss, 125 C              201.4    113.1    0.574      0.234 nA
-   ss, -40 C              24145    31653    13.5       0.124 nA
+   tt, 25 C               246.9    241.6    1.251      0.025 nA
+   ss, 125 C              201.4    114.4    0.585      0.238 nA
+   ss, -40 C              24168    32355    24.2       0.135 nA
    =====================  =======  =======  =========  ============
 
 The rest current of LSCA_X1 is ``lsca_idle.vdd_na``. LSXC_X1 has no idle bench, so its column is the rest
@@ -253,33 +263,35 @@ The paper reports conversion at 0.4 V, the conventional circuit failing below ab
 in VDDL, and rise and fall times of 20.1 us and 5.53 us at 0.4 V, 1.69 us and 1.13 us at 0.5 V, 0.237 us and
 0.754 us at 0.6 V and 0.233 us and 0.694 us at 0.7 V (Table I), in a 0.35 um process with 3 V devices on
 both sides. These figures are printed for comparison and are no pass marks. In SG13G2 the energy of LSCA_X1
-is nearly flat from 1.2 V down to about 0.5 V (0.5 pJ to 0.8 pJ at 25 C) and grows below it as the write
+is nearly flat from 1.2 V down to about 0.5 V (0.50 pJ to 0.71 pJ at 25 C) and grows below it as the write
 contest lasts longer.
 
 The mismatch row runs 30 samples at 0.5 V. Runs of 300 samples (``signoff sim signoff/lsca_schematic.toml
 lsca_convert --schematic --corner typ_1p20V_3p30V_25C --samples 300``, and the same with ``--at vddl=0.45``)
-converted in every sample. The energy per transition had a median of 0.70 pJ and a largest value of 1.00 pJ
-at 0.5 V, and a median of 1.11 pJ, a 99th percentile of 2.04 pJ and a largest value of 2.21 pJ at 0.45 V. The
-schematic with the latch nMOS had 10.4 pJ in its largest sample at 0.45 V.
+converted in every sample. The energy per transition had a median of 0.73 pJ and a largest value of 1.29 pJ
+at 0.5 V, and a median of 1.24 pJ, a 99th percentile of 3.40 pJ and a largest value of 3.78 pJ at 0.45 V. The
+schematic without any latch nMOS had 2.21 pJ in its largest sample at 0.45 V, and the 33-site schematic, with
+both, 10.4 pJ.
 
 Grid points that are not met
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sweep flags a point below the lowest converting VDDL where the cell draws more than the rest bound at the
 end of a half period. One point is flagged, and ``signoff/pending`` lists it: at the typical corner and 0.26 V
-the rising edge is still being written at the end of its half period and draws 2.16 uA from VDD (8.7 nA with
-the latch nMOS). A review run of 1 ms found such a write finished by about 300 us. The flag of the schematic
-with the latch nMOS at 0.28 V, -40 C, a write contest that lasted until the next edge, is gone.
+the rising edge is still being written at the end of its half period and draws 2.12 uA from VDD (8.7 nA in the
+33-site schematic, with both latch nMOS). A review run of 1 ms found such a write finished by about 300 us.
+The flag of the 33-site schematic at 0.28 V, -40 C, a write contest that lasted until the next edge, is gone.
 
 ``lsca_idle`` reads an edge still in progress 40 us after it as rest current at low VDDL (up to 0.77 nA at
 0.26 V at the typical corner, 3.2 nA at 0.20 V at the slow corner, 0.73 nA at 0.44 V and -40 C), and
 ``lsca_vddl_off`` reports held = 0 at every point where its first edge does not convert. Both are within the
 plan's bench definitions and are no hang.
 
-Energy per transition above the budget, where no row bounds it: 13.5 pJ at 0.45 V and -40 C at the slow
-corner, where both edges take 24 us to 32 us, and 13.1 pJ at 0.30 V at the typical corner (48 pJ and 85 pJ with
-the latch nMOS). The energy goes into the write contest of the keepers and into the output inverter while QB
-falls slowly.
+Energy per transition above the 10 pJ of ``lsca_energy``, at points where no row bounds it: 17.4 pJ to 34.0 pJ
+from 0.46 V down to 0.44 V at the slow corner and -40 C, where both edges take 17 us to 46 us (24.2 pJ at
+0.45 V, 48 pJ in the 33-site schematic), and 11.5 pJ to 52.4 pJ from 0.34 V down to 0.28 V at the typical
+corner (31.2 pJ at 0.30 V, 85 pJ in the 33-site schematic). The energy goes into the write contest of the
+keepers and MNQB and into the output inverter while QB falls slowly.
 
 The paper's circuit in SG13G2
 -----------------------------
@@ -331,16 +343,16 @@ power over 50 us, and holds the mean of the two edges to ``energy_pj`` within 5 
    =====================  ========  =========  =========  =========  ==========
    Corner                 VDDL (V)  energy_pj  Rise (pJ)  Fall (pJ)  Difference
    =====================  ========  =========  =========  =========  ==========
-   typ_1p20V_3p30V_25C    1.2       0.6916     0.6521     0.7326     +0.11 %
-   typ_1p20V_3p30V_25C    0.45      1.1155     1.2646     0.9685     +0.10 %
-   slow_1p08V_3p00V_125C  1.08      0.5676     0.5387     0.5979     +0.13 %
-   slow_1p08V_3p00V_125C  0.45      0.5735     0.6469     0.5014     +0.10 %
+   typ_1p20V_3p30V_25C    1.2       0.7015     0.6662     0.7383     +0.11 %
+   typ_1p20V_3p30V_25C    0.45      1.2509     1.2700     1.2340     +0.09 %
+   slow_1p08V_3p00V_125C  1.08      0.5757     0.5499     0.6029     +0.13 %
+   slow_1p08V_3p00V_125C  0.45      0.5851     0.6612     0.5102     +0.10 %
    =====================  ========  =========  =========  =========  ==========
 
-The edges differ by 11 % to 29 %, and the run of the schematic with the latch nMOS differed by 15 % to 100 %,
-with the same agreement, so a swapped edge or a factor of two would show. A hand estimate at 1.2 V,
+The edges differ by 3 % to 30 %, and the run of the 33-site schematic differed by 15 % to 100 %, with the same
+agreement, so a factor of two would show at every point and a swapped edge at three of the four. A hand estimate at 1.2 V,
 C VDD^2/2 with 9.2 fF at X (the 5 fF load, 2.93 fF of HVINV_X1 input and 1.27 fF of the output inverter's
-drains, from the kit's models), gives 0.050 pJ, a lower bound that the simulated 0.692 pJ exceeds by the
+drains, from the kit's models), gives 0.050 pJ, a lower bound that the simulated 0.701 pJ exceeds by the
 short-circuit current of the output and latch and the current of the amplifier.
 
 Layout
@@ -358,14 +370,14 @@ table of what it draws. signoff's drc, abutment, lvs, pex, lef, original and log
 - **A.** The four input gates join below the actives in one poly bar, which runs on to the left end of the zone.
   The contact and the pin A stand there. The pin covers the Metal2 track at x = 0.48 um and the Metal1 track at
   y = 0.84 um. No other Metal2 of the cell comes within M2.b of that track below y = 3.25 um, so the router can
-  reach A from below and, on Metal2, from above up to that height (design review R5-1); the cell's Metal3
+  reach A from below and, on Metal2, from above up to that height (design review R5-1). The cell's Metal3
   tracks cross the track higher up.
 - **INB in the zone.** The four thin-oxide gates on INB (MNB, MNAF, MPAF and MPB) stand side by side across the
   island's edge and join above their actives, with one contact midway between the thin-oxide nMOS and the
   island.
 - **HV nMOS.** One row, top-aligned. Over the zone stand the narrow devices in fingers of 0.92 um or less: the
-  pull-downs of the first stage and the write devices of the latch in two stacks from x = 1.365 um (SET, MN9,
-  VSS, MN8, Q and QB, MN7, VSS, MN10, RESET), MNX, and MN4 and MN2 of the pairs. Beside the zone, 0.27 um past
+  pull-downs of the first stage and the latch's nMOS in two stacks from x = 0.95 um (RESET, MN10, VSS, MN7, QB,
+  MNQB, VSS and SET, MN9, VSS, MN8, Q), MNX, and MN4 and MN2 of the pairs. Beside the zone, 0.27 um past
   the hole, MN1 and MN3 stand in two fingers each in the upper part of the band (P1, MN1, VSS, MN3, P2, MN3,
   VSS, MN1, P1, continuing the pairs' stack), and MN6 and MN5 in two fingers each in a lower row from 0.57 um to
   1.49 um, on the same gate columns: MN6 under MN1, both on AP, and MN5 under MN3, both on INB.
@@ -382,7 +394,7 @@ table of what it draws. signoff's drc, abutment, lvs, pex, lef, original and log
   the two MP2 gates on a bar above them at y = 4.90 um.
 - **Internal nets.** INB, AP, SET, RESET, Q, QB, D, P2 and X leave their diffusions and gate contacts through a
   Via1 and a Metal2 column to Metal3 tracks at y = 0.70 um to 4.80 um, 0.41 um apart. T, N1 and N2 stay in
-  Metal1. A net takes one track, or a low and a high track joined by one column, as SET does. Terminals of one
+  Metal1. A net takes one track, or a low and a high track joined by one column, as SET, RESET and Q do. Terminals of one
   net closer than a pitch share one column, which the others reach with a Metal2 jog. The generator chooses the
   tracks itself (``route``): of the assignments that keep the Metal2 of different nets M2.b apart, the Metal2 of
   one net touching or M2.b apart, the Via2 of one track 0.41 um apart or on one x, no two nets on one stretch
@@ -408,17 +420,19 @@ Area
 The cell misses the 50 um2 budget (aim 40 um2, design review DR12) by 42 %, and ``signoff/pending`` holds the
 row with the measured area. The VDDL zone and the four columns beside it set the width: the lower row must
 stand 0.27 um past the hole (TGO.a), at 8.89 um or more, and holds MN6 and MN5 in four columns, so it ends at
-12.66 um, and the cell needs 27 sites. The upper row, 11 gates in four stacks, fits inside that.
+12.66 um or later, and the cell needs 27 sites. The upper row, 12 gates in four stacks, ends at 12.74 um, just
+inside that.
 
-Two circuit changes of the candidates below made the cell smaller without losing a measured figure of the
-locked rows: one finger for each pull-up of the Schmitt trigger and for MPB (C2), which shortens the zone by
-1.53 um, and no latch nMOS (C5), which takes two gates out of the upper row. The 33-site floorplan with C2 alone
-would have needed 30 sites, and this floorplan with C2 alone 28 (73.38 um2, drawn and signed off on the way).
+Two circuit changes of the candidates below made the cell smaller without losing a locked row: one finger for
+each pull-up of the Schmitt trigger and for MPB (C2), which shortens the zone by 1.53 um, and one latch nMOS
+instead of two (from C5, which took both out), which takes one gate out of the upper row. C5 as measured left
+a state that no pair can write (design review R10-1), so MNQB stays. The 33-site floorplan with C2 alone would
+have needed 30 sites, and this floorplan with C2 alone 28 (73.38 um2, drawn and signed off on the way).
 The next step the candidates show is T5, which halves MN1 and MN3 and puts MN5 and MN6 in one finger each, so
 that the columns beside the zone drop from four to two: a floorplan estimate, not drawn, gives 23 sites (about
 60 um2), at 0.02 V of the lowest converting VDDL at the typical corner and 0.01 V at -40 C on the schematic.
 A cell of 19 sites (49.8 um2) has no room beside a zone that needs 18 sites by itself, so every HV nMOS would
-stand in the 0.92 um band over the zone, where about 10 gates fit against the 15 fingers of this circuit. The
+stand in the 0.92 um band over the zone, where about 10 gates fit against the 16 fingers of this circuit. The
 budget therefore needs either a circuit with about ten HV nMOS gates, or a template whose VDDL zone holds two
 rows of thin-oxide devices.
 
@@ -427,7 +441,7 @@ The candidates ran on the schematic of commit 9260bb9 with one change each, and 
 ``signoff sim signoff/relevo.toml`` with the four locked benches and ``--schematic`` for the rows, and
 ``lsca_slow_edge`` at the six points of ``lsca_robust``, each with ``-D lsca_schematic=`` the variant. The sites
 are those of this floorplan with the change on top of B0, counted from the two constraints above (the upper
-row from x = 0.95 um, the lower row 0.27 um past the hole), and drawn only for C2 + C5.
+row from x = 0.95 um, the lower row 0.27 um past the hole), and drawn for C2 + C5 with and without MNQB.
 
 .. table:: Trim candidates on the schematic
 
@@ -446,25 +460,28 @@ row from x = 0.95 um, the lower row 0.27 um past the hole), and drawn only for C
    C4a          keepers 1 um long                       30     0.28 / 0.20 / 0.45  3.97    dropped: twice the energy
    C4b          keepers 0.45 um long                    30     0.30 / 0.20 / 0.46  13.3    dropped: fails
                                                                                            lsca_energy_low
-   C5           no latch nMOS (MNQ, MNQB)               30     0.28 / 0.20 / 0.44  1.11    kept
+   C5           no latch nMOS (MNQ, MNQB)               30     0.28 / 0.20 / 0.44  1.11    kept in part: MNQB
+                                                                                           back (R10-1)
    C6           MPHS and MPHR 0.3 um wide               30     0.28 / 0.20 / 0.45  1.79    dropped: no site alone
    C7           MN1 and MN3 in one finger of 0.92 um    30     0.28 / 0.20 / 0.45  3.14    dropped: no site alone
    C8           MP2 in one finger of 1.43 um            30     0.28 / 0.20 / 0.45  6.70    dropped: 3.5 times the
                                                                                            energy
-   C2 + C5      this cell                               27     0.28 / 0.20 / 0.44  1.12    drawn
+   C2 + C5      both latch nMOS out                     27     0.28 / 0.20 / 0.44  1.12    dropped: leaves a state
+                                                                                           no pair writes (R10-1)
+   C2 + C5Q     C2, and C5 with MNQB kept (this cell)   27     0.28 / 0.20 / 0.44  1.25    drawn
    T5           C2, C3, C4a, C5, C6, C7                 23     0.30 / 0.20 / 0.46  1.87    the next step
    ===========  ======================================  =====  ==================  ======  ==========================
 
 C3 stopped at 0.30 V at the slow corner with a time step too small at node N1, so its sweep counts that point
-and everything below it as not converting; points from 0.28 V down converted. The C2 + C5 row is the sweep of
-this cell's schematic (``doc/runs/lsca_sweep_LSCA_X1.txt``). Every candidate met every locked row on the
+and everything below it as not converting, although points from 0.28 V down converted. The row of this cell is the sweep of
+its schematic (``doc/runs/lsca_sweep_LSCA_X1.txt``). T5 was measured without latch nMOS, so it still needs
+MNQB, one more gate in the upper row. Every candidate met every locked row on the
 schematic except C4b, and all but C1 were clean in the six slow-edge runs.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These commands made the figures below, on the 27-site cell, each once on the extracted netlist and once more
-with ``--schematic``:
+These commands made the extracted figures below, on the 27-site cell as the library holds it:
 
 - ``signoff sim signoff/relevo.toml lsca_convert lsca_startup lsca_idle lsca_vddl_off --samples 0`` (every
   row's own points);
@@ -473,39 +490,48 @@ with ``--schematic``:
 - ``signoff sim signoff/relevo.toml lsca_convert --samples 0 --corner slow_1p08V_3p00V_125C --at temp=-40 --at
   vddl=0.6,0.55,0.5,0.48,0.46,0.45,0.44``.
 
+The schematic figures are the same benches at the same points with ``--schematic``: those of the sweep
+(``doc/runs/lsca_sweep_LSCA_X1.txt``), and at 0.6 V, typical corner and -40 C those of the 300-sample run of
+section Results, whose nominal point is printed apart.
+
 .. table:: LSCA_X1, schematic then extracted
 
    ===========================  ================  ================  ==============  ================
    Condition                    rise_ns           fall_ns           energy_pj       Rest (nA)
    ===========================  ================  ================  ==============  ================
-   tt 25 C, 1.2 V               0.876 / 1.393     2.083 / 3.320     0.692 / 1.005   0.025 / 0.041
-   ss 125 C, 1.08 V             1.439 / 2.427     3.481 / 5.682     0.568 / 0.852   0.231 / 0.243
-   tt 25 C, 0.45 V              246.6 / 383.8     234.9 / 261.6     1.115 / 1.947   0.025 / 0.041
-   ss 125 C, 0.45 V             201.4 / 419.4     113.1 / 180.7     0.574 / 0.993   0.234 / 0.245
-   tt -40 C, 0.6 V              18.1 / 30.9       25.5 / 47.5       0.539 / 0.858
-   ss -40 C, 0.6 V              144.2 / 245.4     185.3 / 250.0     0.596 / 0.932
+   tt 25 C, 1.2 V               0.878 / 1.451     2.072 / 3.046     0.701 / 0.964   0.025 / 0.047
+   ss 125 C, 1.08 V             1.442 / 2.510     3.481 / 5.275     0.576 / 0.804   0.236 / 0.253
+   tt 25 C, 0.45 V              246.9 / 545.9     241.6 / 1281.4    1.251 / 1.473   0.025 / 0.048
+   ss 125 C, 0.45 V             201.4 / 503.7     114.4 / 440.6     0.585 / 1.045   0.238 / 0.256
+   tt -40 C, 0.6 V              18.1 / 34.4       25.7 / 91.8       0.544 / 0.953
+   ss -40 C, 0.6 V              144.3 / 273.2     187.9 / 893.6     0.635 / 0.926
    ===========================  ================  ================  ==============  ================
 
 The rest current is ``lsca_idle.vdd_na``. With VDDL at 0 V, ``lsca_vddl_off.vdd_na`` went from 0.028 nA to
-0.048 nA (typical) and from 0.214 nA to 0.236 nA (slow), and X held in every run.
+0.052 nA (typical) and from 0.218 nA to 0.245 nA (slow), and X held in every run.
 
-The extracted cell converts down to 0.30 V at the typical corner (the schematic to 0.28 V), down to 0.26 V,
-the lowest point run, at the slow corner at 125 C (both), and down to 0.45 V at the slow corner at -40 C (the
-schematic to 0.44 V). Here a point converts when ``ok`` is 1, over the points listed above only. So the
-extracted cell meets the stretch row ``lsca_converts_cold_aim`` (0.45 V, -40 C), which the 33-site cell missed
-down to 0.50 V, and converts 0.02 V lower at the typical corner. At 0.45 V and -40 C it takes 16.2 pJ per
-transition, with a rise of 41.2 us; at 0.30 V, typical corner, 19.2 pJ with a rise of 28.4 us. Below these
-points the write does not finish: at 0.28 V, typical corner, the end of the half period finds 7.0 uA from VDD,
-and at 0.44 V and -40 C 0.64 nA.
+The extracted cell converts down to 0.32 V at the typical corner (the schematic to 0.28 V), down to 0.26 V,
+the lowest point run, at the slow corner at 125 C (the schematic to 0.20 V), and down to 0.50 V at the slow
+corner at -40 C (the schematic to 0.44 V). Here a point converts when ``ok`` is 1, over the points listed above
+only. So the extracted cell misses the stretch row ``lsca_converts_cold_aim`` (0.45 V, -40 C), as the 33-site
+cell did, and ``signoff/pending`` lists it. At 0.50 V and -40 C it takes 3.18 pJ per transition, with a rise
+of 8.2 us and a fall of 31.6 us, and at 0.32 V, typical corner, 18.5 pJ with a rise of 22.3 us and a fall of
+40.2 us. Below these points the write does not finish within its half period. At 0.30 V, typical corner, the
+falling edge leaves X high and 2.26 nA from VDD at its end, and at 0.48 V and 0.45 V, -40 C, the falling edge
+leaves X high with 3.32 nA and 1.15 nA from VDD.
 
-The wiring and the latch set the difference from the 33-site cell. In the extracted netlist of these runs INB
-carries 7.0 fF, AP 6.7 fF, SET 6.2 fF, QB 5.5 fF, RESET 5.5 fF, Q 4.9 fF, D 3.8 fF and P2 1.7 fF, against 6 fF
-to 7 fF on SET, RESET, Q and QB of the 33-site cell, and Q and QB couple by 0.94 fF. Without the latch nMOS the
-write no longer fights a pull-down on the node it raises, so the energy at 0.45 V, typical corner, falls from
-2.40 pJ to 1.95 pJ and the falling edge there from 1262 ns to 262 ns. On the way, a 28-site form of this layout
-with the latch nMOS and Q and QB on neighbouring tracks (4.3 fF between them) took 3.98 pJ there, and 14 of 100
-mismatch samples used more than 10 pJ; the router now keeps Q and QB, and SET and RESET, off neighbouring
-tracks (design review R9-2).
+The wiring and MNQB set the difference from the schematic. In the extracted netlist of these runs INB carries
+7.2 fF, AP 6.7 fF, RESET 6.6 fF, SET 6.4 fF, Q 5.5 fF, QB 5.4 fF, D 4.7 fF and P2 1.9 fF, against 6 fF to 7 fF on
+SET, RESET, Q and QB of the 33-site cell, and Q and QB couple by 0.68 fF. Each edge is written by a
+subthreshold current at low VDDL, so every femtofarad on SET, RESET, Q and QB slows it. The falling write
+also has to pull Q, against MPQ, down to where the weak MPQB overcomes MNQB before QB rises. The extracted
+fall is 2.3 times the rise at 0.45 V, typical corner (1.0 times on the schematic), and 3.9 times at 0.50 V
+and -40 C. The 27-site form without
+latch nMOS (C2 + C5), drawn and extracted on the way, converted down to 0.30 V at the typical corner and to
+0.45 V at -40 C, with 1.95 pJ at 0.45 V, typical corner, and a fall of 262 ns there. The 33-site cell, with
+both latch nMOS, took 2.40 pJ there with a fall of 1262 ns, and a 28-site form with Q and QB on neighbouring
+tracks (4.3 fF between them) 3.98 pJ, with 14 of 100 mismatch samples above 10 pJ. The router now keeps Q and
+QB, and SET and RESET, off neighbouring tracks (design review R9-2).
 
 Start-up at the cold end
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -521,21 +547,35 @@ cell converts at -40 C (0.50 V), where it settled 22 us to 26 us after the secon
 
 The 27-site cell settles in every run at the lowest VDDL that it claims at each condition, and above it, on the
 extracted netlist (``signoff sim signoff/lsca_schematic.toml lsca_powerup --samples 0`` with ``--corner`` and
-``--at`` as in the table), including 0.45 V at the slow corner and -40 C, where the 33-site cell stayed wrong:
+``--at`` as in the table):
 
 .. table:: lsca_powerup on the extracted 27-site cell, both supply orders and both levels of A
 
    ============================  =========================  ========  ===================
    Condition                     VDDL (V)                   settled   vdd_na (nA)
    ============================  =========================  ========  ===================
-   tt 25 C                       0.30, 0.45, 1.2            1, 1, 1   0.017, 0.017, 0.017
-   ss 125 C                      0.26, 0.45, 1.08           1, 1, 1   0.232, 0.231, 0.231
-   ss -40 C                      0.45, 0.5, 0.6             1, 1, 1   0.024, 0.018, 0.018
+   tt 25 C                       0.32, 0.45, 1.2            1, 1, 1   0.027, 0.020, 0.020
+   ss 125 C                      0.26, 0.45, 1.08           1, 1, 1   0.236, 0.236, 0.236
+   ss -40 C                      0.50, 0.55, 0.6            1, 1, 1   0.027, 0.022, 0.021
    ============================  =========================  ========  ===================
 
+At 0.45 V, slow corner and -40 C, below the range in which it converts there, the cell still has X high
+100 us after the second supply is up and draws 1.13 nA from VDD, as the 33-site cell did (the same command
+with ``--at vddl=0.45``).
+
 ``make lsca-robust`` runs ``lsca_powerup`` at each corner's VDDL, at 0.6 V and -40 C at both corners, and at the
-lowest VDDL of each condition (0.30 V typical, 0.26 V slow, 0.45 V slow and -40 C), and fails unless it settles
-in every run.
+lowest VDDL of each condition (0.32 V typical, 0.26 V slow, 0.50 V slow and -40 C), and fails unless it settles
+in every run. It also runs ``lsca_upset``, which starts from Q and QB both high and SET and RESET both low
+(design review R10-1), at each corner's VDDL, at 0.45 V and at 0.6 V and -40 C at both corners. The cell
+leaves that state in every run. The schematic without MNQB stayed there at the typical corner.
+
+The extracted cell has a second stable state for each level of A, found when ``make models`` started from a
+DC operating point. The latch and X are right, but the current mirror sits at another bias (node D at
+3.05 V instead of 3.21 V with A low, typical corner), and the cell draws 0.86 nW to 0.91 nW instead of 36 pW to
+94 pW, which is still below the 1 nA of ``lsca_rest_current``. Input edges keep the cell in whichever state
+it is in, and a power-up and one edge at either corner led to the low one in review runs, so the benches and
+the Liberty (``doc/cells.rst``) read the low one. No bench yet shows that no power-up reaches the other, and
+``signoff/pending`` lists it.
 
 Mismatch sample 916220047
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -560,10 +600,10 @@ extracted netlist (``tests/fixtures/lsca_mismatch_916220047`` holds signoff's ow
 converts. ``signoff/pending`` lists the sample while the simulator stops on it.
 
 The 27-site cell, extracted, converted in all 100 samples of the same draw (the command above on this cell),
-with a median of 1.95 pJ per transition and a largest value of 3.69 pJ (sample 916220001); the 33-site cell had
-a median of 2.38 pJ and a largest value of 7.96 pJ. Sample 916220047 converted with 1.93 pJ. ngspice draws the
-devices' values in the order of the netlist, so the same sample puts its values on other devices of the
-27-site netlist than of the 33-site one.
+with a median of 1.52 pJ per transition and a largest value of 4.47 pJ (sample 916220081). The 33-site cell had
+a median of 2.38 pJ and a largest value of 7.96 pJ, and the 27-site form without latch nMOS 1.95 pJ and 3.69 pJ.
+Sample 916220047 converted with 2.48 pJ. ngspice draws the devices' values in the order of the netlist, so the
+same sample puts its values on other devices of the 27-site netlist than of the 33-site one.
 
 Faults
 ~~~~~~
@@ -581,8 +621,8 @@ drawn again for the 27-site cell, and each patched copy passes drc and lvs.
   (design review R5-8).
 - ``lsca_latch_fight``: MN10, which discharges RESET, is gated from Q instead of SET, the first-stage discharge
   gated from the latch that design review DR9 warns of. While Q is high MN10 holds RESET down against the
-  tail current of the falling write, so the cell hangs in it. ``lsca_rest_current`` must fail; in the faults
-  check it read 123069 nA at 1.2 V, typical corner. The 33-site cell planted the fight on MN6 (gated from Q),
+  tail current of the falling write, so the cell hangs in it. ``lsca_rest_current`` must fail, and in the faults
+  check it read 119759 nA at 1.2 V, typical corner. The 33-site cell planted the fight on MN6 (gated from Q),
   which in the 27-site cell shares its gate poly with MN1 in the column above it, so it cannot take another
   gate without moving the lower row.
 

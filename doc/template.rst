@@ -191,10 +191,10 @@ the same pairings, and that every piece of a supply rail carries a label. The pl
 tie 0.20 um from it, and the faults check requires signoff's drc to fail on ``DR1_ARRAY`` with it.
 
 We ran ``make views``, the tests of ``tests/test_arrays.py`` and ``signoff run signoff/relevo.toml`` with the
-array of 123 LSCA_X1 (27 sites) and 251 LSXC_X1. The array passes drc, lvs with 5,452 devices and pex (4,791 fF
+array of 123 LSCA_X1 (27 sites) and 251 LSXC_X1. The array passes drc, lvs with 5,575 devices and pex (4,962 fF
 of wiring), and the patch is still caught. With the array of 141 LSCA_X1 of 33 sites and 269 LSXC_X1 it had
 passed drc in 18 s and lvs with 6,382 devices in 24 s, and the whole run took 57 s, against 44 s with the array
-of LSXC_X1 alone on the same machine; the array with every pair of that cell in every flip as drawn also
+of LSXC_X1 alone on the same machine. The array with every pair of that cell in every flip as drawn also
 passed drc.
 
 Fixed or local n-well edge

@@ -43,14 +43,14 @@ library (relevo_typ_1p20V_3p30V_25C) {
   }
   cell (HVINV_X1) {
     area : 7.8624;
-    cell_leakage_power : 0.465137;
+    cell_leakage_power : 0.465151;
     leakage_power () {
       when : "A";
-      value : 0.537119;
+      value : 0.537143;
     }
     leakage_power () {
       when : "!A";
-      value : 0.393155;
+      value : 0.393158;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -64,9 +64,9 @@ library (relevo_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00504922;
-      rise_capacitance : 0.00505012;
-      fall_capacitance : 0.00504831;
+      capacitance : 0.0050493;
+      rise_capacitance : 0.00505016;
+      fall_capacitance : 0.00504845;
       max_transition : 4;
     }
     pin (Y) {
@@ -83,52 +83,52 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.027581, 0.0525924, 0.0925415, 0.165634, 0.305686, 0.58552, 1.14505", \
-            "0.0333467, 0.0575398, 0.098659, 0.172721, 0.3135, 0.593804, 1.15359", \
-            "0.0490164, 0.0748158, 0.114441, 0.187963, 0.328759, 0.609277, 1.16927", \
-            "0.0773643, 0.112277, 0.158682, 0.230422, 0.369241, 0.648621, 1.20808", \
-            "0.153947, 0.206712, 0.273313, 0.370387, 0.519587, 0.792389, 1.34596", \
-            "0.316372, 0.396655, 0.495486, 0.632723, 0.837978, 1.16884, 1.71773", \
-            "0.668171, 0.786695, 0.933277, 1.13477, 1.42649, 1.8733, 2.58486" \
+            "0.0275812, 0.0525932, 0.092541, 0.165634, 0.305686, 0.58552, 1.14505", \
+            "0.0333471, 0.0575472, 0.0985543, 0.172729, 0.313522, 0.593794, 1.15359", \
+            "0.0490174, 0.0748158, 0.114388, 0.187963, 0.328764, 0.609292, 1.16927", \
+            "0.0773711, 0.11225, 0.15868, 0.23039, 0.369241, 0.648595, 1.20809", \
+            "0.154, 0.206628, 0.273331, 0.370387, 0.519587, 0.79239, 1.34596", \
+            "0.316402, 0.396584, 0.495452, 0.632716, 0.837978, 1.16883, 1.71773", \
+            "0.668152, 0.786667, 0.933254, 1.13481, 1.4265, 1.8733, 2.58486" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0174312, 0.0313038, 0.0539214, 0.0954797, 0.17521, 0.334574, 0.653253", \
-            "0.0230313, 0.0369024, 0.059917, 0.101755, 0.181642, 0.341059, 0.659784", \
-            "0.025614, 0.0467351, 0.0723714, 0.114079, 0.193827, 0.353196, 0.67185", \
-            "0.0220851, 0.0529017, 0.0913804, 0.144022, 0.224595, 0.383267, 0.701417", \
-            "-0.00954176, 0.0398273, 0.100877, 0.184919, 0.30642, 0.48941, 0.804744", \
-            "-0.114814, -0.0405408, 0.0517789, 0.179417, 0.363911, 0.640199, 1.05494", \
-            "-0.400496, -0.293397, -0.1583, 0.0297996, 0.302593, 0.712154, 1.3226" \
+            "0.0174307, 0.0313028, 0.0539218, 0.0954804, 0.17521, 0.334574, 0.653253", \
+            "0.0230322, 0.0369046, 0.0599138, 0.101775, 0.181641, 0.341058, 0.659781", \
+            "0.0256133, 0.0467373, 0.072372, 0.114023, 0.193816, 0.353197, 0.671851", \
+            "0.0220583, 0.0528538, 0.0913126, 0.144026, 0.224575, 0.383265, 0.701425", \
+            "-0.00954556, 0.039718, 0.100874, 0.184921, 0.306422, 0.489408, 0.804743", \
+            "-0.114867, -0.0406335, 0.0517765, 0.179419, 0.363911, 0.6402, 1.05494", \
+            "-0.400557, -0.293442, -0.158315, 0.0298246, 0.302585, 0.712164, 1.32259" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0226238, 0.0543722, 0.11008, 0.213573, 0.412617, 0.810713, 1.60691", \
-            "0.0226865, 0.0550219, 0.110807, 0.213982, 0.412829, 0.810824, 1.60695", \
-            "0.0334707, 0.0584844, 0.111057, 0.214223, 0.412997, 0.810843, 1.60701", \
-            "0.0485234, 0.0808088, 0.125621, 0.218175, 0.41291, 0.81091, 1.60697", \
-            "0.0894575, 0.133413, 0.19094, 0.28214, 0.447727, 0.815099, 1.60697", \
-            "0.166614, 0.231716, 0.311399, 0.426395, 0.61637, 0.945497, 1.64949", \
-            "0.317602, 0.413723, 0.53398, 0.697702, 0.937917, 1.3367, 2.01761" \
+            "0.0226245, 0.0543736, 0.110078, 0.213573, 0.412617, 0.810713, 1.60691", \
+            "0.0226849, 0.055057, 0.110811, 0.213992, 0.412755, 0.810818, 1.60696", \
+            "0.0334627, 0.058486, 0.110734, 0.21423, 0.41296, 0.810872, 1.60698", \
+            "0.0487023, 0.0808789, 0.125636, 0.218055, 0.412909, 0.810883, 1.60696", \
+            "0.0891632, 0.132744, 0.19122, 0.282144, 0.447716, 0.815114, 1.60697", \
+            "0.16662, 0.231674, 0.311493, 0.426496, 0.61627, 0.94543, 1.64949", \
+            "0.3178, 0.41365, 0.533966, 0.697841, 0.937983, 1.33665, 2.01767" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0116341, 0.0284238, 0.0579592, 0.112865, 0.21847, 0.429691, 0.852139", \
-            "0.0139049, 0.0287063, 0.0586285, 0.113654, 0.218938, 0.429939, 0.852231", \
-            "0.0248109, 0.0401379, 0.0629941, 0.114455, 0.219179, 0.430068, 0.852348", \
-            "0.0437849, 0.0657528, 0.0928119, 0.134907, 0.224934, 0.430122, 0.852292", \
-            "0.0916418, 0.129138, 0.171584, 0.229544, 0.31777, 0.479609, 0.85925", \
-            "0.184373, 0.247059, 0.316875, 0.406851, 0.532492, 0.727187, 1.048", \
-            "0.367999, 0.468779, 0.58404, 0.730729, 0.927325, 1.20743, 1.62848" \
+            "0.0116425, 0.0284259, 0.0579609, 0.112866, 0.218469, 0.429691, 0.852139", \
+            "0.0139046, 0.0286825, 0.0586365, 0.113712, 0.218923, 0.429938, 0.852239", \
+            "0.024805, 0.04013, 0.0632354, 0.114086, 0.218998, 0.430016, 0.852364", \
+            "0.043716, 0.0657666, 0.0928824, 0.134896, 0.225001, 0.430121, 0.852335", \
+            "0.0915943, 0.128979, 0.171577, 0.229539, 0.317759, 0.479615, 0.85925", \
+            "0.184476, 0.246803, 0.316874, 0.40684, 0.532499, 0.727185, 1.048", \
+            "0.368189, 0.468719, 0.58397, 0.73072, 0.92733, 1.20742, 1.62848" \
           );
         }
       }
@@ -138,26 +138,26 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0410952, 0.0435953, 0.0442703, 0.0445804, 0.0447323, 0.0448075, 0.044846", \
-            "0.0376351, 0.0393392, 0.0410859, 0.042577, 0.0435772, 0.0441758, 0.0445057", \
-            "0.0412826, 0.0405698, 0.0408645, 0.0416465, 0.0427012, 0.0435519, 0.0441089", \
-            "0.0533924, 0.0506713, 0.0477766, 0.0458921, 0.0448089, 0.0444185, 0.0444049", \
-            "0.0980511, 0.0922328, 0.0856851, 0.0778423, 0.0692756, 0.0609851, 0.0544418", \
-            "0.213906, 0.204821, 0.193142, 0.178043, 0.15901, 0.135401, 0.109866", \
-            "0.495276, 0.483115, 0.466394, 0.442293, 0.408428, 0.363091, 0.305883" \
+            "0.0410954, 0.0435948, 0.0442699, 0.0445798, 0.0447314, 0.0448064, 0.0448454", \
+            "0.0376346, 0.0393492, 0.0410877, 0.0425776, 0.0435751, 0.0441765, 0.0445036", \
+            "0.0412848, 0.0405708, 0.0408652, 0.0416442, 0.0427007, 0.0435541, 0.0441018", \
+            "0.0533881, 0.0506622, 0.0477752, 0.0458804, 0.0448099, 0.0444009, 0.0444149", \
+            "0.0980504, 0.0922439, 0.0856934, 0.0778423, 0.0692757, 0.0609854, 0.0544419", \
+            "0.213906, 0.204825, 0.193142, 0.178042, 0.159009, 0.135402, 0.109866", \
+            "0.495276, 0.483116, 0.466394, 0.442294, 0.408428, 0.363091, 0.305883" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "-0.00992013, -0.00852659, -0.00817364, -0.0080261, -0.00795614, -0.00791658, -0.00789614", \
-            "-0.0117432, -0.0103943, -0.0093837, -0.00873617, -0.00834162, -0.00811595, -0.00799548", \
-            "-0.00863828, -0.00889447, -0.00870554, -0.00841589, -0.00818801, -0.00804088, -0.00795745", \
-            "0.0030707, 0.000357921, -0.00187069, -0.00364114, -0.00501272, -0.00606352, -0.00680766", \
-            "0.0477645, 0.0416346, 0.0345474, 0.0265965, 0.0184332, 0.010727, 0.00426908", \
-            "0.163781, 0.154696, 0.142609, 0.126245, 0.105415, 0.0813787, 0.0572917", \
-            "0.445439, 0.43364, 0.416899, 0.392049, 0.35576, 0.305621, 0.245026" \
+            "-0.00991977, -0.00852648, -0.00817377, -0.00802536, -0.00795784, -0.0079152, -0.00789539", \
+            "-0.0117415, -0.0103939, -0.00938403, -0.00873555, -0.0083414, -0.00811479, -0.00799477", \
+            "-0.00863864, -0.00889563, -0.00870505, -0.00841638, -0.00818889, -0.00804065, -0.0079581", \
+            "0.00306904, 0.000351046, -0.00187599, -0.00363917, -0.00501526, -0.00606625, -0.00680507", \
+            "0.0477653, 0.0416356, 0.0345471, 0.0265961, 0.0184328, 0.0107266, 0.00426865", \
+            "0.163781, 0.154695, 0.142608, 0.126245, 0.105415, 0.0813782, 0.0572912", \
+            "0.445439, 0.43364, 0.416898, 0.392048, 0.35576, 0.305621, 0.245026" \
           );
         }
       }
@@ -165,14 +165,14 @@ library (relevo_typ_1p20V_3p30V_25C) {
   }
   cell (HVINV_X4) {
     area : 23.5872;
-    cell_leakage_power : 1.84459;
+    cell_leakage_power : 1.8447;
     leakage_power () {
       when : "A";
-      value : 2.14529;
+      value : 2.14549;
     }
     leakage_power () {
       when : "!A";
-      value : 1.5439;
+      value : 1.54391;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -186,9 +186,9 @@ library (relevo_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0195208;
+      capacitance : 0.0195213;
       rise_capacitance : 0.0195219;
-      fall_capacitance : 0.0195196;
+      fall_capacitance : 0.0195207;
       max_transition : 4;
     }
     pin (Y) {
@@ -205,52 +205,52 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0173329, 0.0255169, 0.0371679, 0.0564446, 0.0919761, 0.162235, 0.302278", \
-            "0.0256458, 0.0315779, 0.0421292, 0.0615534, 0.098144, 0.169372, 0.310135", \
-            "0.0375847, 0.046625, 0.0596021, 0.0786379, 0.11398, 0.184662, 0.325411", \
-            "0.0617976, 0.0741955, 0.0914512, 0.117353, 0.158245, 0.227216, 0.365959", \
-            "0.129649, 0.149215, 0.17591, 0.214409, 0.272791, 0.366532, 0.516449", \
-            "0.279324, 0.308996, 0.349459, 0.408143, 0.494874, 0.627466, 0.833769", \
-            "0.613918, 0.657067, 0.716845, 0.803729, 0.932334, 1.1272, 1.42073" \
+            "0.0173281, 0.0255121, 0.0371692, 0.0564454, 0.0919771, 0.162235, 0.302278", \
+            "0.0256464, 0.0315775, 0.042132, 0.0616369, 0.0981548, 0.169383, 0.310138", \
+            "0.0375871, 0.0466249, 0.0596052, 0.0786339, 0.113966, 0.18465, 0.325426", \
+            "0.061797, 0.074195, 0.0914911, 0.117352, 0.158248, 0.227217, 0.365951", \
+            "0.129643, 0.149162, 0.17571, 0.214432, 0.272817, 0.366514, 0.516459", \
+            "0.279319, 0.308891, 0.349582, 0.408135, 0.494839, 0.627469, 0.833771", \
+            "0.613969, 0.657065, 0.716877, 0.803736, 0.932325, 1.12724, 1.42075" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0114454, 0.0161335, 0.0226345, 0.0334164, 0.0535382, 0.0934795, 0.173201", \
-            "0.0165432, 0.021603, 0.0282267, 0.0390834, 0.0595578, 0.0997838, 0.179622", \
-            "0.0156971, 0.0234759, 0.0341707, 0.0495394, 0.0720207, 0.112046, 0.191826", \
-            "0.00774008, 0.0190766, 0.0346531, 0.0571261, 0.0908594, 0.141831, 0.222653", \
-            "-0.0319224, -0.0139506, 0.0105342, 0.0466291, 0.100197, 0.181612, 0.303788", \
-            "-0.148728, -0.121842, -0.0846178, -0.0301952, 0.0509, 0.17443, 0.360168", \
-            "-0.448614, -0.410635, -0.357208, -0.278119, -0.159357, 0.0225262, 0.297101" \
+            "0.0114441, 0.0161335, 0.0226349, 0.0334162, 0.0535392, 0.0934796, 0.1732", \
+            "0.0165431, 0.021603, 0.0282263, 0.0390834, 0.0595007, 0.0997777, 0.179629", \
+            "0.0157036, 0.0234765, 0.0341696, 0.0495394, 0.0720258, 0.112057, 0.191855", \
+            "0.00774634, 0.019063, 0.0346548, 0.0571255, 0.0908746, 0.141829, 0.222662", \
+            "-0.0319315, -0.0140861, 0.0106598, 0.0466055, 0.10031, 0.181525, 0.303831", \
+            "-0.148732, -0.122005, -0.0845506, -0.0300824, 0.0509648, 0.174436, 0.360132", \
+            "-0.44862, -0.410617, -0.357174, -0.278073, -0.159309, 0.0225504, 0.297112" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0122399, 0.0201807, 0.0340945, 0.0599624, 0.109719, 0.209243, 0.408292", \
-            "0.014154, 0.0206359, 0.0342776, 0.0607911, 0.110223, 0.209634, 0.408472", \
-            "0.022715, 0.0310473, 0.0416025, 0.0637266, 0.110491, 0.209793, 0.408691", \
-            "0.0354265, 0.0458388, 0.0612522, 0.085831, 0.125778, 0.214109, 0.408623", \
-            "0.0691777, 0.0849384, 0.107071, 0.139159, 0.190914, 0.278915, 0.443899", \
-            "0.136073, 0.159788, 0.19381, 0.240859, 0.310889, 0.422021, 0.612428", \
-            "0.280296, 0.308748, 0.35589, 0.427655, 0.533235, 0.691713, 0.933157" \
+            "0.0122362, 0.0201686, 0.0340955, 0.0599625, 0.109721, 0.209244, 0.408292", \
+            "0.01415, 0.0206513, 0.0343001, 0.0607424, 0.110274, 0.209678, 0.408441", \
+            "0.0227131, 0.0310511, 0.0415974, 0.0638337, 0.110417, 0.209768, 0.408669", \
+            "0.0354812, 0.0458576, 0.0610513, 0.0858226, 0.125868, 0.214112, 0.408614", \
+            "0.0690856, 0.0849216, 0.107146, 0.139603, 0.190549, 0.278666, 0.443968", \
+            "0.136047, 0.159865, 0.193434, 0.240481, 0.310815, 0.422055, 0.612417", \
+            "0.280379, 0.308752, 0.356058, 0.42755, 0.533297, 0.691678, 0.933204" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.00606709, 0.0103067, 0.0176759, 0.0313752, 0.0577641, 0.110564, 0.216174", \
-            "0.00989813, 0.0130812, 0.0189265, 0.0315139, 0.0582323, 0.11138, 0.216509", \
-            "0.0176655, 0.0233926, 0.0310163, 0.042266, 0.0630341, 0.111986, 0.216702", \
-            "0.0330727, 0.0417615, 0.0529463, 0.0689762, 0.0928241, 0.132828, 0.22317", \
-            "0.0728616, 0.0883364, 0.108053, 0.134562, 0.171836, 0.227597, 0.315958", \
-            "0.152067, 0.177727, 0.211267, 0.255767, 0.316906, 0.403887, 0.530185", \
-            "0.319172, 0.357965, 0.410456, 0.482883, 0.583584, 0.725605, 0.92371" \
+            "0.00608952, 0.0103066, 0.0176754, 0.0313776, 0.0577691, 0.110564, 0.216173", \
+            "0.00989748, 0.0130812, 0.0189233, 0.0315136, 0.058449, 0.111354, 0.216481", \
+            "0.0176756, 0.0233724, 0.0310193, 0.0422651, 0.0629909, 0.112117, 0.216969", \
+            "0.0330841, 0.0417636, 0.0529442, 0.0689614, 0.0928255, 0.132854, 0.223169", \
+            "0.0726477, 0.0881049, 0.108416, 0.134668, 0.171502, 0.22753, 0.316227", \
+            "0.152378, 0.177947, 0.210916, 0.255472, 0.316899, 0.403818, 0.530161", \
+            "0.319301, 0.357939, 0.410628, 0.483013, 0.583672, 0.725671, 0.923755" \
           );
         }
       }
@@ -260,25 +260,25 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.136449, 0.146831, 0.154255, 0.158398, 0.160434, 0.161584, 0.162199", \
-            "0.132737, 0.134196, 0.137178, 0.142529, 0.148088, 0.15371, 0.157674", \
-            "0.151368, 0.149622, 0.147545, 0.146238, 0.147441, 0.150252, 0.154351", \
-            "0.203378, 0.198733, 0.192979, 0.18517, 0.175202, 0.167759, 0.163014", \
-            "0.387028, 0.378437, 0.366555, 0.350112, 0.326934, 0.296514, 0.261657", \
-            "0.854732, 0.842788, 0.825089, 0.797728, 0.756782, 0.698284, 0.621441", \
-            "1.98446, 1.96919, 1.94586, 1.90885, 1.84989, 1.75668, 1.62019" \
+            "0.136451, 0.146832, 0.154257, 0.1584, 0.16043, 0.161582, 0.162195", \
+            "0.132736, 0.134195, 0.137171, 0.142444, 0.148089, 0.153712, 0.157676", \
+            "0.151375, 0.149622, 0.147497, 0.146235, 0.147442, 0.150232, 0.154349", \
+            "0.203384, 0.198776, 0.193008, 0.185169, 0.175211, 0.167759, 0.162974", \
+            "0.387046, 0.378435, 0.366597, 0.34998, 0.326916, 0.296474, 0.261681", \
+            "0.854733, 0.842794, 0.825078, 0.797764, 0.756781, 0.698284, 0.621441", \
+            "1.98446, 1.96919, 1.94587, 1.90885, 1.84989, 1.75668, 1.62019" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "-0.0589054, -0.049675, -0.0443672, -0.0421863, -0.0411611, -0.040612, -0.0403238", \
-            "-0.0575543, -0.0555574, -0.0526409, -0.0491304, -0.0458448, -0.0433843, -0.0418283", \
-            "-0.0408794, -0.0423128, -0.0433795, -0.0436147, -0.0429944, -0.0419506, -0.0411239", \
-            "0.0103668, 0.00554079, -0.000580433, -0.007908, -0.0155148, -0.0224876, -0.0281751", \
-            "0.194028, 0.18552, 0.17315, 0.155169, 0.130426, 0.0994842, 0.0662077", \
-            "0.662049, 0.650465, 0.632894, 0.605387, 0.562836, 0.499407, 0.415163", \
+            "-0.0589036, -0.0496746, -0.0443662, -0.0421856, -0.0411625, -0.0406103, -0.0403244", \
+            "-0.057554, -0.0555558, -0.0526365, -0.0491283, -0.0458458, -0.0433826, -0.0418271", \
+            "-0.0408813, -0.0423141, -0.0433806, -0.043623, -0.0429757, -0.0419602, -0.0411428", \
+            "0.0103638, 0.00554106, -0.000583, -0.00791623, -0.0155339, -0.0224886, -0.0281715", \
+            "0.194034, 0.18552, 0.173154, 0.155153, 0.130434, 0.0995011, 0.0662075", \
+            "0.662046, 0.650462, 0.632894, 0.605386, 0.562836, 0.499406, 0.415163", \
             "1.79228, 1.77795, 1.7556, 1.71934, 1.66018, 1.56409, 1.41789" \
           );
         }
@@ -287,14 +287,14 @@ library (relevo_typ_1p20V_3p30V_25C) {
   }
   cell (HVBUF_X2) {
     area : 18.3456;
-    cell_leakage_power : 1.38767;
+    cell_leakage_power : 1.38763;
     leakage_power () {
       when : "A";
-      value : 1.30907;
+      value : 1.30915;
     }
     leakage_power () {
       when : "!A";
-      value : 1.46627;
+      value : 1.46611;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -308,9 +308,9 @@ library (relevo_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00551197;
-      rise_capacitance : 0.0055124;
-      fall_capacitance : 0.00551155;
+      capacitance : 0.00551221;
+      rise_capacitance : 0.00551269;
+      fall_capacitance : 0.00551172;
       max_transition : 4;
     }
     pin (X) {
@@ -327,52 +327,52 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0775858, 0.0922099, 0.11415, 0.152368, 0.223816, 0.364778, 0.645171", \
-            "0.0832071, 0.0978084, 0.119755, 0.157914, 0.229451, 0.370411, 0.650791", \
-            "0.0958105, 0.110267, 0.131913, 0.169775, 0.24116, 0.382263, 0.66275", \
-            "0.116645, 0.131737, 0.153502, 0.190937, 0.261695, 0.402531, 0.683052", \
-            "0.133488, 0.15074, 0.174266, 0.212103, 0.282092, 0.422142, 0.702368", \
-            "0.099421, 0.12004, 0.147357, 0.188692, 0.260251, 0.401582, 0.682899", \
-            "-0.0825826, -0.0573371, -0.0245754, 0.0236671, 0.101318, 0.246679, 0.536686" \
+            "0.077586, 0.0922116, 0.11415, 0.152368, 0.223816, 0.364778, 0.645171", \
+            "0.0832089, 0.0978209, 0.119755, 0.157914, 0.229465, 0.37041, 0.650795", \
+            "0.0958022, 0.110267, 0.131913, 0.169775, 0.241195, 0.382263, 0.662751", \
+            "0.116641, 0.131743, 0.153494, 0.190932, 0.261689, 0.402498, 0.683056", \
+            "0.133484, 0.150755, 0.174276, 0.212109, 0.28206, 0.422128, 0.702375", \
+            "0.099419, 0.120036, 0.147357, 0.188679, 0.260265, 0.401588, 0.68289", \
+            "-0.082562, -0.0573369, -0.0245777, 0.0236228, 0.101326, 0.246678, 0.536678" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.097331, 0.111243, 0.129584, 0.156561, 0.200408, 0.281617, 0.441199", \
-            "0.102045, 0.115838, 0.134183, 0.161214, 0.205184, 0.286417, 0.446011", \
-            "0.118423, 0.132125, 0.150351, 0.177317, 0.221292, 0.302552, 0.462168", \
-            "0.161537, 0.175583, 0.193821, 0.22081, 0.264742, 0.345917, 0.505438", \
-            "0.269557, 0.285606, 0.306407, 0.336322, 0.382552, 0.464838, 0.624393", \
-            "0.480272, 0.49975, 0.524519, 0.559501, 0.61246, 0.699207, 0.860174", \
-            "0.898828, 0.922462, 0.953175, 0.996496, 1.06029, 1.16083, 1.33416" \
+            "0.0973305, 0.111244, 0.129584, 0.15656, 0.200408, 0.281617, 0.441199", \
+            "0.102048, 0.115836, 0.134179, 0.161216, 0.205186, 0.286419, 0.446013", \
+            "0.118423, 0.132126, 0.150351, 0.177317, 0.221292, 0.302552, 0.462175", \
+            "0.161561, 0.175583, 0.193818, 0.220812, 0.264742, 0.345917, 0.505438", \
+            "0.269532, 0.285655, 0.306343, 0.336332, 0.382562, 0.464847, 0.624402", \
+            "0.480238, 0.499654, 0.524517, 0.559515, 0.612441, 0.699216, 0.86017", \
+            "0.898884, 0.922633, 0.953043, 0.996426, 1.06037, 1.16084, 1.33416" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0214099, 0.0360985, 0.0620696, 0.112401, 0.211374, 0.410359, 0.808469", \
-            "0.0214764, 0.0362246, 0.0623257, 0.112805, 0.21177, 0.410535, 0.808561", \
-            "0.0215728, 0.0362934, 0.0623669, 0.112941, 0.211859, 0.410724, 0.808629", \
-            "0.0248976, 0.039434, 0.0645935, 0.1138, 0.212224, 0.410711, 0.808599", \
-            "0.0327503, 0.0483787, 0.0725234, 0.119031, 0.214589, 0.412231, 0.809322", \
-            "0.0467309, 0.0633722, 0.0892987, 0.13403, 0.226318, 0.421383, 0.815668", \
-            "0.0701333, 0.0886246, 0.116608, 0.16308, 0.25212, 0.445323, 0.845254" \
+            "0.0214106, 0.0361158, 0.0620695, 0.112401, 0.211374, 0.410359, 0.808469", \
+            "0.0214856, 0.0362605, 0.0623257, 0.112807, 0.211774, 0.410554, 0.808559", \
+            "0.0215652, 0.0362926, 0.0623669, 0.11295, 0.212015, 0.410724, 0.808631", \
+            "0.0248782, 0.0394546, 0.0645827, 0.113855, 0.212266, 0.410767, 0.808607", \
+            "0.0327558, 0.0483659, 0.0725214, 0.119138, 0.214633, 0.412157, 0.809357", \
+            "0.0466634, 0.0633894, 0.0892918, 0.134023, 0.226263, 0.421377, 0.815656", \
+            "0.070134, 0.0885453, 0.116028, 0.162757, 0.252201, 0.445323, 0.845291" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0226031, 0.0328894, 0.0476266, 0.0725616, 0.120742, 0.221916, 0.430979", \
-            "0.0227727, 0.0331484, 0.0480565, 0.0730479, 0.121245, 0.222314, 0.431191", \
-            "0.0228001, 0.0332238, 0.0481734, 0.0730788, 0.121275, 0.222499, 0.431315", \
-            "0.0258011, 0.0359885, 0.0503707, 0.0746396, 0.122061, 0.222786, 0.431267", \
-            "0.0356284, 0.0470937, 0.062263, 0.0858062, 0.130463, 0.227, 0.432745", \
-            "0.0528805, 0.0671763, 0.0843631, 0.109505, 0.152055, 0.242034, 0.439832", \
-            "0.0811304, 0.0993331, 0.120473, 0.150186, 0.196271, 0.283931, 0.476322" \
+            "0.0226161, 0.0328792, 0.0476278, 0.0725619, 0.120742, 0.221915, 0.430979", \
+            "0.0227731, 0.0331493, 0.0480653, 0.0730516, 0.121245, 0.222314, 0.431191", \
+            "0.0228, 0.0332279, 0.0481732, 0.0730787, 0.121275, 0.222482, 0.431328", \
+            "0.0258195, 0.0359869, 0.0503706, 0.0745584, 0.122061, 0.222783, 0.431268", \
+            "0.035599, 0.0472164, 0.0623689, 0.0858021, 0.130465, 0.226997, 0.432729", \
+            "0.0529179, 0.0668755, 0.084156, 0.109718, 0.151965, 0.242038, 0.439815", \
+            "0.0813206, 0.0995505, 0.121041, 0.149616, 0.195812, 0.28359, 0.476159" \
           );
         }
       }
@@ -382,26 +382,26 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0625321, 0.062683, 0.0641261, 0.0666575, 0.0692819, 0.0712432, 0.0724203", \
-            "0.0606439, 0.060663, 0.0618609, 0.0641702, 0.0670986, 0.0691962, 0.070433", \
-            "0.0622217, 0.0619205, 0.0625415, 0.0642525, 0.0667987, 0.0692052, 0.0707599", \
-            "0.0757023, 0.0739629, 0.0728641, 0.07271, 0.0739888, 0.0759943, 0.0776905", \
-            "0.129624, 0.125206, 0.121654, 0.118599, 0.116498, 0.115851, 0.116459", \
-            "0.270722, 0.261852, 0.254845, 0.247625, 0.240913, 0.235189, 0.231455", \
-            "0.603263, 0.590242, 0.576534, 0.564128, 0.551119, 0.537551, 0.525115" \
+            "0.0625326, 0.062683, 0.0641269, 0.0666579, 0.0692823, 0.0712437, 0.0724207", \
+            "0.0606462, 0.0606652, 0.0618615, 0.0641708, 0.0670987, 0.0691947, 0.070432", \
+            "0.0622124, 0.0619202, 0.062541, 0.06425, 0.066799, 0.0692046, 0.0707588", \
+            "0.075699, 0.0739705, 0.072863, 0.0726784, 0.0739804, 0.0759887, 0.0776881", \
+            "0.12962, 0.125224, 0.12166, 0.118585, 0.116508, 0.115852, 0.116451", \
+            "0.270721, 0.261853, 0.254843, 0.247542, 0.240914, 0.235252, 0.231447", \
+            "0.603261, 0.590244, 0.576563, 0.564097, 0.551128, 0.537551, 0.5251" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.003, 0.03, 0.08, 0.2, 0.6, 1.6, 4");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.139442, 0.137002, 0.135863, 0.135611, 0.135549, 0.135439, 0.135299", \
-            "0.134998, 0.132444, 0.131293, 0.131044, 0.130965, 0.130894, 0.130801", \
-            "0.135337, 0.132591, 0.131198, 0.130817, 0.130778, 0.13082, 0.130809", \
-            "0.148673, 0.144911, 0.14228, 0.140762, 0.140001, 0.139689, 0.13952", \
-            "0.20424, 0.198166, 0.192474, 0.187856, 0.184369, 0.182044, 0.180692", \
-            "0.345231, 0.336803, 0.327176, 0.317426, 0.308806, 0.301655, 0.296516", \
-            "0.676405, 0.665915, 0.652324, 0.635674, 0.6183, 0.602176, 0.588759" \
+            "0.139442, 0.137001, 0.135863, 0.135612, 0.135548, 0.135439, 0.135298", \
+            "0.134999, 0.132444, 0.131291, 0.131043, 0.130964, 0.130893, 0.130801", \
+            "0.135338, 0.132592, 0.131199, 0.130817, 0.130779, 0.13082, 0.13081", \
+            "0.148677, 0.144912, 0.14228, 0.140762, 0.140002, 0.13969, 0.139521", \
+            "0.20424, 0.198166, 0.19248, 0.187855, 0.184372, 0.182046, 0.180695", \
+            "0.345228, 0.33681, 0.327171, 0.317437, 0.308839, 0.30166, 0.296517", \
+            "0.676404, 0.665912, 0.652324, 0.635678, 0.618303, 0.602174, 0.588759" \
           );
         }
       }
@@ -509,14 +509,14 @@ library (relevo_typ_1p20V_3p30V_25C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.2);
     output_voltage_range (3, 3.3);
-    cell_leakage_power : 13.9468;
+    cell_leakage_power : 13.9466;
     leakage_power () {
       when : "A";
-      value : 18.5424;
+      value : 18.5423;
     }
     leakage_power () {
       when : "!A";
-      value : 9.35111;
+      value : 9.35088;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -537,9 +537,9 @@ library (relevo_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
-      capacitance : 0.00590598;
-      rise_capacitance : 0.00590414;
-      fall_capacitance : 0.00590782;
+      capacitance : 0.00590661;
+      rise_capacitance : 0.00590387;
+      fall_capacitance : 0.00590935;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -557,52 +557,52 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.31822, 0.354592, 0.399457, 0.469378, 0.604697, 0.88106, 1.43852", \
-            "0.358209, 0.394344, 0.438964, 0.50893, 0.644388, 0.920795, 1.4783", \
-            "0.401287, 0.437263, 0.481761, 0.551865, 0.687315, 0.963821, 1.52143", \
-            "0.496592, 0.532567, 0.577105, 0.647148, 0.782562, 1.05903, 1.61663", \
-            "0.701065, 0.736922, 0.781412, 0.851375, 0.986741, 1.26299, 1.82036", \
-            "1.12062, 1.15561, 1.19963, 1.26925, 1.40408, 1.67949, 2.23606", \
-            "1.92913, 1.96405, 2.00793, 2.077, 2.21039, 2.48376, 3.03829" \
+            "0.318177, 0.35456, 0.399454, 0.469383, 0.604715, 0.881057, 1.43852", \
+            "0.358266, 0.394343, 0.438932, 0.5089, 0.64439, 0.920795, 1.47829", \
+            "0.401213, 0.437274, 0.481868, 0.551863, 0.687421, 0.963773, 1.52137", \
+            "0.49663, 0.53255, 0.577107, 0.647122, 0.78254, 1.05904, 1.61664", \
+            "0.701107, 0.736902, 0.781404, 0.851394, 0.98674, 1.26298, 1.82035", \
+            "1.12062, 1.15569, 1.19958, 1.26927, 1.40414, 1.67953, 2.23613", \
+            "1.9291, 1.9641, 2.00797, 2.07706, 2.2105, 2.48376, 3.03829" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.48052, 0.513559, 0.555317, 0.615994, 0.712622, 0.889218, 1.23595", \
-            "0.504293, 0.537084, 0.578793, 0.639514, 0.736191, 0.912842, 1.25959", \
-            "0.535417, 0.568079, 0.6098, 0.670567, 0.767215, 0.943842, 1.29061", \
-            "0.59868, 0.631437, 0.673027, 0.733772, 0.830437, 1.00706, 1.35382", \
-            "0.703219, 0.735925, 0.777632, 0.838273, 0.934892, 1.11153, 1.4583", \
-            "0.85489, 0.887628, 0.929375, 0.990169, 1.08687, 1.26362, 1.6104", \
-            "1.07457, 1.10739, 1.14911, 1.20985, 1.30658, 1.48337, 1.83042" \
+            "0.480535, 0.51356, 0.55533, 0.616007, 0.712629, 0.889216, 1.23595", \
+            "0.504307, 0.537119, 0.578759, 0.639518, 0.736184, 0.912833, 1.25958", \
+            "0.535467, 0.568114, 0.609809, 0.670564, 0.76722, 0.943849, 1.29061", \
+            "0.59868, 0.631459, 0.673116, 0.733769, 0.830401, 1.00703, 1.35381", \
+            "0.703219, 0.735964, 0.777621, 0.838283, 0.934905, 1.11155, 1.45831", \
+            "0.854844, 0.88755, 0.929421, 0.990193, 1.08689, 1.26365, 1.61042", \
+            "1.07457, 1.10739, 1.1491, 1.20986, 1.30658, 1.48337, 1.83042" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0615913, 0.089304, 0.131646, 0.220469, 0.412756, 0.810125, 1.60629", \
-            "0.0616769, 0.089372, 0.131586, 0.220813, 0.413043, 0.810256, 1.60636", \
-            "0.0613296, 0.0894726, 0.131637, 0.220708, 0.413029, 0.810285, 1.60636", \
-            "0.0607866, 0.0889196, 0.131402, 0.220643, 0.41303, 0.810275, 1.60636", \
-            "0.0600556, 0.0882804, 0.130793, 0.220393, 0.412996, 0.810273, 1.60637", \
-            "0.0565653, 0.0850184, 0.128631, 0.21947, 0.412903, 0.810256, 1.60635", \
-            "0.0582917, 0.0866892, 0.130443, 0.220532, 0.412948, 0.81021, 1.60637" \
+            "0.061545, 0.0892834, 0.131643, 0.220469, 0.412756, 0.810125, 1.60629", \
+            "0.0615846, 0.0893546, 0.131818, 0.220763, 0.413037, 0.810283, 1.60636", \
+            "0.0612908, 0.0894858, 0.131634, 0.220708, 0.41302, 0.810263, 1.60636", \
+            "0.0608958, 0.088841, 0.131406, 0.220606, 0.412974, 0.810279, 1.60636", \
+            "0.0600367, 0.08835, 0.130806, 0.220283, 0.412913, 0.810232, 1.60636", \
+            "0.0566535, 0.0852147, 0.128666, 0.219457, 0.412933, 0.810256, 1.60635", \
+            "0.058038, 0.0868423, 0.130374, 0.220526, 0.413073, 0.810212, 1.60637" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0505683, 0.0751335, 0.107515, 0.160732, 0.2627, 0.479522, 0.933253", \
-            "0.0505049, 0.0753258, 0.108441, 0.161195, 0.263189, 0.479928, 0.933361", \
-            "0.0505737, 0.0754923, 0.108321, 0.161324, 0.263272, 0.479844, 0.933355", \
-            "0.0504501, 0.0753513, 0.10847, 0.161371, 0.263372, 0.479849, 0.933376", \
-            "0.050488, 0.0753043, 0.10819, 0.161537, 0.263377, 0.479756, 0.933357", \
-            "0.0506871, 0.0757961, 0.10857, 0.161294, 0.263669, 0.479964, 0.933379", \
-            "0.05109, 0.0757941, 0.108843, 0.161485, 0.263588, 0.480354, 0.933907" \
+            "0.050499, 0.0751324, 0.107492, 0.160731, 0.262704, 0.479522, 0.933249", \
+            "0.050507, 0.0753881, 0.108331, 0.161357, 0.263191, 0.479928, 0.933361", \
+            "0.0506987, 0.0755146, 0.108315, 0.16133, 0.263257, 0.479847, 0.93338", \
+            "0.0508092, 0.0754677, 0.108163, 0.161462, 0.263197, 0.479854, 0.933365", \
+            "0.0504916, 0.0753172, 0.108162, 0.161407, 0.263363, 0.479917, 0.933364", \
+            "0.0507399, 0.0758273, 0.108497, 0.161366, 0.263678, 0.480012, 0.933417", \
+            "0.0510904, 0.0757942, 0.108932, 0.161483, 0.263589, 0.480354, 0.93391" \
           );
         }
       }
@@ -612,26 +612,26 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.14974, 0.143718, 0.138753, 0.133965, 0.129798, 0.126812, 0.125046", \
-            "0.149358, 0.143211, 0.137979, 0.1331, 0.129183, 0.126307, 0.124616", \
-            "0.150006, 0.143882, 0.138617, 0.133847, 0.129946, 0.127142, 0.125532", \
-            "0.15508, 0.148997, 0.143851, 0.139076, 0.135153, 0.13232, 0.13073", \
-            "0.17086, 0.164963, 0.159944, 0.155165, 0.151143, 0.148068, 0.146307", \
-            "0.208098, 0.202681, 0.198019, 0.193107, 0.18848, 0.184482, 0.181859", \
-            "0.281778, 0.276005, 0.270766, 0.265051, 0.259022, 0.253064, 0.248391" \
+            "0.14974, 0.14373, 0.138751, 0.133968, 0.129805, 0.126811, 0.125047", \
+            "0.149357, 0.14321, 0.137966, 0.133084, 0.12918, 0.126306, 0.124613", \
+            "0.149998, 0.143887, 0.138684, 0.133845, 0.129997, 0.12712, 0.12551", \
+            "0.155071, 0.149002, 0.143853, 0.139062, 0.135161, 0.132325, 0.130735", \
+            "0.170861, 0.164938, 0.159944, 0.155173, 0.151131, 0.14807, 0.146305", \
+            "0.2081, 0.202723, 0.197986, 0.193139, 0.188528, 0.184504, 0.181887", \
+            "0.281779, 0.276047, 0.27079, 0.265092, 0.259091, 0.253062, 0.248392" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.161807, 0.156602, 0.152585, 0.14987, 0.147942, 0.146437, 0.145305", \
-            "0.15727, 0.152007, 0.148009, 0.145248, 0.143257, 0.141755, 0.140647", \
-            "0.155752, 0.150479, 0.14646, 0.143689, 0.141674, 0.140171, 0.139065", \
-            "0.15597, 0.150699, 0.146681, 0.143881, 0.141868, 0.140355, 0.139261", \
-            "0.159107, 0.153824, 0.149795, 0.146971, 0.144925, 0.143414, 0.142333", \
-            "0.165127, 0.159798, 0.155685, 0.152781, 0.150708, 0.149174, 0.14809", \
-            "0.174982, 0.169643, 0.165506, 0.162568, 0.160441, 0.158901, 0.157828" \
+            "0.161807, 0.156605, 0.152586, 0.149873, 0.147942, 0.146436, 0.145305", \
+            "0.157274, 0.152012, 0.148016, 0.145249, 0.143259, 0.141756, 0.140648", \
+            "0.155759, 0.15048, 0.146463, 0.143684, 0.141677, 0.140174, 0.139076", \
+            "0.155975, 0.150703, 0.146693, 0.143878, 0.141854, 0.140354, 0.139261", \
+            "0.159108, 0.153833, 0.149799, 0.146971, 0.144928, 0.143419, 0.142337", \
+            "0.165117, 0.159796, 0.155687, 0.152785, 0.150711, 0.149179, 0.148099", \
+            "0.174983, 0.169645, 0.165511, 0.16257, 0.160442, 0.158902, 0.157829" \
           );
         }
       }
@@ -644,14 +644,14 @@ library (relevo_typ_1p20V_3p30V_25C) {
     level_shifter_type : LH;
     input_voltage_range (0.6, 1.2);
     output_voltage_range (3, 3.3);
-    cell_leakage_power : 64.8212;
+    cell_leakage_power : 64.9558;
     leakage_power () {
       when : "A";
-      value : 94.1841;
+      value : 94.3103;
     }
     leakage_power () {
       when : "!A";
-      value : 35.4582;
+      value : 35.6014;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -672,9 +672,9 @@ library (relevo_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
-      capacitance : 0.00339899;
-      rise_capacitance : 0.00338796;
-      fall_capacitance : 0.00341002;
+      capacitance : 0.00341691;
+      rise_capacitance : 0.003399;
+      fall_capacitance : 0.00343481;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -692,52 +692,52 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "1.30975, 1.34067, 1.38701, 1.46521, 1.61074, 1.89826, 2.46574", \
-            "1.35013, 1.38105, 1.42733, 1.50556, 1.65118, 1.93862, 2.5061", \
-            "1.39479, 1.42574, 1.47201, 1.55025, 1.69587, 1.9833, 2.55076", \
-            "1.48713, 1.51806, 1.56437, 1.64257, 1.78817, 2.07565, 2.64311", \
-            "1.67321, 1.70414, 1.75046, 1.82865, 1.97429, 2.26174, 2.82921", \
-            "2.03518, 2.06614, 2.11243, 2.19063, 2.33624, 2.62367, 3.19116", \
-            "2.69429, 2.72524, 2.77151, 2.84975, 2.99535, 3.28276, 3.85024" \
+            "1.36436, 1.39632, 1.44293, 1.52085, 1.66586, 1.95292, 2.51921", \
+            "1.40464, 1.43656, 1.4831, 1.56111, 1.70614, 1.99321, 2.55946", \
+            "1.44927, 1.4812, 1.52774, 1.60573, 1.75077, 2.03782, 2.60411", \
+            "1.54167, 1.57361, 1.62015, 1.69815, 1.84318, 2.13026, 2.69649", \
+            "1.72802, 1.75994, 1.80649, 1.88447, 2.02953, 2.31658, 2.88284", \
+            "2.09163, 2.12358, 2.17012, 2.2481, 2.39315, 2.68021, 3.24647", \
+            "2.75621, 2.78814, 2.83469, 2.91271, 3.05776, 3.34477, 3.91103" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "3.21269, 3.26823, 3.34765, 3.46653, 3.64921, 3.94076, 4.41338", \
-            "3.24777, 3.30325, 3.38267, 3.50156, 3.68426, 3.9758, 4.44846", \
-            "3.2854, 3.34087, 3.42026, 3.53912, 3.72186, 4.01344, 4.48609", \
-            "3.36493, 3.42038, 3.49983, 3.61872, 3.80142, 4.093, 4.56561", \
-            "3.5301, 3.58559, 3.66504, 3.78389, 3.96658, 4.25817, 4.73083", \
-            "3.86332, 3.91879, 3.9982, 4.11707, 4.29976, 4.59135, 5.064", \
-            "4.49846, 4.55397, 4.63336, 4.75226, 4.93499, 5.22655, 5.69922" \
+            "2.83714, 2.90013, 2.98569, 3.11005, 3.29728, 3.59146, 4.06372", \
+            "2.8724, 2.9353, 3.02088, 3.14528, 3.33259, 3.62685, 4.09913", \
+            "2.90985, 2.97279, 3.05837, 3.18279, 3.37002, 3.66432, 4.1366", \
+            "2.98918, 3.05214, 3.13773, 3.26218, 3.44943, 3.74369, 4.21598", \
+            "3.15405, 3.21701, 3.30256, 3.42699, 3.61428, 3.90854, 4.38083", \
+            "3.48608, 3.54902, 3.63456, 3.759, 3.94626, 4.24051, 4.71279", \
+            "4.12166, 4.18459, 4.27013, 4.39455, 4.58181, 4.87609, 5.34836" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.0728509, 0.102603, 0.153245, 0.250785, 0.446694, 0.843753, 1.6377", \
-            "0.0727447, 0.10263, 0.153271, 0.251266, 0.446923, 0.843903, 1.63778", \
-            "0.0727437, 0.102642, 0.153305, 0.251265, 0.446929, 0.843895, 1.63778", \
-            "0.0727409, 0.102671, 0.153356, 0.251256, 0.44693, 0.843878, 1.63778", \
-            "0.0727322, 0.102643, 0.153357, 0.25106, 0.446906, 0.843915, 1.63778", \
-            "0.0727837, 0.102628, 0.153365, 0.251267, 0.446903, 0.84385, 1.63778", \
-            "0.072512, 0.102654, 0.153328, 0.251262, 0.446916, 0.843917, 1.63776" \
+            "0.0629988, 0.0937852, 0.144862, 0.242593, 0.438996, 0.835908, 1.62619", \
+            "0.0628253, 0.0939459, 0.144951, 0.243034, 0.439221, 0.836062, 1.62625", \
+            "0.0628294, 0.0939368, 0.144967, 0.243037, 0.439225, 0.836062, 1.62625", \
+            "0.0628245, 0.0939445, 0.144951, 0.243034, 0.439226, 0.836062, 1.62625", \
+            "0.0628242, 0.0939445, 0.144968, 0.243034, 0.439213, 0.836062, 1.62625", \
+            "0.0628304, 0.0939273, 0.14497, 0.243037, 0.439325, 0.83607, 1.62625", \
+            "0.0628381, 0.0939182, 0.144975, 0.243026, 0.439321, 0.836078, 1.62626" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.355704, 0.395559, 0.453301, 0.538866, 0.672113, 0.901328, 1.32471", \
-            "0.356548, 0.396316, 0.453834, 0.539466, 0.672492, 0.90169, 1.32494", \
-            "0.356549, 0.396137, 0.453804, 0.539417, 0.672508, 0.901693, 1.32494", \
-            "0.356547, 0.396205, 0.453885, 0.539453, 0.672497, 0.901695, 1.32494", \
-            "0.356545, 0.396328, 0.45393, 0.539466, 0.672492, 0.901692, 1.32495", \
-            "0.356522, 0.396282, 0.453794, 0.539437, 0.672492, 0.901691, 1.32494", \
-            "0.356286, 0.396307, 0.45381, 0.539257, 0.67255, 0.901679, 1.32496" \
+            "0.262122, 0.313231, 0.379045, 0.470721, 0.608751, 0.842319, 1.26708", \
+            "0.262806, 0.314186, 0.379711, 0.471314, 0.609242, 0.842651, 1.26736", \
+            "0.262796, 0.314199, 0.379795, 0.47126, 0.609236, 0.84265, 1.26736", \
+            "0.262918, 0.314186, 0.379708, 0.47127, 0.609238, 0.84265, 1.26735", \
+            "0.262834, 0.314197, 0.379684, 0.471269, 0.60924, 0.842652, 1.26736", \
+            "0.262802, 0.3142, 0.379647, 0.471292, 0.609241, 0.842729, 1.26732", \
+            "0.262799, 0.314157, 0.37969, 0.471315, 0.609233, 0.84263, 1.26732" \
           );
         }
       }
@@ -747,26 +747,26 @@ library (relevo_typ_1p20V_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "0.757752, 0.752689, 0.748633, 0.745399, 0.743853, 0.744894, 0.74755", \
-            "0.757888, 0.752863, 0.74859, 0.745374, 0.743947, 0.744994, 0.74764", \
-            "0.758627, 0.753612, 0.749333, 0.746121, 0.744692, 0.745738, 0.748377", \
-            "0.760394, 0.755376, 0.751107, 0.747888, 0.746448, 0.747502, 0.750148", \
-            "0.763968, 0.75895, 0.754684, 0.751457, 0.75004, 0.751085, 0.753729", \
-            "0.770101, 0.765083, 0.760814, 0.757592, 0.756154, 0.757205, 0.759856", \
-            "0.780569, 0.775557, 0.771273, 0.768068, 0.766637, 0.767682, 0.770331" \
+            "0.874612, 0.871219, 0.868398, 0.865888, 0.863931, 0.863314, 0.864679", \
+            "0.874695, 0.871352, 0.868326, 0.865786, 0.863973, 0.863391, 0.864757", \
+            "0.875424, 0.872081, 0.869057, 0.866512, 0.864699, 0.864118, 0.865483", \
+            "0.877173, 0.873829, 0.870803, 0.86826, 0.866446, 0.865867, 0.86723", \
+            "0.880749, 0.877402, 0.874381, 0.871836, 0.870022, 0.869443, 0.87081", \
+            "0.887051, 0.883704, 0.880681, 0.878137, 0.876328, 0.87575, 0.877114", \
+            "0.897708, 0.894358, 0.891334, 0.888796, 0.88699, 0.886407, 0.887784" \
           );
         }
         fall_power (power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2");
           values ( \
-            "1.13049, 1.11637, 1.09611, 1.06749, 1.03027, 0.9888, 0.952861", \
-            "1.13016, 1.11605, 1.0958, 1.06718, 1.02997, 0.988485, 0.952547", \
-            "1.13021, 1.1161, 1.09584, 1.06721, 1.03001, 0.988539, 0.952598", \
-            "1.1305, 1.11637, 1.09613, 1.06752, 1.0303, 0.988836, 0.952881", \
-            "1.13133, 1.11722, 1.09696, 1.06835, 1.03113, 0.989664, 0.953727", \
-            "1.13321, 1.1191, 1.09884, 1.07022, 1.033, 0.991535, 0.955597", \
-            "1.13578, 1.12165, 1.10139, 1.07276, 1.03556, 0.994095, 0.95816" \
+            "0.959911, 0.948383, 0.932485, 0.910589, 0.88262, 0.851373, 0.82196", \
+            "0.959606, 0.948077, 0.932172, 0.910265, 0.882304, 0.851058, 0.821643", \
+            "0.959645, 0.948116, 0.932219, 0.910311, 0.882334, 0.851097, 0.821682", \
+            "0.95994, 0.948411, 0.932507, 0.91061, 0.882643, 0.851394, 0.821978", \
+            "0.96079, 0.949261, 0.933349, 0.911443, 0.883489, 0.852243, 0.822831", \
+            "0.962675, 0.951148, 0.935247, 0.913339, 0.885373, 0.854119, 0.82471", \
+            "0.965582, 0.954052, 0.938154, 0.916257, 0.888285, 0.857038, 0.827627" \
           );
         }
       }

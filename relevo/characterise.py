@@ -26,6 +26,8 @@ SETTLE_NS = {"HVINV_X1": 20.0, "HVINV_X4": 20.0, "HVBUF_X2": 20.0,   # after eac
              "LSXC_X1": 20.0, "LSCA_X1": 25.0}
 TAIL_NS = 1e7                                                      # 10 ms, the run that gives each edge's tail
 EDGE_NS = 1.0                                                       # start of the input edge
+POWER_UP_NS = 1e4                                                   # 10 us, the supplies' ramp before a tail run
+TAIL_EDGE_NS = 1e5                                                  # start of a tail run's input edge
 CAPACITANCE_POINT = (3, 3)                                          # transition and load index
 SETTLED = 0.02                                                      # of the output swing, at a window's end
 TIE_FLOOR_W = 1e-15                                                 # a tie cell's DC power within this reads as 0
@@ -119,8 +121,9 @@ def ramp_ns(transition):
 
 
 def edge_window(transition, settle):
-    """Start and end of the one input edge's window, in ns."""
-    return EDGE_NS, EDGE_NS + ramp_ns(transition) + settle
+    """Start and end of the one input edge's window, in ns. A tail run's edge comes after its power-up."""
+    edge = TAIL_EDGE_NS if settle >= TAIL_NS else EDGE_NS
+    return edge, edge + ramp_ns(transition) + settle
 
 
 def netlist_ports(netlist, cell):
@@ -137,11 +140,15 @@ def netlist_ports(netlist, cell):
 
 
 def deck(cell, corner, netlist, points, ports=None):
-    """One ngspice deck that runs every point of a cell at a corner, then the leakage of each input state.
+    """One ngspice deck that runs every point of a cell at a corner.
 
     points holds (file, input rising, transition ns, load pF, settle ns). Each point is a transient of its own
     after alterparam and reset, so the models load once. It starts from the DC state with the input at its
-    first level and has one input edge. ports is the netlist's port order, by default that of the pin table."""
+    first level and has one input edge. A tail run (settle of TAIL_NS) starts instead with every supply and the
+    input at 0 V and ramps them up together in POWER_UP_NS, so that the state which its edge leaves, whose power
+    is the leakage, follows from a power-up and not from a DC operating point: a cell with a latch or a
+    current mirror may have more than one DC state for one input level, and the solver may take any of them.
+    ports is the netlist's port order, by default that of the pin table."""
     given, output, _, supply = arc(cell)
     pins = CELLS[cell]
     expected = [given, output, *pins.supplies]
@@ -155,16 +162,16 @@ def deck(cell, corner, netlist, points, ports=None):
         *model_lines(corner),
         f".temp {corner['temp']:g}",
         f".param vdd={corner['vdd']:g} vddl={corner['vddl']:g}",
-        f".param first=0 second=0 ramp=1n load=1f edge={EDGE_NS:g}n",
+        f".param first=0 second=0 ramp=1n load=1f edge={EDGE_NS:g}n up={EDGE_NS / 2:g}n flat=1",
         f".include {netlist}",
         "Vvss VSS 0 0",
-        "Vvdd VDD 0 {vdd}",
+        "Vvdd VDD 0 PWL(0 {vdd*flat} {up} {vdd})",
     ]
     if "VDDL" in pins.supplies:
-        lines.append("Vvddl VDDL 0 {vddl}")
+        lines.append("Vvddl VDDL 0 PWL(0 {vddl*flat} {up} {vddl})")
         saved.insert(3, "i(vvddl)")
     lines += [
-        f"Vin {given} 0 PWL(0 {{first}} {{edge}} {{first}} {{edge+ramp}} {{second}})",
+        f"Vin {given} 0 PWL(0 {{first*flat}} {{up}} {{first}} {{edge}} {{first}} {{edge+ramp}} {{second}})",
         f"Xdut {' '.join(port.upper() for port in ports)} {cell}",
         f"Cload {output} 0 {{load}}",
         ".options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17",
@@ -174,35 +181,23 @@ def deck(cell, corner, netlist, points, ports=None):
         "option numdgt=15",
     ]
     for name, rising, transition, load, settle in points:
-        _, stop = edge_window(transition, settle)
-        step = min(STEP_PS, transition * 1e3 / 2) if settle < TAIL_NS else settle * 10
+        edge, stop = edge_window(transition, settle)
+        long = settle >= TAIL_NS
+        step = settle * 10 if long else min(STEP_PS, transition * 1e3 / 2)
         if step <= 0:
             raise CharacterisationError(f"time step {step} ps")
         first, second = (0, swing) if rising else (swing, 0)
         lines += [
             f"alterparam first = {first:g}",
             f"alterparam second = {second:g}",
+            f"alterparam edge = {edge:.12g}n",
+            f"alterparam up = {POWER_UP_NS if long else EDGE_NS / 2:.12g}n",
+            f"alterparam flat = {0 if long else 1}",
             f"alterparam ramp = {ramp_ns(transition):.12g}n",
             f"alterparam load = {load:.9g}p",
             "reset",
             f"tran {step / 10:.6g}p {stop:.12g}n 0 {step:.6g}p",
             f"wrdata {name} {' '.join(saved)}",
-            "destroy all",
-        ]
-
-    # Leakage of each input state at DC, from every source, the input's too (gate leakage of thin oxide)
-    power = f"-{corner['vdd']:g}*i(vvdd) - v({given.lower()})*i(vin)"
-    if "VDDL" in pins.supplies:
-        power += f" - {corner['vddl']:g}*i(vvddl)"
-    for state, level in (("low", 0), ("high", swing)):
-        lines += [
-            f"alterparam first = {level:g}",
-            f"alterparam second = {level:g}",
-            "reset",
-            "op",
-            f"let output = v({output.lower()})",
-            f"let power = {power}",
-            f"echo \"leakage {state} $&output $&power\"",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
@@ -380,6 +375,30 @@ def supply_power(vdd_current, vddl_current, vdd, vddl):
     return power
 
 
+def settled_rest(data, edge, stop, vdd, vddl, high_output):
+    """Leakage power of the state that the long run's one edge leads to: the power from every source, the
+    input's too (gate leakage of thin oxide), shortly before the run's end, with the output at its rail.
+
+    A DC operating point does not serve here: a cell with a latch has more than one DC state for one input
+    level, and the solver may settle in any of them, or between them."""
+    time = data[0]
+    if time[-1] < stop - END_TOLERANCE:
+        raise CharacterisationError(f"the tail run ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    end = stop - TAIL_GUARD * (stop - edge)
+    power = supply_power(data[3], data[4], vdd, vddl)
+    if data[5] is not None:
+        power = [p - v * i for p, v, i in zip(power, data[1], data[5])]
+    output, rest = value_at(time, data[2], end), value_at(time, power, end)
+    if not (math.isfinite(output) and math.isfinite(rest)):
+        raise CharacterisationError(f"the tail run holds a value that is not finite at {end:.4g} s")
+    rail = vdd if high_output else 0.0
+    if abs(output - rail) > SETTLED * vdd:
+        raise CharacterisationError(f"at the end of the tail run the output sits at {output:.4g} V, not {rail:g} V")
+    if rest < 0:
+        raise CharacterisationError(f"negative leakage power {rest:.3g} W at the end of the tail run")
+    return rest
+
+
 def tail(data, edge, stop, vdd, vddl):
     """The energy of an edge beyond a point's window, as a function of the time after the edge at which the
     window ends, from the long run. The run's power shortly before its end counts as the rest."""
@@ -516,20 +535,16 @@ def characterise(cell, corner, folder, seconds=0.0):
         return data
 
     # LEAKAGE AND TAILS
+    # The leakage of an input state is that of the long run whose edge leads to it
     points = plan(cell)
-    try:
-        log = (folder / "run.log").read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharacterisationError(f"{where}: cannot read the run's log: {error}") from None
-    try:
-        rest = leakage(log, ("low", "high"), vdd, {"low": not positive, "high": positive})
-    except CharacterisationError as error:
-        raise CharacterisationError(f"{where}: {error}") from None
-    tails = {}
+    tails, rest = {}, {}
     for name, rising, transition, _, settle in points[-2:]:
         start, stop = edge_window(transition, settle)
         try:
-            tails[rising] = tail(load(name), start * 1e-9, stop * 1e-9, vdd, vddl)
+            data = load(name)
+            tails[rising] = tail(data, start * 1e-9, stop * 1e-9, vdd, vddl)
+            rest["high" if rising else "low"] = settled_rest(data, start * 1e-9, stop * 1e-9, vdd, vddl,
+                                                             rising == positive)
         except CharacterisationError as error:
             raise CharacterisationError(f"{where}, {name}: {error}") from None
 

@@ -271,12 +271,28 @@ def test_tie_without_a_log_fails(tmp_path):
 def test_deck_swings_a_shifter_input_to_vddl():
     corner = C.corners()["typ_1p20V_3p30V_25C"]
     text = C.deck("LSXC_X1", corner, "x.spice", C.plan("LSXC_X1"))
-    assert ".param vdd=3.3 vddl=1.2" in text and "Vvddl VDDL 0 {vddl}" in text
+    assert ".param vdd=3.3 vddl=1.2" in text and "Vvddl VDDL 0 PWL(0 {vddl*flat} {up} {vddl})" in text
     assert "alterparam second = 1.2\n" in text and "alterparam second = 3.3" not in text
-    assert text.count("tran ") == 100 and text.count("\nop\n") == 2
-    assert "let power = -3.3*i(vvdd) - v(a)*i(vin) - 1.2*i(vvddl)" in text
+    assert text.count("tran ") == 100 and text.count("\nop\n") == 0   # leakage comes from the two long runs
+    assert "wrdata tail_fall.txt v(a) v(x) i(vvdd) i(vvddl) i(vin)" in text
     inverter = C.deck("HVINV_X1", corner, "x.spice", C.plan("HVINV_X1"))
     assert "alterparam second = 3.3" in inverter and "VDDL" not in inverter
+
+
+def test_tail_runs_power_up_before_their_edge_and_points_start_powered():
+    corner = C.corners()["typ_1p20V_3p30V_25C"]
+    text = C.deck("LSCA_X1", corner, "x.spice", C.plan("LSCA_X1"))
+    runs = text.split("reset\n")
+    point, tail = runs[1], runs[-1]
+    assert "alterparam flat = 1" in runs[0] and "alterparam edge = 1n" in runs[0] and "alterparam up = 0.5n" in runs[0]
+    assert "tail_fall.txt" in tail and "tail_fall.txt" not in point
+    before_tail = runs[-2]
+    assert "alterparam flat = 0" in before_tail and "alterparam up = 10000n" in before_tail
+    assert "alterparam edge = 100000n" in before_tail
+    assert "Vin A 0 PWL(0 {first*flat} {up} {first} {edge} {first} {edge+ramp} {second})" in text
+    # the tail's window starts at its edge, 90 us after the supplies are up
+    assert C.edge_window(0.6, C.TAIL_NS) == pytest.approx((1e5, 1e5 + 1.0 + 1e7))
+    assert C.edge_window(0.6, C.TAIL_NS - 1) == pytest.approx((1.0, 1.0 + 1.0 + 1e7 - 1))
 
 
 def test_deck_follows_the_netlists_port_order():
@@ -364,6 +380,54 @@ def test_tail_is_the_excess_over_the_runs_end():
     assert beyond(200e-6) == 0.0
     with pytest.raises(CharacterisationError, match="ends at"):
         C.tail(data, 0.0, 101e-6, 3.3, 1.2)
+
+
+def long_run(output=3.3, vdd_current=-2e-12, vddl_current=-1e-12, input_current=-0.5e-12, level=1.2):
+    """A tail run of 100 us whose edge is long over: each supply's current and the input source's are steady."""
+    times = [k * 1e-6 for k in range(101)]
+    return [times, [level] * 101, [output] * 101, [vdd_current] * 101, [vddl_current] * 101,
+            [input_current] * 101]
+
+
+def test_leakage_is_the_power_of_every_source_at_the_end_of_the_long_run():
+    rest = C.settled_rest(long_run(), 0.0, 100e-6, 3.3, 1.2, True)
+    assert rest == pytest.approx(3.3 * 2e-12 + 1.2 * 1e-12 + 1.2 * 0.5e-12, rel=1e-9)
+    # a cell without VDDL and an output at 0 V
+    data = long_run(output=0.0)
+    data[4] = None
+    assert C.settled_rest(data, 0.0, 100e-6, 3.3, 1.2, False) == pytest.approx(3.3 * 2e-12 + 1.2 * 0.5e-12)
+
+
+def test_leakage_is_read_before_the_runs_end_and_not_over_the_edge():
+    data = long_run()
+    # 10 nW until 50 us, then 6.6 pW from VDD: the guard of 1 % reads 99 us
+    data[3] = [-3e-9 if k < 50 else -2e-12 for k in range(101)]
+    data[4] = [0.0] * 101
+    data[5] = [0.0] * 101
+    assert C.settled_rest(data, 0.0, 100e-6, 3.3, 1.2, True) == pytest.approx(6.6e-12)
+    data[3] = [-2e-12 if k < 50 else -3e-9 for k in range(101)]
+    assert C.settled_rest(data, 0.0, 100e-6, 3.3, 1.2, True) == pytest.approx(9.9e-9)
+
+
+@pytest.mark.parametrize("data, high, message", [
+    (long_run(output=3.3 - 0.067), True, "sits at 3.233 V, not 3.3 V"),
+    (long_run(output=0.067), False, "sits at 0.067 V, not 0 V"),
+    (long_run(output=3.3), False, "not 0 V"),
+    (long_run(vdd_current=1e-12, vddl_current=0.0, input_current=0.0), True, "negative"),
+    (long_run(vdd_current=float("nan")), True, "not finite"),
+])
+def test_bad_end_of_the_long_run_fails(data, high, message):
+    with pytest.raises(CharacterisationError, match=message):
+        C.settled_rest(data, 0.0, 100e-6, 3.3, 1.2, high)
+
+
+def test_output_just_inside_its_rail_limit_at_the_runs_end_passes():
+    assert C.settled_rest(long_run(output=3.3 - 0.065), 0.0, 100e-6, 3.3, 1.2, True) > 0
+
+
+def test_long_run_that_ends_early_fails():
+    with pytest.raises(CharacterisationError, match="ends at"):
+        C.settled_rest(long_run(), 0.0, 101e-6, 3.3, 1.2, True)
 
 
 def test_output_not_at_its_rail_before_the_edge_fails():

@@ -33,9 +33,12 @@ def outputs():
         "hold": [f"lsca_hold {corner}: {HOLD}" for corner in corners],
         "powerup": [f"lsca_powerup {corner}: {POWERUP}" for corner in corners],
         "powerup_cold_row": [f"lsca_powerup {corner} temp=-40.0 vddl=0.6: {POWERUP}" for corner in corners],
-        "powerup_typical": [f"lsca_powerup {TYPICAL} vddl=0.3: {POWERUP}"],
+        "powerup_typical": [f"lsca_powerup {TYPICAL} vddl=0.32: {POWERUP}"],
         "powerup_slow": [f"lsca_powerup {SLOW} vddl=0.26: {POWERUP}"],
-        "powerup_cold": [f"lsca_powerup {SLOW} temp=-40.0 vddl=0.45: {POWERUP}"],
+        "powerup_cold": [f"lsca_powerup {SLOW} temp=-40.0 vddl=0.5: {POWERUP}"],
+        "upset": [f"lsca_upset {corner}: settled=1" for corner in corners],
+        "upset_low": [f"lsca_upset {corner} vddl=0.45: settled=1" for corner in corners],
+        "upset_cold": [f"lsca_upset {corner} temp=-40.0 vddl=0.6: settled=1" for corner in corners],
     }
 
 
@@ -64,8 +67,8 @@ def changed(folder, index, old, new):
 def test_all_pass(monkeypatch, capsys):
     code, printed, commands = robust(monkeypatch, capsys)
     assert code == 0
-    assert printed[-1] == "lsca_robust: 17 of 17 runs pass"
-    assert len(printed) == 18 and all(line.endswith(": pass") for line in printed[:-1])
+    assert printed[-1] == "lsca_robust: 23 of 23 runs pass"
+    assert len(printed) == 24 and all(line.endswith(": pass") for line in printed[:-1])
     assert "lsca_slow_edge slow_1p08V_3p00V_125C temp=-40 tr=10u vddl=0.6: pass" in printed
     assert commands[1][3:] == ["lsca_slow_edge", "--samples", "0", "--corner", f"{TYPICAL},{SLOW}",
                                "--at", "temp=-40", "--at", "vddl=0.6", "--at", "tr=1u,10u",
@@ -75,8 +78,8 @@ def test_all_pass(monkeypatch, capsys):
 def test_power_up_runs_at_one_corner_each(monkeypatch, capsys):
     _, _, commands = robust(monkeypatch, capsys)
     assert commands[7][3:] == ["lsca_powerup", "--samples", "0", "--corner", SLOW, "--at", "temp=-40", "--at",
-                               "vddl=0.45", "-j", "3", "--out", "build/lsca_robust/powerup_cold"]
-    assert [command[command.index("--corner") + 1] for command in commands[3:]] == [
+                               "vddl=0.50", "-j", "3", "--out", "build/lsca_robust/powerup_cold"]
+    assert [command[command.index("--corner") + 1] for command in commands[3:8]] == [
         f"{TYPICAL},{SLOW}", f"{TYPICAL},{SLOW}", TYPICAL, SLOW, SLOW]
 
 
@@ -91,7 +94,7 @@ def test_power_up_at_the_other_corner_is_no_expected_run(monkeypatch, capsys):
 
 def test_exit_one_with_good_figures_passes(monkeypatch, capsys):
     code, printed, _ = robust(monkeypatch, capsys, returncode=1)
-    assert (code, printed[-1]) == (0, "lsca_robust: 17 of 17 runs pass")
+    assert (code, printed[-1]) == (0, "lsca_robust: 23 of 23 runs pass")
 
 
 def test_other_bench_ignored(monkeypatch, capsys):
@@ -114,11 +117,12 @@ def test_other_bench_ignored(monkeypatch, capsys):
     ("powerup_cold", 0, "settled=1", "settled=0", "settled=0"),
     ("powerup_typical", 0, "settled=1", "settled=1.5", "settled=1.5"),
     ("powerup_slow", 0, "settled=1", "settled=0..1", "garbled figures settled=0..1"),
+    ("upset_low", 1, "settled=1", "settled=0", "settled=0"),
 ])
 def test_bad_figure_fails(monkeypatch, capsys, folder, index, old, new, reason):
     code, printed, _ = robust(monkeypatch, capsys, changed(folder, index, old, new))
     assert code == 1
-    assert printed[-1] == "lsca_robust: 16 of 17 runs pass"
+    assert printed[-1] == "lsca_robust: 22 of 23 runs pass"
     assert sum(line.endswith(f": fail, {reason}") for line in printed) == 1
 
 
@@ -166,7 +170,7 @@ def test_unexpected_head_fails(monkeypatch, capsys, extra):
     lines["slow_edge"].append(extra)
     code, printed, _ = robust(monkeypatch, capsys, lines)
     assert code == 1
-    assert printed[-1] == "lsca_robust: 13 of 17 runs pass"
+    assert printed[-1] == "lsca_robust: 19 of 23 runs pass"
     assert sum("line of no expected run" in line for line in printed) == 4
 
 
@@ -174,7 +178,7 @@ def test_unexpected_head_fails(monkeypatch, capsys, extra):
 def test_crash_fails(monkeypatch, capsys):
     code, printed, _ = robust(monkeypatch, capsys, returncode=2)
     assert code == 1
-    assert printed[-1] == "lsca_robust: 0 of 17 runs pass"
+    assert printed[-1] == "lsca_robust: 0 of 23 runs pass"
     assert all(line.endswith("fail, signoff exited 2") for line in printed[:-1])
 
 
@@ -186,7 +190,7 @@ def test_missing_signoff_fails(monkeypatch, capsys):
 
     monkeypatch.setattr(module, "subprocess", types.SimpleNamespace(run=run))
     assert module.main([]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "lsca_robust: 0 of 17 runs pass"
+    assert capsys.readouterr().out.splitlines()[-1] == "lsca_robust: 0 of 23 runs pass"
 
 
 # USAGE

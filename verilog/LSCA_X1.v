@@ -8,7 +8,7 @@ module LSCA_X1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (1.472, 3.420);
+    (A => X) = (1.528, 3.058);
   endspecify
 endmodule
 `endcelldefine

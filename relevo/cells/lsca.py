@@ -1,11 +1,3 @@
-"""LSCA_X1, the current-amplified level shifter, drawn from its schematic.
-
-The VDDL zone holds the Schmitt input and the AP inverter. Over the zone stand the narrow HV nMOS of the first
-stage, the latch and the output; beside it the input devices of the current amplifier stand in two rows, MN1 and
-MN3 in the upper and MN6 and MN5 in the lower, on shared gate columns. Each internal net leaves its devices through
-a Via1 and a Metal2 column to a Metal3 track, or to a low and a high Metal3 track joined by one column, as the
-router below chooses.
-"""
 from itertools import product
 
 from .. import layers as L
@@ -49,10 +41,10 @@ COUPLED = (frozenset(("Q", "QB")), frozenset(("SET", "RESET")))   # kept off nei
 
 # THE FLOORPLAN, AS FOUND BY A SEARCH OVER THE ORDERS OF THE STACKS FOR ONE THAT THE ROUTER BELOW COMPLETES
 ZONE_SHIFT = 0.05        # the zone starts this far further in, so that INB's column keeps M2.b from pin A's track
-CHAIN_X0 = 1.365         # the first stack starts here; its first terminal keeps M2.b from pin A's track
-SECOND_FIRST = False
+CHAIN_X0 = 0.95          # the first stack starts here; its first terminal keeps M2.b from pin A's track
+SECOND_FIRST = True
 FLIP_FIRST = False
-FLIP_SECOND = False
+FLIP_SECOND = True
 FLIP_PA = True
 FLIP_PB = True
 PA_X0 = 0.535
@@ -80,6 +72,7 @@ SIZES = {
     "XMPHS": ("sg13_hv_pmos", 1.0, 0.45, 1), "XMPHR": ("sg13_hv_pmos", 1.0, 0.45, 1),
     "XMN7": ("sg13_hv_nmos", 0.5, 0.45, 1), "XMN8": ("sg13_hv_nmos", 0.5, 0.45, 1),
     "XMPQ": ("sg13_hv_pmos", 0.3, 2.0, 1), "XMPQB": ("sg13_hv_pmos", 0.3, 2.0, 1),
+    "XMNQB": ("sg13_hv_nmos", 0.3, 0.45, 1),
     "XMNX": ("sg13_hv_nmos", 0.92, 0.45, 1), "XMPX": ("sg13_hv_pmos", 1.43, 0.45, 1),
 }
 
@@ -202,9 +195,10 @@ def place(cell, zone):
     bottom-aligned row. Returns the stacks by name."""
     top, hv, gap = T.NMOS_TOP, T.HV_L, GAP
     right = snap(cell.width - T.ACTIVE_SIDE_MARGIN)
-    # THE FIRST STAGE'S PULL-DOWNS AND THE LATCH'S WRITE DEVICES OVER THE ZONE, IN TWO STACKS
+    # THE FIRST STAGE'S PULL-DOWNS AND THE LATCH'S NMOS OVER THE ZONE, IN TWO STACKS
     first = [("d", "SET"), ("g", "RESET", width("XMN9")), ("d", "VSS"), ("g", "RESET", width("XMN8")), ("d", "Q")]
-    second = [("d", "QB"), ("g", "SET", width("XMN7")), ("d", "VSS"), ("g", "SET", width("XMN10")), ("d", "RESET")]
+    second = [("d", "VSS"), ("g", "Q", width("XMNQB")), ("d", "QB"), ("g", "SET", width("XMN7")), ("d", "VSS"),
+              ("g", "SET", width("XMN10")), ("d", "RESET")]
     chains = [first[::-1] if FLIP_FIRST else first, second[::-1] if FLIP_SECOND else second]
     if SECOND_FIRST:
         chains.reverse()

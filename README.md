@@ -17,7 +17,7 @@ extracted cells.
 | HVTAP | n-well and substrate ties under the rails | 2 |
 | HVFILL1, HVFILL2, HVFILL4 | fill | 1, 2, 4 |
 | LSXC_X1 | X = A, A from the VDDL domain, conventional cross-coupled | 10 |
-| LSCA_X1 | X = A, A from the VDDL domain, current amplified, down to 0.30 V at the typical corner | 27 |
+| LSCA_X1 | X = A, A from the VDDL domain, current amplified, down to 0.32 V at the typical corner | 27 |
 
 `relevo_block` is the routed block of every row cell: `flow/block.tcl` places and routes it with OpenROAD,
 `flow/merge_gds.py` writes its GDS in KLayout, and `python -m relevo.domain` checks that every net's driver

@@ -6,23 +6,23 @@ energy_pj is the figure printed by signoff sim. Rise and fall come from the char
 
 | corner | VDDL (V) | energy_pj (pJ) | rise (pJ) | fall (pJ) | mean (pJ) | difference | result |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_3p30V_25C | 1.2 | 0.69156 | 0.6521 | 0.7326 | 0.6923 | +0.11% | pass |
-| typ_1p20V_3p30V_25C | 0.45 | 1.1155 | 1.2646 | 0.9685 | 1.1166 | +0.10% | pass |
-| slow_1p08V_3p00V_125C | 1.08 | 0.56756 | 0.5387 | 0.5979 | 0.5683 | +0.13% | pass |
-| slow_1p08V_3p00V_125C | 0.45 | 0.57354 | 0.6469 | 0.5014 | 0.5741 | +0.10% | pass |
+| typ_1p20V_3p30V_25C | 1.2 | 0.70145 | 0.6662 | 0.7383 | 0.7022 | +0.11% | pass |
+| typ_1p20V_3p30V_25C | 0.45 | 1.2509 | 1.2700 | 1.2340 | 1.2520 | +0.09% | pass |
+| slow_1p08V_3p00V_125C | 1.08 | 0.57565 | 0.5499 | 0.6029 | 0.5764 | +0.13% | pass |
+| slow_1p08V_3p00V_125C | 0.45 | 0.58507 | 0.6612 | 0.5102 | 0.5857 | +0.10% | pass |
 
 ## Charge per edge
 
 | corner | VDDL (V) | edge | VDD charge (fC) | VDDL charge (fC) | rest power (nW) |
 |---|---|---|---|---|---|
-| typ_1p20V_3p30V_25C | 1.2 | rise | 193.917 | 16.2571 | 0.1463 |
-| typ_1p20V_3p30V_25C | 1.2 | fall | 217.548 | 16.2888 | 0.09796 |
-| typ_1p20V_3p30V_25C | 0.45 | rise | 381.934 | 18.9904 | 0.08585 |
-| typ_1p20V_3p30V_25C | 0.45 | fall | 293.709 | 6.3460 | 0.07101 |
-| slow_1p08V_3p00V_125C | 1.08 | rise | 187.296 | 47.3895 | 1.487 |
-| slow_1p08V_3p00V_125C | 1.08 | fall | 206.548 | 21.0207 | 0.8891 |
-| slow_1p08V_3p00V_125C | 0.45 | rise | 225.526 | 38.2740 | 0.9379 |
-| slow_1p08V_3p00V_125C | 0.45 | fall | 178.240 | 11.1079 | 0.7671 |
+| typ_1p20V_3p30V_25C | 1.2 | rise | 198.189 | 16.2570 | 0.1463 |
+| typ_1p20V_3p30V_25C | 1.2 | fall | 219.287 | 16.2589 | 0.09811 |
+| typ_1p20V_3p30V_25C | 0.45 | rise | 383.549 | 18.9891 | 0.08586 |
+| typ_1p20V_3p30V_25C | 0.45 | fall | 374.157 | 6.3464 | 0.07117 |
+| slow_1p08V_3p00V_125C | 1.08 | rise | 191.037 | 47.3895 | 1.487 |
+| slow_1p08V_3p00V_125C | 1.08 | fall | 208.438 | 20.9970 | 0.9026 |
+| slow_1p08V_3p00V_125C | 0.45 | rise | 230.277 | 38.2723 | 0.9379 |
+| slow_1p08V_3p00V_125C | 0.45 | fall | 181.411 | 11.1119 | 0.7808 |
 
 ## Hand estimate
 
@@ -35,7 +35,7 @@ The switched capacitance at X, charged to VDD once per cycle, gives a lower boun
 | LSCA_X1 output X, cjd and cgdol of XMNX and XMPX | 1.27 |
 | total | 9.20 |
 
-Estimate 0.0501 pJ at VDD 3.3 V, against energy_pj 0.69156 pJ.
+Estimate 0.0501 pJ at VDD 3.3 V, against energy_pj 0.70145 pJ.
 
 ## Commands
 
