@@ -145,10 +145,9 @@ def deck(cell, corner, netlist, points, ports=None):
     points holds (file, input rising, transition ns, load pF, settle ns). Each point is a transient of its own
     after alterparam and reset, so the models load once. It starts from the DC state with the input at its
     first level and has one input edge. A tail run (settle of TAIL_NS) starts instead with every supply and the
-    input at 0 V and ramps them up together in POWER_UP_NS, so that the state which its edge leaves, whose power
-    is the leakage, follows from a power-up and not from a DC operating point: a cell with a latch or a
-    current mirror may have more than one DC state for one input level, and the solver may take any of them.
-    ports is the netlist's port order, by default that of the pin table."""
+    input at 0 V and ramps them up together in POWER_UP_NS, so that the state its edge leaves, whose power is the
+    leakage (settled_rest), follows from a power-up. ports is the netlist's port order, by default that of the
+    pin table."""
     given, output, _, supply = arc(cell)
     pins = CELLS[cell]
     expected = [given, output, *pins.supplies]
@@ -379,8 +378,8 @@ def settled_rest(data, edge, stop, vdd, vddl, high_output):
     """Leakage power of the state that the long run's one edge leads to: the power from every source, the
     input's too (gate leakage of thin oxide), shortly before the run's end, with the output at its rail.
 
-    A DC operating point does not serve here: a cell with a latch has more than one DC state for one input
-    level, and the solver may settle in any of them, or between them."""
+    A DC operating point does not serve here. A cell with a latch or a current mirror may have more than one DC
+    state for one input level, and the solver may settle in any of them, or between them."""
     time = data[0]
     if time[-1] < stop - END_TOLERANCE:
         raise CharacterisationError(f"the tail run ends at {time[-1]:.4g} s, before {stop:.4g} s")
