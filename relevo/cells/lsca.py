@@ -248,6 +248,17 @@ def place(cell, zone):
     return stacks
 
 
+def gate_runs(stack):
+    """The gates of an HV nMOS stack in runs of neighbours on one net, each run contacted once in the gap."""
+    runs = []
+    for k in range(1, len(stack.items), 2):
+        if runs and stack.net(runs[-1][-1]) == stack.net(k):
+            runs[-1].append(k)
+        else:
+            runs.append([k])
+    return runs
+
+
 # TERMINALS AND TRACKS
 class Terminal:
     """Where a net leaves a device for a Metal3 track: a Via1 at (x, y), then a Metal2 column at x."""
@@ -255,12 +266,9 @@ class Terminal:
     def __init__(self, net, x, y, kind):
         self.net, self.x, self.y, self.kind = net, snap(x), snap(y), kind
 
-    def column(self, track):
-        """The Metal2 column to the track, covers of both vias included, grown for M2.d away from the VDD rail."""
-        return column(self.x, min(self.y, track), max(self.y, track))
-
 
 def column(x, low, high):
+    """A Metal2 column from low to high, covers of both vias included, grown for M2.d away from the VDD rail."""
     y0, y1 = low - 0.145, high + 0.145
     short = M2_LEAST - (y1 - y0)
     if short > 0:
@@ -296,9 +304,8 @@ def terminals(zone, s):
     # Gate contacts: in the gap, one for each run of neighbouring gates on one net; above the narrow pMOS; on the bar
     # over the MP2 gates. MPX takes QB from MPQ through the poly under the pMOS.
     for st in (c, c2, n, m):
-        for k in range(1, len(st.items), 2):
-            if not (k >= 3 and st.net(k - 2) == st.net(k)):
-                found.append(Terminal(st.net(k), st.x[k], GAP_Y, "gap"))
+        for run in gate_runs(st):
+            found.append(Terminal(st.net(run[0]), st.x[run[0]], GAP_Y, "gap"))
     for st in (pa, pb):
         for k in range(1, len(st.items), 2):
             net, wide = st.net(k), st.items[k][2] > 0.31
@@ -480,13 +487,7 @@ def draw_devices(cell, zone, s):
     # HV NMOS GATE CONTACTS IN THE GAP: ONE FOR EACH RUN OF NEIGHBOURING GATES ON ONE NET, JOINED BY A POLY BAR
     top = snap(T.NMOS_TOP + POLY_ENDCAP)
     for st in (c, c2, n, m):
-        runs = []
-        for k in range(1, len(st.items), 2):
-            if runs and runs[-1][-1] == k - 2 and st.net(k - 2) == st.net(k):
-                runs[-1].append(k)
-            else:
-                runs.append([k])
-        for run in runs:
+        for run in gate_runs(st):
             for k in run:
                 g0, g1 = gate_edges(st, k)
                 poly(cell, g0, top, g1, GAP_Y)
