@@ -251,9 +251,10 @@ characteriser is ``relevo/characterise.py`` and the writer ``relevo/liberty.py``
   LSCA_X1 also holds ``lsca_converts_low`` at 0.45 V. The output range is 3.0 V to 3.3 V. No fast corner is
   built, so nothing above the typical supplies is claimed.
 - ``power_down_function`` is ``!VDD + !VDDL + VSS`` on LSXC_X1.X and ``!VDD + VSS`` on LSCA_X1.X, which
-  keeps its level with VDDL off (``lsca_holds_without_vddl``). HVTAP and the fill cells have area and
-  pg_pins only. A tie cell has its output's function (``"1"`` or ``"0"``), related supplies and DC
-  leakage, from one operating point a corner, and no arc.
+  keeps its level with VDDL off at the typical and slow corners (``lsca_holds_without_vddl``). With fast nMOS
+  at 125 C the hold fails, and X loses its level and then toggles while VDDL stays off. HVTAP and the fill
+  cells have area and pg_pins only. A tie cell has its output's function (``"1"`` or ``"0"``), related
+  supplies and DC leakage, from one operating point a corner, and no arc.
 
 The Verilog models take their ``specify`` delays from the typical Liberty at a transition of 0.174 ns
 (VDDL inputs) or 0.08 ns (HV inputs) and a load of 12 fF, and say so in their first line. ``make block-sim``

@@ -750,3 +750,9 @@ the library holds keeps MNQB for R10-1, and ``signoff run``, ``make lsca-robust`
        still not planted (R9-5).
      - None.
      - signoff faults.
+   * - A1
+     - low
+     - Found after this review. The documents claimed the hold with VDDL off at every condition, but with fast
+       nMOS at 125 C X is lost and toggles.
+     - They name the typical and slow corners and the failure.
+     - No bench runs that corner.

@@ -115,9 +115,10 @@ Power-up and VDDL off
 With VDD up and VDDL at 0 V, A, INB and AP are all low, so neither pair conducts and the latch keeps its
 state. The tail still passes the leakage of the pair that waits for the next edge, multiplied by eight, into
 the node that could flip the latch. That node is held low by MN9 or MN10, whose gate is the node written last.
-The off pMOS MPHS and MPHR keep that written node high, so the hold does not decay. In earlier schematics
-without them the latch flipped after 0.69 ms at the slow corner and after about 1 s at ss and 25 C (review
-finding R4-2).
+The off pMOS MPHS and MPHR keep that written node up against the leakage of MN5 and MN9 on SET (MN6 and MN10
+on RESET) at the typical and slow corners. With fast nMOS at 125 C that leakage wins. The node decays, the
+latch flips, and X toggles while VDDL stays off. In earlier schematics without them the latch flipped after
+0.69 ms at the slow corner and after about 1 s at ss and 25 C (review finding R4-2).
 
 After a VDD ramp with VDDL at 0 V, SET and RESET start at whatever the ramp couples onto them. The cross-coupled
 pair leaves at most one of them high, which writes the latch once at most. From a wrong latch state, with A
