@@ -11,8 +11,8 @@ from .cells.pins import CELLS, SUPPLIES
 # LEVEL SHIFTERS
 # The ranges in V cover only what signoff holds. LSXC_X1 converts at the VDDL of both corners (lsxc_converts).
 # LSCA_X1 converts at every temperature down to 0.6 V (lsca_converts_cold) and keeps X with VDDL off at both
-# Liberty corners (lsca_holds_without_vddl), so its X powers down with VDD alone. With fast nMOS at 125 C it loses
-# X. Inputs reach up to the highest VDDL characterised and outputs span the corners' VDD.
+# Liberty corners (lsca_holds_without_vddl), so its X powers down with VDD alone. Inputs reach up to the highest
+# VDDL characterised and outputs span the corners' VDD.
 LEVEL_SHIFTERS = {
     "LSXC_X1": {"input_voltage_range": (1.08, 1.2), "output_voltage_range": (3.0, 3.3),
                 "power_down_function": "!VDD + !VDDL + VSS"},
